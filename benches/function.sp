@@ -1,0 +1,26 @@
+* cavrange function bench: one level per segment and sign
+*******************************************************************************
+* function.sp
+* Whole circuit, 0.625 FS / 2^e inputs, both signs
+*******************************************************************************
+
+.include harness.spice
+.include stimulus/function.spice
+
+* two warm-up cycles before reset is released
+.param rst_release=600n
+vsup vdda 0 dc {vdd}
+
+.options reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
+.tran 1n 4.03u 0 10n
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata function.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+.endc
+
+.end

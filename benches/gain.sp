@@ -1,0 +1,26 @@
+* cavrange gain bench: segment gain from opposite level pairs
+*******************************************************************************
+* gain.sp
+* Whole circuit, level pairs 64 cycles apart under supply ripple
+*******************************************************************************
+
+.include harness.spice
+.include stimulus/gain.spice
+
+.param rst_release=600n
+* 10 mV at 312.5 kHz on the analog supply, so that an additive error cancels in each pair
+vsup vdda 0 dc {vdd} sin({vdd} 10m 312.5k)
+
+.options method=gear reltol=1e-4 num_threads=1
+.tran 1n 18.53u 0 5n
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata gain.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+.endc
+
+.end

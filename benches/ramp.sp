@@ -1,0 +1,25 @@
+* cavrange ramp bench: slow staircase over the input range
+*******************************************************************************
+* ramp.sp
+* Whole circuit, fine steps about every segment edge
+*******************************************************************************
+
+.include harness.spice
+.include stimulus/ramp.spice
+
+.param rst_release=600n
+vsup vdda 0 dc {vdd}
+
+.options reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
+.tran 1n 24.78u 0 10n
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ramp.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+.endc
+
+.end

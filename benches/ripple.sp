@@ -1,0 +1,25 @@
+* cavrange ripple bench: supply ripple at gain 32
+*******************************************************************************
+* ripple.sp
+* Whole circuit, zero input, 10 mV at 312.5 kHz on vdda
+*******************************************************************************
+
+.include harness.spice
+
+.param rst_release=600n
+vstim vd 0 dc 0
+vsup  vdda 0 dc {vdd} sin({vdd} 10m 312.5k)
+
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 num_threads=1
+.tran 1n 14.03u 0 10n
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ripple.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+.endc
+
+.end

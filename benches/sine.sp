@@ -1,0 +1,25 @@
+* cavrange sine bench: 0.98 FS sine near 1.8 MHz
+*******************************************************************************
+* sine.sp
+* Whole circuit, sine straddling the window edges
+*******************************************************************************
+
+.include harness.spice
+.include stimulus/sine.spice
+
+.param rst_release=600n
+vsup vdda 0 dc {vdd}
+
+.options reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
+.tran 1n 16.78u 0 10n
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sine.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
+.endc
+
+.end

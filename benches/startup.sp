@@ -1,0 +1,24 @@
+* cavrange startup bench: supply ramp with clocks running
+*******************************************************************************
+* startup.sp
+* Whole circuit, vdda ramps in 1 us, 60 cycles
+*******************************************************************************
+
+.include harness.spice
+.include stimulus/startup.spice
+
+vsup vdda 0 pwl(0 0 1u {vdd})
+
+.options reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
+.tran 1n 15u 0 10n
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+.endc
+
+.end

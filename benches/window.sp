@@ -1,0 +1,151 @@
+* cavrange window bench: effective thresholds and decision timing
+*******************************************************************************
+* window.sp
+* Whole circuit, trip points found by bisection in their stages
+*******************************************************************************
+
+.include harness.spice
+
+* vstim is stepped at each cycle start by the control loop below
+vstim vd 0 dc 0
+vsup  vdda 0 dc {vdd}
+
+.options reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
+.tran 1n 15.3u 0 10n
+.save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Targets, one per cycle in turn: upper and lower trip point of stage 1,
+* stage 2 (stage 1 at gain 1) and stage 3 (stages 1 and 2 at gain 1).
+* Brackets of 25.6 mV about the nominal taps, halved nine times.
+let nominal = vector(6)
+let nominal[0] = 0.078125
+let nominal[1] = -0.078125
+let nominal[2] = 0.1015625
+let nominal[3] = -0.1015625
+let nominal[4] = 0.1953125
+let nominal[5] = -0.1953125
+let low = nominal - 0.0128
+let high = nominal + 0.0128
+let tried = vector(6)
+let warmup = 4
+let rounds = 9
+let period = 250n
+let half = 0.5
+
+* first cycles at zero input while the circuit settles
+let cycle = warmup
+let stop_at = cycle * period
+stop when time > $&stop_at
+run
+
+let last_cycle = warmup + 6 * rounds + 2
+while cycle < last_cycle
+  let last = length(time) - 1
+  let logic = v(vdda)[last] * half
+
+* results: stages 1 and 2 one cycle late, stage 3 two cycles late
+  let earlier = cycle - 1 - warmup
+  if earlier >= 0
+    let target = earlier - 6 * floor(earlier / 6)
+    if target < 4
+      if target < 2
+        let inside = v(xdut.g1)[last] > logic
+      else
+        let inside = v(xdut.g2)[last] > logic
+      end
+      if nominal[target] > 0
+        if inside
+          let low[target] = tried[target]
+        else
+          let high[target] = tried[target]
+        end
+      else
+        if inside
+          let high[target] = tried[target]
+        else
+          let low[target] = tried[target]
+        end
+      end
+    end
+  end
+  let earlier = cycle - 2 - warmup
+  if earlier >= 0
+    let target = earlier - 6 * floor(earlier / 6)
+    if target >= 4
+      let inside = v(xdut.g3)[last] > logic
+      if nominal[target] > 0
+        if inside
+          let low[target] = tried[target]
+        else
+          let high[target] = tried[target]
+        end
+      else
+        if inside
+          let high[target] = tried[target]
+        else
+          let low[target] = tried[target]
+        end
+      end
+    end
+  end
+
+* next level
+  let now = cycle - warmup
+  let level = 0
+  if now < 6 * rounds
+    let target = now - 6 * floor(now / 6)
+    let level = (low[target] + high[target]) * half
+    let tried[target] = level
+  end
+  alter vstim dc = $&level
+  delete all
+  let cycle = cycle + 1
+  let stop_at = cycle * period
+  stop when time > $&stop_at
+  resume
+end
+delete all
+resume
+
+* trip points, mV at the input, and margins to the window edges
+let trip = (low + high) * half * 1000
+let edge_low = vector(6)
+let edge_high = vector(6)
+let edge_low[0] = 15.625
+let edge_low[1] = 15.625
+let edge_high[0] = 125
+let edge_high[1] = 125
+let edge_low[2] = 62.5
+let edge_low[3] = 62.5
+let edge_high[2] = 125
+let edge_high[3] = 125
+let edge_low[4] = 125
+let edge_low[5] = 125
+let edge_high[4] = 250
+let edge_high[5] = 250
+let magnitude = abs(trip)
+let lower_margin = magnitude - edge_low
+let upper_margin = edge_high - magnitude
+let trip_s1_upper_mv = trip[0]
+let trip_s1_lower_mv = trip[1]
+let trip_s2_upper_mv = trip[2]
+let trip_s2_lower_mv = trip[3]
+let trip_s3_upper_mv = trip[4]
+let trip_s3_lower_mv = trip[5]
+let margin_min_mv = vecmin(lower_margin)
+if vecmin(upper_margin) < margin_min_mv
+  let margin_min_mv = vecmin(upper_margin)
+end
+let bracket_mv = vecmax(high - low) * 1000
+print trip_s1_upper_mv trip_s1_lower_mv trip_s2_upper_mv trip_s2_lower_mv trip_s3_upper_mv trip_s3_lower_mv
+print margin_min_mv bracket_mv
+wrdata window.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
+.endc
+
+.end

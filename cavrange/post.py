@@ -1,0 +1,189 @@
+# =============================================================================
+# cavrange/post.py
+# Figures of the whole-circuit benches from their records
+# =============================================================================
+
+"""python3 -m cavrange.post BENCH [FOLDER]: reads FOLDER/BENCH.txt (default
+$SIGNOFF_DIR) and prints the bench's figures as 'name = value'."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import FULL_SCALE, LATENCY, OUTPUT_EDGE, PERIOD, SAMPLE_EDGE, measure, records, stimulus
+
+RIPPLE_FREQUENCY = 312.5e3
+EXPONENT_DELAY = 20e-9
+OUTPUT_LEAD = 0.5e-9
+COLUMNS = ["v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(exp2)", "v(exp1)", "v(exp0)",
+           "v(valid)", "v(vddd)", "v(vdda)", "v(xdut.p1e)"]
+
+
+@dataclass
+class Samples:
+    cycle: np.ndarray
+    level: np.ndarray
+    output: np.ndarray
+    output_time: np.ndarray
+    exponent: np.ndarray
+    valid: np.ndarray
+
+
+def held_samples(record):
+    """Input at each sampling instant, with the held output and exponent of the same sample."""
+    vdd = float(np.median(record["v(vdda)"]))
+    logic = float(np.median(record["v(vddd)"])) / 2
+    instants = records.falling_edges(record, "v(xdut.p1e)", vdd / 2)
+    end = record["time"][-1]
+    rows = []
+    for instant in instants:
+        cycle = int(round((instant - SAMPLE_EDGE) / PERIOD))
+        output_time = (cycle + LATENCY) * PERIOD + OUTPUT_EDGE - OUTPUT_LEAD
+        if output_time + EXPONENT_DELAY + OUTPUT_LEAD > end:
+            continue
+        exponent_time = output_time + OUTPUT_LEAD + EXPONENT_DELAY
+        bits = [records.at(record, f"v(exp{bit})", exponent_time)[0] > logic for bit in range(3)]
+        rows.append((cycle,
+                     records.at(record, "v(vinp)", instant)[0] - records.at(record, "v(vinn)", instant)[0],
+                     records.at(record, "v(voutp)", output_time)[0] - records.at(record, "v(voutn)", output_time)[0],
+                     output_time,
+                     bits[0] + 2 * bits[1] + 4 * bits[2],
+                     records.at(record, "v(valid)", exponent_time)[0] > logic))
+    if not rows:
+        raise records.RecordError("the record holds no complete sample")
+    return Samples(*map(np.array, zip(*rows)))
+
+
+def valid_only(samples):
+    keep = samples.valid.astype(bool)
+    if not keep.any():
+        raise records.RecordError("valid never rose, so no sample can be judged")
+    return Samples(*(field[keep] for field in vars(samples).values()))
+
+
+def function(record):
+    samples = valid_only(held_samples(record))
+    wrong = measure.wrong_samples(samples.level, samples.output, samples.exponent)
+    relative = np.abs(samples.output / 2.0**samples.exponent - samples.level) / np.abs(samples.level)
+    return {"wrong_samples": wrong, "judged_samples": len(samples.level),
+            "worst_relative_error_pct": 100 * float(np.max(relative))}
+
+
+def gain(record):
+    samples = valid_only(held_samples(record))
+    by_cycle = dict(zip(samples.cycle.tolist(), range(len(samples.cycle))))
+    _, first = stimulus.gain_levels()
+    errors = {}
+    for label, exponent, _ in stimulus.GAIN_PLAN:
+        pair = [by_cycle.get(first[label]), by_cycle.get(first[label] + stimulus.GAIN_PAIR_SPACING)]
+        if None in pair:
+            raise records.RecordError(f"the gain record lacks the samples of segment {label}")
+        chosen = [int(samples.exponent[index]) for index in pair]
+        if chosen != [exponent, exponent]:
+            raise measure.MeasureError(f"segment {label} took exponents {chosen}, not {exponent}, so its slope is not that segment's")
+        errors[label] = measure.segment_gain_error_pct(*((samples.level[index], samples.output[index]) for index in pair), exponent)
+    figures = {f"signed_{label}_pct": value for label, value in errors.items()}
+    for exponent in range(6):
+        labels = [label for label, chosen, _ in stimulus.GAIN_PLAN if chosen == exponent]
+        value, _ = measure.worst([errors[label] for label in labels])
+        figures[f"error_e{exponent}_pct"] = abs(value)
+    return figures
+
+
+def range_figures(record):
+    samples = valid_only(held_samples(record))
+    return {"peak_output_pct_fs": measure.peak_output_pct(samples.output),
+            "exponent_shortfall": measure.exponent_shortfall(samples.level, samples.exponent),
+            "judged_samples": len(samples.level)}
+
+
+def ripple(record):
+    samples = valid_only(held_samples(record))
+    referred = samples.output / 2.0**samples.exponent
+    amplitude, _, offset = measure.sine_fit(samples.output_time, referred, RIPPLE_FREQUENCY)
+    return {"input_uvpk": 1e6 * amplitude, "input_offset_mv": 1e3 * offset,
+            "lowest_exponent": int(samples.exponent.min())}
+
+
+def startup(record, supply_final):
+    """Time from the supply reaching 90% until the stage outputs hold their common mode and the output is right."""
+    time = record["time"]
+    ramp_done = time[np.argmax(record["v(vdda)"] >= 0.9 * supply_final)]
+    samples = held_samples(record)
+    common = {}
+    for stage, edge, positive, negative in (("1", OUTPUT_EDGE, "v(xdut.o1p)", "v(xdut.o1n)"),
+                                            ("2", SAMPLE_EDGE, "v(xdut.o2p)", "v(xdut.o2n)"),
+                                            ("3", OUTPUT_EDGE, "v(voutp)", "v(voutn)")):
+        cycles = np.arange(1, int(time[-1] / PERIOD))
+        moments = cycles * PERIOD + edge - OUTPUT_LEAD
+        level = (records.at(record, positive, moments) + records.at(record, negative, moments)) / 2
+        common[stage] = (moments, level)
+    last = time[-1] - 2e-6
+    settled_at = ramp_done
+    drift = 0.0
+    for moments, level in common.values():
+        tail = level[moments >= last]
+        if len(tail) < 2:
+            raise records.RecordError("the startup record is too short for a final value")
+        drift = max(drift, float(np.ptp(tail)))
+        final = float(np.mean(tail))
+        outside = np.nonzero(np.abs(level - final) > 20e-3)[0]
+        if len(outside):
+            settled_at = max(settled_at, moments[outside[-1]])
+    right = [measure.wrong_samples([level], [output], [exponent]) == 0
+             for level, output, exponent in zip(samples.level, samples.output, samples.exponent)]
+    wrong = np.nonzero(~np.array(right))[0]
+    if len(wrong):
+        settled_at = max(settled_at, samples.output_time[wrong[-1]])
+    settle = settled_at - ramp_done
+    if drift > 2e-3:
+        settle = time[-1] - ramp_done
+    return {"settle_us": 1e6 * settle, "final_drift_mv": 1e3 * drift}
+
+
+def window(record):
+    """Decision arrival against the edge that registers it, for every decision that changed."""
+    vdd = float(np.median(record["v(vdda)"]))
+    delays, margins = [], []
+    for decision, strobe, register_edge in (("g1", "s1", OUTPUT_EDGE), ("g2", "s2", SAMPLE_EDGE), ("g3", "s1", OUTPUT_EDGE)):
+        strobes = records.rising_edges(record, f"v(xdut.{strobe})", vdd / 2)
+        changes = np.sort(np.concatenate([records.rising_edges(record, f"v(xdut.{decision})", vdd / 2),
+                                          records.falling_edges(record, f"v(xdut.{decision})", vdd / 2)]))
+        for change in changes:
+            before = strobes[strobes <= change]
+            if not len(before):
+                continue
+            delays.append(change - before[-1])
+            cycle = np.floor((before[-1] - register_edge) / PERIOD) + 1
+            margins.append(cycle * PERIOD + register_edge - change)
+    if not delays:
+        raise records.RecordError("no decision changed during the window bench")
+    return {"decision_delay_max_ns": 1e9 * max(delays), "register_margin_ns": 1e9 * min(margins),
+            "decisions_timed": len(delays)}
+
+
+BENCHES = {"function": function, "gain": gain, "ramp": range_figures, "sine": range_figures, "ripple": ripple, "window": window}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in (*BENCHES, "startup"):
+        raise SystemExit(f"usage: python3 -m cavrange.post {{{'|'.join([*BENCHES, 'startup'])}}} [FOLDER]")
+    bench = argv[1]
+    folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+    extra = {"startup": ["v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)"],
+             "window": ["v(xdut.g1)", "v(xdut.g2)", "v(xdut.g3)", "v(xdut.s1)", "v(xdut.s2)"]}
+    wanted = COLUMNS + extra.get(bench, [])
+    record = records.read(folder / f"{bench}.txt", wanted)
+    if bench == "startup":
+        figures = startup(record, float(os.environ.get("SIGNOFF_VDD", np.max(record["v(vdda)"]))))
+    else:
+        figures = BENCHES[bench](record)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

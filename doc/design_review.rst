@@ -1,0 +1,108 @@
+.. ============================================================================
+.. design_review.rst
+.. Findings of the plan review and their coverage
+.. ============================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before design by readers who had only the specification
+and the plan. The table below keeps each finding with its failing case, its
+severity, the fix taken and the run or test that covers it. Where the covering
+run does not exist yet, or still fails, the finding is open and its row stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain two-stage Miller OTA reaches 55 to 61 dB with the kit's NMOS
+       Early voltage, so the finite-gain error alone is 1.09% at gain 32.
+     - high
+     - Cascoded first stage, Miller second stage, summing node at vsum
+       (about 0.3 V), A0 target 74 dB.
+     - Open-loop AC of ota1 to ota3 (block decks of the OTA design), the gain
+       rows. Open: the corner sweep of A0 at the swing edges is not a bench yet.
+   * - R2
+     - A signal pair at the input common mode against a reference pair at vcm
+       moves the stage 1 trip point from 93.75 to 154.5 mV at ss_cold.
+     - high
+     - Each comparator has its own capacitor pair that is switched from the
+       input onto the ladder taps, so one StrongARM pair sees vin - T at the
+       common mode of its reset level.
+     - Comparator block deck (trip point against input common mode). Open: the
+       function and ramp benches at vcm - 50 mV are not run yet.
+   * - R3
+     - A current-fed ladder and unbudgeted OTA offsets let T2 fall to 67 mV
+       at ff_hot and T1 reach 125.3 mV at ss_hot.
+     - high
+     - Ladder of 128 equal rppd units between vrefp and vrefn, windows and
+       thresholds from the Python budget (78.1, 101.6, 195.3 mV).
+     - The window bench (row ``window_margin``), at every corner.
+   * - R4
+     - A coarse ramp and a coherent sine could not see a stage 1 overflow.
+     - high
+     - Staircase with 0.1, 0.3, 1 and 3 mV steps on both sides of every
+       segment edge, and a sine chosen to straddle 125, 31.25 and 15.625 mV.
+     - Rows ``ramp_peak``, ``ramp_exponent``, ``sine_peak``,
+       ``sine_exponent``. The planted wrong-tap fault is not built yet.
+   * - R5
+     - A decision resolving at its register edge gave gain 16 with exp 2.
+     - medium
+     - Every decision is registered half a period after its strobe, exp and
+       valid change on the falling edge of phi2.
+     - The window bench prints decision arrival against the register edge.
+       Inputs within 10 uV of a trip point are not reached by its bisection
+       (50 uV final bracket), so this part stays open.
+   * - R6
+     - Function levels at 0.75 FS/2^e sat on the nominal thresholds.
+     - medium
+     - Levels at 0.625 FS/2^e, both signs.
+     - Row ``function_tt``. Note that 78.1 mV equals T1, where either
+       decision of stage 1 gives exponent 2 and the same output.
+   * - R7
+     - The gain bench ran without supply disturbance.
+     - medium
+     - 10 mV at 312.5 kHz on vdda during the gain bench, each pair 64 cycles
+       apart.
+     - Rows ``gain_e0`` to ``gain_e5``.
+   * - R8
+     - 100 uV against 10 mV is exactly 40 dB, with no margin.
+     - medium
+     - Rejection targets of 46 dB (row) and 51 dB (stretch) in the budget.
+     - Row ``ripple``. The per-OTA supply-to-output run is not built yet.
+   * - R9
+     - The CPU estimate was a floor.
+     - medium
+     - Points per cycle of the first whole-circuit run are recorded, tight
+       tolerances only in the gain bench.
+     - The tt records listed in the datasheet, section 5.
+   * - R10
+     - A 24-cycle start-up bench read 4.27 us for a loop that settled at
+       6.44 us.
+     - medium
+     - 60 cycles, final value from the last 2 us, drift of 2 mV at most.
+     - Row ``startup``.
+   * - Note
+     - A 2/4 um transmission gate is 32 kOhm at ss_cold mid-rail.
+     - medium
+     - Switches sized for a time constant of about 3 ns at ss_cold.
+     - The function row at ss_cold.
+   * - C1
+     - The comparator capacitors reach the ladder taps at the sampling
+       instant, so a strobe within 0.3 ns of it may decide on half of
+       vin - T, which doubles the effective offset.
+     - high
+     - The strobe rises about 1 ns after the early phase falls, and the
+       0.3 ns limit applies to the skew between the comparator's and the
+       stage's sampling instants, which share one early-phase net.
+     - The window bench at ss_cold.

@@ -1,0 +1,50 @@
+# =============================================================================
+# tests/synthetic.py
+# Synthetic whole-circuit records of known behaviour
+# =============================================================================
+
+import numpy as np
+
+from cavrange import PERIOD, measure
+
+STEP = 0.5e-9
+VDD = 1.2
+COMMON = 0.6
+
+
+def ideal_vga(level, gain_error=0.0, sign=1.0, offset=0.0):
+    exponent = measure.ideal_exponent(level)
+    return sign * (level * 2**exponent * (1 + gain_error) + offset), exponent
+
+
+def write_record(path, levels, response=ideal_vga, valid_from=2):
+    """A record as the benches write it: inputs per cycle, held outputs and exponents one cycle later."""
+    cycles = len(levels) + 2
+    time = np.arange(0, cycles * PERIOD, STEP)
+    cycle = np.minimum((time // PERIOD).astype(int), cycles - 1)
+    phase = time - cycle * PERIOD
+    level = np.array([levels[min(n, len(levels) - 1)] for n in cycle])
+    early = np.clip((123e-9 - phase) / 1e-9, 0, 1) * (phase > 3e-9) * VDD
+    amplified = np.where(phase >= 130e-9, cycle - 1, -1)
+    registered = cycle - 1 - (phase < 248e-9)
+    outputs, exponents, valid = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    for index, (sample, flag) in enumerate(zip(amplified, registered)):
+        if 0 <= sample < len(levels):
+            outputs[index] = response(levels[sample])[0]
+        if 0 <= flag < len(levels):
+            exponents[index] = response(levels[flag])[1]
+            valid[index] = VDD * (flag >= valid_from)
+    columns = {
+        "time": time,
+        "v(vinp)": COMMON + level / 2, "v(vinn)": COMMON - level / 2,
+        "v(voutp)": COMMON + outputs / 2, "v(voutn)": COMMON - outputs / 2,
+        "v(exp2)": VDD * ((exponents.astype(int) >> 2) & 1), "v(exp1)": VDD * ((exponents.astype(int) >> 1) & 1),
+        "v(exp0)": VDD * (exponents.astype(int) & 1), "v(valid)": valid,
+        "v(vddd)": np.full_like(time, VDD), "v(vdda)": np.full_like(time, VDD), "v(xdut.p1e)": early,
+    }
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, table, fmt="%.9e")
+    return path
