@@ -41,6 +41,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff

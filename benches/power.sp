@@ -9,17 +9,12 @@
 vstim vd 0 sin(0 0.25 312.5k)
 vsup  vdda 0 dc {vdd}
 
-.options reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
+.options method=gear itl4=40 reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
 .tran 1n 3u 0 10n
 .save i(vsup) v(voutp) v(voutn)
 
 * cycles 2 to 11, the bias current of the bench included
 .meas tran supply_current avg i(vsup) from=500n to=3u
 .meas tran vdda_mw param='-supply_current*vdd*1e3'
-
-.control
-set num_threads=1
-run
-.endc
 
 .end

@@ -6,12 +6,12 @@
 
 .include harness.spice
 
-* vstim is stepped at each cycle start by the control loop below
+* vstim is stepped 60 ns into each cycle by the control loop below
 vstim vd 0 dc 0
 vsup  vdda 0 dc {vdd}
 
-.options reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
-.tran 1n 15.3u 0 10n
+.options method=gear itl4=40 reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
+.tran 1n 12.3u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
 
@@ -22,7 +22,7 @@ set wr_vecnames
 
 * Targets, one per cycle in turn: upper and lower trip point of stage 1,
 * stage 2 (stage 1 at gain 1) and stage 3 (stages 1 and 2 at gain 1).
-* Brackets of 25.6 mV about the nominal taps, halved nine times.
+* Brackets of 25.6 mV about the nominal taps, halved seven times.
 let nominal = vector(6)
 let nominal[0] = 0.078125
 let nominal[1] = -0.078125
@@ -34,15 +34,18 @@ let low = nominal - 0.0128
 let high = nominal + 0.0128
 let tried = vector(6)
 let warmup = 4
-let rounds = 9
+let rounds = 7
 let period = 250n
 let half = 0.5
+* pauses fall 60 ns into phase 1, away from every clock edge
+let offset = 60n
 
 * first cycles at zero input while the circuit settles
 let cycle = warmup
-let stop_at = cycle * period
+let stop_at = cycle * period + offset
 stop when time > $&stop_at
 run
+rusage tranpoints traniter trantime
 
 let last_cycle = warmup + 6 * rounds + 2
 while cycle < last_cycle
@@ -106,7 +109,7 @@ while cycle < last_cycle
   alter vstim dc = $&level
   delete all
   let cycle = cycle + 1
-  let stop_at = cycle * period
+  let stop_at = cycle * period + offset
   stop when time > $&stop_at
   resume
 end

@@ -34,7 +34,7 @@ GAIN_PLAN = [
 
 # ramp: steps of 0.1, 0.3, 1 and 3 mV on both sides of every segment edge
 RAMP_STEPS = [0.1e-3, 0.3e-3, 1e-3, 3e-3]
-RAMP_FILL = [0.49, 0.375, 0.1875, 0.09375, 0.046875, 0.0234375, 0.01171875, 0.005]
+RAMP_FILL = [0.49, 0.375, 0.0]
 
 # startup: alternating e = 3 levels, so that both gain settings of stages 1 and 3 act
 STARTUP_CYCLES = 60

@@ -1,0 +1,74 @@
+# cavrange
+
+cavrange is a floating-point range extender for the readout chain of a
+high-dynamic-range sensor in IHP SG13G2. Three switched-capacitor stages form a
+pipelined variable-gain amplifier at 4 MS/s. Each stage compares its own input
+with a window and takes its high gain when the input lies inside it, so every
+sample leaves with one of six binary gains (1 to 32), a 3-bit exponent and a
+held differential output for the chip's 8-bit mantissa converter. The circuit
+is hand-written SPICE on sg13_lv devices, cap_cmim and rppd at 1.2 V, and the
+exponent assembly is SystemVerilog.
+
+```
+ vinp/vinn ──► STAGE 1 ──► STAGE 2 ──► STAGE 3 ──► voutp/voutn (1 pF each side)
+  1 kOhm       x1 | x4      x1 | x4      x1 | x2
+               window T1    window T2    window T3
+                 │ g1          │ g2         │ g3
+                 └───────────► EXPONENT ASSEMBLY (SystemVerilog) ──► exp[2:0], valid
+ phi1/phi2 ──► CLOCKGEN ──► phases, strobes       ibias ──► BIAS ──► OTAs, vsum
+ vrefp/vrefn ──► THRESHOLDS (rppd ladder) ──► T1, T2, T3 taps, vcm
+```
+
+## 1. Results
+
+The table below gives each figure with the run that made it. Every figure
+comes from the schematic (transistor-level SPICE of every block, estimated
+wire loads, the exponent RTL in Icarus through d_cosim). No layout exists yet.
+RESULTS_TABLE
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The run of
+this revision ends with SIGNOFF OPEN: the rows and parts listed in
+`signoff/pending` are not met or not built yet, each with its reason.
+
+## 2. Set-up and use
+
+The project needs the tools of the machine image it was built on: ngspice 45
+with its d_cosim and Icarus shim, Icarus Verilog, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command (read
+`signoff help`). Python packages come from `requirements.txt`.
+
+| command | what it does |
+|---|---|
+| `make sim` | installs the Python packages, compiles the RTL, runs the whole circuit at tt and prints each sample's input, exponent and held output |
+| `make test` | runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make budget` | prints the error, noise, window and power budgets and the thresholds |
+| `make tables` | writes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos to `build/tables` |
+| `make stimulus` | writes the generated input sequences in `benches/stimulus` |
+
+## 3. Interface
+
+The top cell `cavrange` (spice/cavrange.spice) has the ports below.
+
+| port | direction | description |
+|---|---|---|
+| vinp, vinn | in | input, 0.5 V peak differential full scale, common mode vcm |
+| voutp, voutn | out | held output, valid at the falling edge of phi2 |
+| exp2, exp1, exp0, valid | out | exponent e = 2 g1 + 2 g2 + g3 and valid flag, on vddd |
+| phi1, phi2 | in | two-phase non-overlapping clock, 4 MHz, 5 ns gaps |
+| rst_n | in | reset of the exponent assembly |
+| ibias | in | 10 uA bias current |
+| vrefp, vrefn | in | mantissa reference, vrefp - vrefn = 0.5 V about vdda/2 |
+| vcm | out | common-mode reference, the decoupled centre tap of the ladder |
+| vdda, vssa, vddd, vssd | supply | analog and digital supplies |
+
+## 4. Files
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a block, and the parent levels stage1 to stage3 and cavrange |
+| rtl/ | exponent assembly |
+| benches/ | ngspice decks of the sign-off benches and their generated stimulus |
+| cavrange/ | budget, gm/ID tables, stimulus generator and the measurement code the benches call |
+| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
+| doc/ | design review table and design failures |
+| tests/ | unit tests of the measurement code, with their cases |
