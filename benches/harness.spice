@@ -4,6 +4,7 @@
 *******************************************************************************
 
 .include ../spice/cavrange.spice
+.include comb.spice
 
 * defaults for a run by hand, signoff sets its own
 .param vdd=1.2 vddd=1.2

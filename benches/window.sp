@@ -10,31 +10,59 @@
 vstim vd 0 dc 0
 vsup  vdda 0 dc {vdd}
 
-.options method=gear itl4=40 reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 num_threads=1
-.tran 1n 12.3u 0 10n
+.options method=gear itl4=40 reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 rshunt=1e12 num_threads=1
+.tran 1n 13.8u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
 
 .control
-set num_threads=1
+set rshunt=1e12 num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * Targets, one per cycle in turn: upper and lower trip point of stage 1,
-* stage 2 (stage 1 at gain 1) and stage 3 (stages 1 and 2 at gain 1).
-* Brackets of 25.6 mV about the nominal taps, halved seven times.
-let nominal = vector(6)
-let nominal[0] = 0.078125
-let nominal[1] = -0.078125
-let nominal[2] = 0.1015625
-let nominal[3] = -0.1015625
-let nominal[4] = 0.1953125
-let nominal[5] = -0.1953125
-let low = nominal - 0.0128
-let high = nominal + 0.0128
+* stage 2 (stage 1 at gain 1) and stage 3 (stages 1 and 2 at gain 1). Each
+* bracket is its window widened by 5 mV on both sides, so that a trip point
+* outside the window ends outside it, and is halved eight times (0.5 mV).
+let edge_low = vector(6)
+let edge_high = vector(6)
+let edge_low[0] = 15.625e-3
+let edge_low[1] = 15.625e-3
+let edge_high[0] = 125e-3
+let edge_high[1] = 125e-3
+let edge_low[2] = 62.5e-3
+let edge_low[3] = 62.5e-3
+let edge_high[2] = 125e-3
+let edge_high[3] = 125e-3
+let edge_low[4] = 125e-3
+let edge_low[5] = 125e-3
+let edge_high[4] = 250e-3
+let edge_high[5] = 250e-3
+let sign = vector(6)
+let sign[0] = 1
+let sign[1] = -1
+let sign[2] = 1
+let sign[3] = -1
+let sign[4] = 1
+let sign[5] = -1
+let nominal = sign
+let low = vector(6)
+let high = vector(6)
+let low[0] = edge_low[0] - 5e-3
+let high[0] = edge_high[0] + 5e-3
+let low[1] = -edge_high[1] - 5e-3
+let high[1] = -edge_low[1] + 5e-3
+let low[2] = edge_low[2] - 5e-3
+let high[2] = edge_high[2] + 5e-3
+let low[3] = -edge_high[3] - 5e-3
+let high[3] = -edge_low[3] + 5e-3
+let low[4] = edge_low[4] - 5e-3
+let high[4] = edge_high[4] + 5e-3
+let low[5] = -edge_high[5] - 5e-3
+let high[5] = -edge_low[5] + 5e-3
 let tried = vector(6)
 let warmup = 4
-let rounds = 7
+let rounds = 8
 let period = 250n
 let half = 0.5
 * pauses fall 60 ns into phase 1, away from every clock edge
@@ -45,7 +73,6 @@ let cycle = warmup
 let stop_at = cycle * period + offset
 stop when time > $&stop_at
 run
-rusage tranpoints traniter trantime
 
 let last_cycle = warmup + 6 * rounds + 2
 while cycle < last_cycle
@@ -115,26 +142,13 @@ while cycle < last_cycle
 end
 delete all
 resume
+rusage tranpoints traniter trantime
 
 * trip points, mV at the input, and margins to the window edges
 let trip = (low + high) * half * 1000
-let edge_low = vector(6)
-let edge_high = vector(6)
-let edge_low[0] = 15.625
-let edge_low[1] = 15.625
-let edge_high[0] = 125
-let edge_high[1] = 125
-let edge_low[2] = 62.5
-let edge_low[3] = 62.5
-let edge_high[2] = 125
-let edge_high[3] = 125
-let edge_low[4] = 125
-let edge_low[5] = 125
-let edge_high[4] = 250
-let edge_high[5] = 250
 let magnitude = abs(trip)
-let lower_margin = magnitude - edge_low
-let upper_margin = edge_high - magnitude
+let lower_margin = magnitude - edge_low*1000
+let upper_margin = edge_high*1000 - magnitude
 let trip_s1_upper_mv = trip[0]
 let trip_s1_lower_mv = trip[1]
 let trip_s2_upper_mv = trip[2]

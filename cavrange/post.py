@@ -18,6 +18,8 @@ from . import FULL_SCALE, LATENCY, OUTPUT_EDGE, PERIOD, SAMPLE_EDGE, measure, re
 RIPPLE_FREQUENCY = 312.5e3
 EXPONENT_DELAY = 20e-9
 OUTPUT_LEAD = 0.5e-9
+STROBE_LEAD = 1e-9
+INPUT_LEAD = 0.5e-9   # the input pins carry the switches' kick at the sampling instant itself    # a decision can cross mid-rail before its strobe does
 COLUMNS = ["v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(exp2)", "v(exp1)", "v(exp0)",
            "v(valid)", "v(vddd)", "v(vdda)", "v(xdut.p1e)"]
 
@@ -47,7 +49,7 @@ def held_samples(record):
         exponent_time = output_time + OUTPUT_LEAD + EXPONENT_DELAY
         bits = [records.at(record, f"v(exp{bit})", exponent_time)[0] > logic for bit in range(3)]
         rows.append((cycle,
-                     records.at(record, "v(vinp)", instant)[0] - records.at(record, "v(vinn)", instant)[0],
+                     records.at(record, "v(vinp)", instant - INPUT_LEAD)[0] - records.at(record, "v(vinn)", instant - INPUT_LEAD)[0],
                      records.at(record, "v(voutp)", output_time)[0] - records.at(record, "v(voutn)", output_time)[0],
                      output_time,
                      bits[0] + 2 * bits[1] + 4 * bits[2],
@@ -153,7 +155,7 @@ def window(record):
         changes = np.sort(np.concatenate([records.rising_edges(record, f"v(xdut.{decision})", vdd / 2),
                                           records.falling_edges(record, f"v(xdut.{decision})", vdd / 2)]))
         for change in changes:
-            before = strobes[strobes <= change]
+            before = strobes[strobes <= change + STROBE_LEAD]
             if not len(before):
                 continue
             delays.append(change - before[-1])

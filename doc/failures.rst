@@ -34,7 +34,31 @@ probes), so the threshold error at the strobe stays open.
 at tt the stage 1 upper comparator resolved +156 mV against a 75 mV threshold to
 the side of the previous sample (-312 mV), with -58 mV of the right sign on its
 top plates at the strobe. The block alone had passed a preset-latch test with
-1 mV. See the second comparator entry below for the cause and the fix.
+1 mV. The cause was numerical. The benches had set chgtol to 1e-12, so ngspice
+stepped 0.3 to 0.5 ns across a regeneration that takes 20 to 50 ps and left the
+StrongARM at its balance point, where the output latch kept its old state. A
+standalone pair gave 6 wrong decisions in 18 with those options and none with
+tight ones, and the whole circuit none with chgtol 1e-13, at 1.8 times the
+iterations. The benches now include a comb of bench-only pulse sources whose
+edges are breakpoints every 0.1 ns from 0.5 to 4.9 ns after each clock edge,
+which keeps the strobe windows finely stepped at chgtol 1e-12 (9.7 s of CPU a
+cycle against 14.7 s with chgtol 1e-13, both right on the function sequence).
+The comparator was also rebuilt with 33 transistors in place of 55, with
+isolating inverters ahead of its output latch, because the latch gates had
+loaded the StrongARM outputs differently in each held state.
+
+**Operating point at ss_cold.** The whole circuit found no operating point at
+ss_cold: gmin stepping, source stepping and the transient fallback all failed.
+The OTA common-mode control nodes and the comparator top plates connect to the
+rest of the circuit only through capacitors. With rshunt = 1e12 in every bench
+the dynamic gmin stepping converges. The shunt discharges a 100 fF top plate with
+a 0.1 s time constant, far beyond a 250 ns cycle.
+
+**Input read at the sampling instant itself.** The first function run at tt
+counted a gain-32 sample 2.2% off. The input pins carry a kick of about 1.5%
+from the sampling switches at the very instant the early phase falls, and the
+measurement read the input there. The input is now read 0.5 ns before the
+sampling instant, where the pins hold the source level.
 
 **Whole-circuit simulation cost.** A first tt run took about 30 s of CPU for
 each 250 ns cycle: 715 PSP transistors at 6 to 7 Newton iterations for each
