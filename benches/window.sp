@@ -6,12 +6,12 @@
 
 .include harness.spice
 
-* vstim is stepped 60 ns into each cycle by the control loop below
+* vstim is stepped 240 ns into each cycle by the control loop below
 vstim vd 0 dc 0
 vsup  vdda 0 dc {vdd}
 
-.options method=gear itl4=40 reltol=1e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-12 rshunt=1e12 num_threads=1
-.tran 1n 13.8u 0 10n
+.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-12 rshunt=1e12 num_threads=1
+.tran 1n 12.3u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
 
@@ -23,7 +23,7 @@ set wr_vecnames
 * Targets, one per cycle in turn: upper and lower trip point of stage 1,
 * stage 2 (stage 1 at gain 1) and stage 3 (stages 1 and 2 at gain 1). Each
 * bracket is its window widened by 5 mV on both sides, so that a trip point
-* outside the window ends outside it, and is halved eight times (0.5 mV).
+* outside the window ends outside it, and is halved seven times (1 mV).
 let edge_low = vector(6)
 let edge_high = vector(6)
 let edge_low[0] = 15.625e-3
@@ -62,33 +62,77 @@ let low[5] = -edge_high[5] - 5e-3
 let high[5] = -edge_low[5] + 5e-3
 let tried = vector(6)
 let warmup = 4
-let rounds = 8
+let rounds = 7
 let period = 250n
 let half = 0.5
-* pauses fall 60 ns into phase 1, away from every clock edge
-let offset = 60n
 
-* first cycles at zero input while the circuit settles
-let cycle = warmup
-let stop_at = cycle * period + offset
+* Two pauses a cycle, away from the clock edges. At 115 ns the stage 2 decision
+* on the previous level is held, at 240 ns those of stage 1 on this level and of
+* stage 3 on the previous one. The next level is applied at 240 ns, 130 ns
+* ahead of its sampling instant.
+let early = 115n
+let late = 240n
+let last_cycle = warmup + 6 * rounds + 1
+let cycle = warmup - 1
+let stop_at = cycle * period + late
 stop when time > $&stop_at
 run
 
-let last_cycle = warmup + 6 * rounds + 2
 while cycle < last_cycle
+* next level
+  let next = cycle + 1 - warmup
+  let level = 0
+  if next >= 0
+    if next < 6 * rounds
+      let target = next - 6 * floor(next / 6)
+      let level = (low[target] + high[target]) * half
+      let tried[target] = level
+    end
+  end
+  alter vstim dc = $&level
+  delete all
+  let cycle = cycle + 1
+  let stop_at = cycle * period + early
+  stop when time > $&stop_at
+  resume
+
+* stage 2 on the previous level
   let last = length(time) - 1
   let logic = v(vdda)[last] * half
-
-* results: stages 1 and 2 one cycle late, stage 3 two cycles late
   let earlier = cycle - 1 - warmup
   if earlier >= 0
     let target = earlier - 6 * floor(earlier / 6)
-    if target < 4
-      if target < 2
-        let inside = v(xdut.g1)[last] > logic
-      else
+    if target >= 2
+      if target < 4
         let inside = v(xdut.g2)[last] > logic
+        if nominal[target] > 0
+          if inside
+            let low[target] = tried[target]
+          else
+            let high[target] = tried[target]
+          end
+        else
+          if inside
+            let high[target] = tried[target]
+          else
+            let low[target] = tried[target]
+          end
+        end
       end
+    end
+  end
+  delete all
+  let stop_at = cycle * period + late
+  stop when time > $&stop_at
+  resume
+
+* stage 1 on this level, stage 3 on the previous one
+  let last = length(time) - 1
+  let now = cycle - warmup
+  if now >= 0
+    let target = now - 6 * floor(now / 6)
+    if target < 2
+      let inside = v(xdut.g1)[last] > logic
       if nominal[target] > 0
         if inside
           let low[target] = tried[target]
@@ -104,7 +148,6 @@ while cycle < last_cycle
       end
     end
   end
-  let earlier = cycle - 2 - warmup
   if earlier >= 0
     let target = earlier - 6 * floor(earlier / 6)
     if target >= 4
@@ -124,21 +167,6 @@ while cycle < last_cycle
       end
     end
   end
-
-* next level
-  let now = cycle - warmup
-  let level = 0
-  if now < 6 * rounds
-    let target = now - 6 * floor(now / 6)
-    let level = (low[target] + high[target]) * half
-    let tried[target] = level
-  end
-  alter vstim dc = $&level
-  delete all
-  let cycle = cycle + 1
-  let stop_at = cycle * period + offset
-  stop when time > $&stop_at
-  resume
 end
 delete all
 resume

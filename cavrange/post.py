@@ -75,23 +75,28 @@ def function(record):
 
 
 def gain(record):
+    """Segment errors from each pair of opposite levels.
+
+    A pair whose samples did not both take their segment's exponent gives no
+    slope for that segment, and its error is printed as nan."""
     samples = valid_only(held_samples(record))
     by_cycle = dict(zip(samples.cycle.tolist(), range(len(samples.cycle))))
     _, first = stimulus.gain_levels()
-    errors = {}
+    errors, figures = {}, {}
     for label, exponent, _ in stimulus.GAIN_PLAN:
         pair = [by_cycle.get(first[label]), by_cycle.get(first[label] + stimulus.GAIN_PAIR_SPACING)]
         if None in pair:
             raise records.RecordError(f"the gain record lacks the samples of segment {label}")
         chosen = [int(samples.exponent[index]) for index in pair]
+        figures[f"exponents_{label}"] = 10 * chosen[0] + chosen[1]
         if chosen != [exponent, exponent]:
-            raise measure.MeasureError(f"segment {label} took exponents {chosen}, not {exponent}, so its slope is not that segment's")
+            errors[label] = float("nan")
+            continue
         errors[label] = measure.segment_gain_error_pct(*((samples.level[index], samples.output[index]) for index in pair), exponent)
-    figures = {f"signed_{label}_pct": value for label, value in errors.items()}
+        figures[f"signed_{label}_pct"] = errors[label]
     for exponent in range(6):
-        labels = [label for label, chosen, _ in stimulus.GAIN_PLAN if chosen == exponent]
-        value, _ = measure.worst([errors[label] for label in labels])
-        figures[f"error_e{exponent}_pct"] = abs(value)
+        values = [errors[label] for label, chosen, _ in stimulus.GAIN_PLAN if chosen == exponent]
+        figures[f"error_e{exponent}_pct"] = float("nan") if any(np.isnan(values)) else abs(measure.worst(values)[0])
     return figures
 
 

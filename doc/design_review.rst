@@ -85,7 +85,11 @@ run does not exist yet, or still fails, the finding is open and its row stands i
      - medium
      - Points per cycle of the first whole-circuit run are recorded, tight
        tolerances only in the gain bench.
-     - The tt records listed in the datasheet, section 5.
+     - Open. The tt runs cost 9 to 13 s of CPU a cycle (datasheet, section
+       5), three to four times the plan, and the gain bench could not keep
+       reltol 1e-4. Records were shortened (sine 50, ripple 20, window 48
+       cycles), and a whole ``signoff run`` still takes about 12 CPU hours
+       against 4.
    * - R10
      - A 24-cycle start-up bench read 4.27 us for a loop that settled at
        6.44 us.
@@ -105,4 +109,8 @@ run does not exist yet, or still fails, the finding is open and its row stands i
      - The strobe rises about 1 ns after the early phase falls, and the
        0.3 ns limit applies to the skew between the comparator's and the
        stage's sampling instants, which share one early-phase net.
-     - The window bench at ss_cold.
+     - The window bench at every corner (row ``window_margin``). The
+       comparator's own top-plate switch opens on the stage's early-phase net,
+       and the strobe rises 0.96 ns (tt) to 1.56 ns (ss_hot) after it. The
+       ladder taps are still 1 to 4 mV short of their value at the strobe, a
+       shrink of the window that the bench measures.

@@ -74,3 +74,13 @@ def test_garbled_record_fails():
 def test_record_without_a_column_fails():
     with pytest.raises(records.RecordError, match="lacks"):
         records.read(CASES / "short_record.txt", post.COLUMNS)
+
+
+def test_pair_in_another_segment_gives_no_value(tmp_path):
+    def stage_two_declines(level):
+        output, exponent = ideal_vga(level)
+        return (output / 2, exponent - 1) if exponent == 4 else (output, exponent)
+    figures = gain_figures(tmp_path / "gain.txt", stage_two_declines)
+    assert figures["error_e4_pct"] != figures["error_e4_pct"]
+    assert figures["exponents_e4"] == 33
+    assert figures["error_e5_pct"] < 1e-3

@@ -1,0 +1,92 @@
+.. ============================================================================
+.. datasheet.rst
+.. cavrange range extender datasheet
+.. ============================================================================
+
+cavrange datasheet
+==================
+
+1. Design
+---------
+
+cavrange is a three-stage switched-capacitor pipelined variable-gain amplifier
+at 4 MS/s in IHP SG13G2. Each stage is a flip-around network around a fully
+differential two-stage Miller OTA. On its sampling phase both capacitors track
+the stage input with bottom-plate sampling, the top plates held at vsum (about
+0.3 V). On its amplify phase the feedback capacitor flips to the OTA output and
+the sampling capacitor goes to vcm for the high gain or to the output for gain
+1. Two window comparators watch each stage's own input through their own
+capacitor pairs, which move from the input onto a pair of ladder taps at the
+sampling instant, so one StrongARM input pair sees vin - T. Their held decision
+sets the capacitor configuration before the amplify phase. The exponent
+e = 2 g1 + 2 g2 + g3 leaves with the held output of the same sample.
+
+The stages are given in the following table.
+
+=====  ======  ======  ======  =====  ================  ===========
+stage  C_S     C_F     unit    gains  window            threshold
+=====  ======  ======  ======  =====  ================  ===========
+1      750 fF  250 fF  250 fF  1, 4   15.6 to 125 mV    78.1 mV
+2      375 fF  125 fF  125 fF  1, 4   62.5 to 125 mV    101.6 mV
+3      250 fF  250 fF  250 fF  1, 2   125 to 250 mV     195.3 mV
+=====  ======  ======  ======  =====  ================  ===========
+
+The thresholds are ratios of the mantissa reference, taken from a ladder of 128
+equal rppd units between vrefp and vrefn (20, 26 and 50 units about the centre).
+They are set by the window budget of ``python3 -m cavrange.budget``. The ladder
+draws 95 uA from the reference, and the 100 Ohm source resistance of each
+reference pin in the benches lowers the ladder span, and with it every
+threshold, by 3.6%.
+
+2. Timing
+---------
+
+The clock generator derives, for each phase k, the early phase pke (its falling
+edge is the sampling instant of every stage on that phase), the main phase pk
+(falling about 2 ns later), their complements, and the strobe sk, which rises
+about 1 ns after pke falls. The figures below were read from the clock
+generator's own testbench with its estimated loads (schematic).
+
+======================================  ======  =======  ======  ======
+delay                                   tt      ss_cold  ff_hot  ss_hot
+======================================  ======  =======  ======  ======
+phi falling to pke falling              0.63    1.01     0.44    0.98
+pke falling to pk falling               2.07    2.92     1.67    3.34
+pke falling to sk rising                0.96    1.32     0.77    1.56
+pke falling to the other phase rising   5.87    6.25     5.72    6.49
+======================================  ======  =======  ======  ======
+
+All delays are in ns. The exponent assembly registers g1 and g3 on the falling
+edge of phi2 and g2 on the falling edge of phi1, about half a period after
+their strobes, and updates exp and valid on the falling edge of phi2 that
+samples the held output of the same sample, 1.5 cycles after it was taken.
+
+3. Blocks
+---------
+
+The blocks and their first-cut figures are listed below. Each figure comes from
+the block's own testbench (schematic, tt unless stated).
+
+==========  ================================================  ==================================
+block       contents                                          figures
+==========  ================================================  ==================================
+ota1..3     folded-cascode first stage, PMOS input, Miller    A0 83, 82, 82 dB; worst 74.4 dB
+            second stage with rppd zero, SC CMFB              (ota2, ss_hot, output at +/-0.25 V)
+capnet1..3  flip-around C_S and C_F, transmission gates       sized for about 3 ns at ss_cold
+comparator  capacitive threshold subtraction, PMOS            0.79 ns at 1 mV overdrive;
+            StrongARM, isolating inverters, NAND latch        1.47 ns at ss_cold
+decision    window AND, gated drivers of the gain switches
+thresholds  128 rppd units of about 41 Ohm, vcm tap 5.4 pF    taps 78.1, 101.6, 195.3 mV
+bias        NMOS mirrors from ibias, vsum from 30 kOhm rppd   vsum 0.32 V
+clockgen    early and main phases, strobes, complements       see section 2
+==========  ================================================  ==================================
+
+4. Results
+----------
+
+RESULTS
+
+5. Simulation cost
+------------------
+
+SIMCOST
