@@ -84,9 +84,43 @@ clockgen    early and main phases, strobes, complements       see section 2
 4. Results
 ----------
 
-RESULTS
+The results of every row are in the table of ``doc/results.md``, generated
+from the ``signoff run`` of a whole ``.ci/run`` on a clean clone, with every
+figure from the schematic. The rows met are function_tt (0 wrong samples at
+tt), noise (173.1 uVrms at ff_hot, an estimate), ripple (93.4 uV peak at ff_hot,
+mismatch sample 3), power (0.948 mW at tt) and stability_cm (59.0 deg at
+ss_cold). Where a gain pair stayed in its segment the segment error was at most
+0.29% (gain 32, tt, sample 3). The rows missed, with their figures and causes,
+stand in ``signoff/pending``. The main misses share one cause, a stage 2
+comparator that declines inputs inside its window, and ff_hot adds overflow
+above the stage 1 window.
+
+.. image:: ramp_tt.png
+
+The plot above shows the ramp at tt, mismatch sample 1 (schematic). Every
+exponent lies at its ideal value or one below it, and the output over 2^e
+follows the input.
 
 5. Simulation cost
 ------------------
 
-SIMCOST
+Each whole-circuit bench was timed in the same run at tt (first mismatch
+sample where the row has samples), from ngspice's own counters. The following
+table gives the points and CPU seconds for each clock cycle.
+
+========  ======  ===============  =============
+bench     cycles  points a cycle   CPU s a cycle
+========  ======  ===============  =============
+function  16      368              10.0
+gain      73      363              9.2
+ramp      87      363              8.4
+sine      50      375              7.3
+ripple    20      373              9.2
+startup   60      356              9.6
+window    48      377              10.0
+========  ======  ===============  =============
+
+The whole run takes 7.9 CPU hours, against the 4 hours the plan allows, with
+eight runs in parallel. All transient benches use the gear method, reltol
+1e-3, vntol 10 uV, chgtol 1e-12, rshunt 1e12 and a breakpoint comb across every
+strobe window (doc/failures.rst).

@@ -47,7 +47,9 @@ run does not exist yet, or still fails, the finding is open and its row stands i
      - high
      - Ladder of 128 equal rppd units between vrefp and vrefn, windows and
        thresholds from the Python budget (78.1, 101.6, 195.3 mV).
-     - The window bench (row ``window_margin``), at every corner.
+     - The window bench (row ``window_margin``), at every corner. Open: its
+       bisection returns every trip point at the end of its bracket, so its
+       margins are not a measurement yet.
    * - R4
      - A coarse ramp and a coherent sine could not see a stage 1 overflow.
      - high
@@ -109,7 +111,8 @@ run does not exist yet, or still fails, the finding is open and its row stands i
      - The strobe rises about 1 ns after the early phase falls, and the
        0.3 ns limit applies to the skew between the comparator's and the
        stage's sampling instants, which share one early-phase net.
-     - The window bench at every corner (row ``window_margin``). The
+     - Still open. The window bench at every corner (row ``window_margin``),
+       whose bisection is not yet trustworthy. The
        comparator's own top-plate switch opens on the stage's early-phase net,
        and the strobe rises 0.96 ns (tt) to 1.56 ns (ss_hot) after it. The
        ladder taps are still 1 to 4 mV short of their value at the strobe, a

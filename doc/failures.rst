@@ -69,3 +69,39 @@ a cycle at tt, and the ripple and window records were shortened (30 and 48
 cycles). The gain bench could not keep reltol 1e-4: a two-cycle trial took 53 s
 of CPU a cycle, so a 73-cycle record at 12 corner and seed points would need
 about 13 CPU hours.
+
+**Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
+bench stopped at 8.03 us with a time step of 1e-20 s and no cause named. The
+same deck with itl4 = 100 and abstol 1e-10, vntol 10 uV ran to the end. Every
+transient bench now uses those options.
+
+**Window bench pauses on a clock edge.** The first window bench paused the
+transient at each cycle boundary, 2.5 ns after phi2 falls, to step its input.
+Twice the run stopped with a time step of 1e-20 s 1.2 ns before a pause. The
+pauses moved into the quiet part of the cycle, and the decisions are now read
+while they are held (stage 2 at 115 ns, stages 1 and 3 at 240 ns), because the
+second comparator cut releases its decision at the next sampling phase.
+
+**Stage 2 declines inside its window (open).** In the gain bench at tt the
+gain-16 pair (19.5 mV, 78 mV at the stage 2 input) took exponent 3 in all three
+mismatch samples, and the ramp at tt, sample 2, took exponent 1 at -62.4 mV, a
+shortfall of 2. Both mean that a stage 2 comparator judged an input well inside
+its window to be outside. The function bench, with no ripple and no mismatch,
+took the right exponent for 19.5 mV at all four corners. The comparator's own
+testbench shows a threshold shrink of 4 to 5 mV at tt and 7.4 mV at ss_cold
+from the tap dip at the strobe, which does not explain a 20 mV shift. The cause
+is not found yet, so the gain_e4 and range rows stay open.
+
+**Window bench bisection (open).** At every corner the window bench returned all
+six trip points at the ends of their brackets, with the same margin of -4.7 mV
+to the last digit. Its record shows the decisions falling on both sides of the
+trial levels, and the same control loop gives the right trip points when the
+decisions come from ideal sources, so the fault lies in how the loop reads the
+paused transient. It is not found yet, and the row stays open.
+
+**Common-mode phase margin moved with rshunt (open).** The stability bench gave
+46.5 deg at tt for ota3 in its high-gain setting before rshunt = 1e12 was added
+to it, and 59.0 to 65.4 deg over the corners after. The shunt cannot act at the
+crossover near 10 MHz, so the operating point that the testbench servo sets on
+node cmc differs between the two runs. The bench's figure needs a check against
+a transient step of the common-mode loop.

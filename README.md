@@ -24,7 +24,33 @@ exponent assembly is SystemVerilog.
 The table below gives each figure with the run that made it. Every figure
 comes from the schematic (transistor-level SPICE of every block, estimated
 wire loads, the exponent RTL in Icarus through d_cosim). No layout exists yet.
-RESULTS_TABLE
+
+The figures below are the worst over the corners (tt, ss_hot, ss_cold, ff_hot)
+and, for rows with mismatch, over three fixed-seed samples a corner, read from
+the `signoff run` of a whole `.ci/run` on a clean clone. The full table is
+[doc/results.md](doc/results.md).
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_tt, wrong samples | 0 | 0 | tt | met |
+| function, wrong samples | 0 | 2 | ff_hot | missed |
+| gain_e0 to gain_e5, segment gain error | 0.8% | 0.29% where measured | tt sample 3 (gain 32) | not measured everywhere: pairs left their segment, one run stopped |
+| ramp_peak | 100% FS | 112.9% | ff_hot sample 3 | missed |
+| ramp_exponent | 1 step | 3 steps | ff_hot sample 1 | missed |
+| sine_peak | 100% FS | 108.7% | ff_hot sample 3 | missed, three runs stopped |
+| sine_exponent | 1 step | 2 steps | ff_hot sample 3 | missed, three runs stopped |
+| noise (estimate from .noise plus kT/C) | 180 uVrms | 173.1 uVrms | ff_hot | met |
+| ripple, input-referred | 100 uV peak | 93.4 uV peak | ff_hot sample 3 | met |
+| power | 1.6 mW | 0.948 mW | tt | met |
+| stability_dm | 60 deg | 57.8 deg | ff_hot | missed |
+| stability_cm | 45 deg | 59.0 deg | ss_cold | met |
+| startup | 5 us | 13.6 us | ff_hot | missed, the ss_cold run stopped |
+| model_agreement, logic and flow rows | | | | not built yet |
+| window_margin (the project's own row) | 0 mV | -4.7 mV | every corner | the bench's bisection is at fault |
+| window_register (the project's own row) | 0 ns | 121.4 ns | ss_cold | met |
+
+The main curves of the tt runs are in doc/function_tt.png and doc/ramp_tt.png
+(schematic). The whole run took 62 minutes on 8 cores and 7.9 CPU hours.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The run of
 this revision ends with SIGNOFF OPEN: the rows and parts listed in
