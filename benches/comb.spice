@@ -4,7 +4,7 @@
 *******************************************************************************
 
 * Each pulse edge is a breakpoint, so ngspice steps 0.15 ns or less from 1.1
-* to 4.7 ns after every external clock edge, where the strobes fire and the
+* to 4.6 ns after every external clock edge, where the strobes fire and the
 * StrongARMs regenerate. Without them it stepped over the regeneration and
 * flipped decisions. The sources drive only their own resistors.
 

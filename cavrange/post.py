@@ -18,8 +18,8 @@ from . import FULL_SCALE, LATENCY, OUTPUT_EDGE, PERIOD, SAMPLE_EDGE, measure, re
 RIPPLE_FREQUENCY = 312.5e3
 EXPONENT_DELAY = 20e-9
 OUTPUT_LEAD = 0.5e-9
-STROBE_LEAD = 1e-9
-INPUT_LEAD = 0.5e-9   # the input pins carry the switches' kick at the sampling instant itself    # a decision can cross mid-rail before its strobe does
+STROBE_LEAD = 1e-9    # a decision can cross mid-rail before its strobe does
+INPUT_LEAD = 0.5e-9   # the input pins carry the switches' kick at the sampling instant itself
 COLUMNS = ["v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(exp2)", "v(exp1)", "v(exp0)",
            "v(valid)", "v(vddd)", "v(vdda)", "v(xdut.p1e)"]
 

@@ -40,9 +40,11 @@ StrongARM at its balance point, where the output latch kept its old state. A
 standalone pair gave 6 wrong decisions in 18 with those options and none with
 tight ones, and the whole circuit none with chgtol 1e-13, at 1.8 times the
 iterations. The benches now include a comb of bench-only pulse sources whose
-edges are breakpoints every 0.1 ns from 0.5 to 4.9 ns after each clock edge,
-which keeps the strobe windows finely stepped at chgtol 1e-12 (9.7 s of CPU a
-cycle against 14.7 s with chgtol 1e-13, both right on the function sequence).
+edges are breakpoints every 0.15 ns from 1.1 to 4.6 ns after each external
+clock edge, which keeps the strobe windows finely stepped at chgtol 1e-12. On the
+function sequence at tt a 0.1 ns comb and a 0.2 ns comb gave every decision
+right and a 0.25 ns comb did not; the 0.1 ns comb cost 9.7 s of CPU a cycle
+against 14.7 s with chgtol 1e-13 and no comb.
 The comparator was also rebuilt with 33 transistors in place of 55, with
 isolating inverters ahead of its output latch, because the latch gates had
 loaded the StrongARM outputs differently in each held state.
