@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMRUN  := build/signoff/cavrange.sim.function
 
-.PHONY: all deps rtl stimulus tables budget sim test pytest signoff plots results clean
+.PHONY: all deps rtl stimulus tables budget sim test pytest signoff plots results montecarlo clean
 
 all: rtl
 
@@ -49,6 +49,16 @@ results:
 	  echo "# Results of the last signoff run"; echo; \
 	  echo "Every figure comes from the schematic (transistor level, no layout)."; echo; \
 	  cat $(RUNDIR)/table.md ) > doc/results.md
+
+# 30 fixed seeds of the ripple and gain benches at the worst corner of each,
+# outside CI (about 25 minutes of eight cores)
+MC_SAMPLES       ?= 30
+MC_RIPPLE_CORNER ?= ff_hot
+MC_GAIN_CORNER   ?= ff_hot
+montecarlo: rtl
+	-$(SIGNOFF) sim signoff/cavrange.toml ripple --corner $(MC_RIPPLE_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/ripple
+	-$(SIGNOFF) sim signoff/cavrange.toml gain --corner $(MC_GAIN_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/gain
+	$(PYTHON) -m cavrange.montecarlo doc/montecarlo.rst build/montecarlo/ripple/spec/values.csv build/montecarlo/gain/spec/values.csv
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -11,9 +11,16 @@
 .param rst_release=600n
 vsup vdda 0 dc {vdd}
 
-.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-12 rshunt=1e12 num_threads=1
+.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-12 gminsteps=0 rshunt=1e12 num_threads=1
 .tran 1n 4.03u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
++ v(xdut.s1) v(xdut.s2)
++ v(xdut.xs1.xcmph.outp) v(xdut.xs1.xcmph.outn)
++ v(xdut.xs1.xcmpl.outp) v(xdut.xs1.xcmpl.outn)
++ v(xdut.xs2.xcmph.outp) v(xdut.xs2.xcmph.outn)
++ v(xdut.xs2.xcmpl.outp) v(xdut.xs2.xcmpl.outn)
++ v(xdut.xs3.xcmph.outp) v(xdut.xs3.xcmph.outn)
++ v(xdut.xs3.xcmpl.outp) v(xdut.xs3.xcmpl.outn)
 
 .control
 set rshunt=1e12 num_threads=1
@@ -22,6 +29,13 @@ set wr_vecnames
 run
 rusage tranpoints traniter trantime
 wrdata function.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
++ v(xdut.s1) v(xdut.s2)
++ v(xdut.xs1.xcmph.outp) v(xdut.xs1.xcmph.outn)
++ v(xdut.xs1.xcmpl.outp) v(xdut.xs1.xcmpl.outn)
++ v(xdut.xs2.xcmph.outp) v(xdut.xs2.xcmph.outn)
++ v(xdut.xs2.xcmpl.outp) v(xdut.xs2.xcmpl.outn)
++ v(xdut.xs3.xcmph.outp) v(xdut.xs3.xcmph.outn)
++ v(xdut.xs3.xcmpl.outp) v(xdut.xs3.xcmpl.outn)
 .endc
 
 .end

@@ -1,18 +1,19 @@
 * cavrange gain bench: segment gain from opposite level pairs
 *******************************************************************************
 * gain.sp
-* Whole circuit, level pairs 64 cycles apart under supply ripple
+* Whole circuit, level pairs one ripple period apart
 *******************************************************************************
 
 .include harness.spice
 .include stimulus/gain.spice
 
 .param rst_release=600n
-* 10 mV at 312.5 kHz on the analog supply, so that an additive error cancels in each pair
-vsup vdda 0 dc {vdd} sin({vdd} 10m 312.5k)
+* 10 mV at 500 kHz on the analog supply, one period of 8 cycles between the
+* two levels of a pair, so that an additive error cancels in each slope
+vsup vdda 0 dc {vdd} sin({vdd} 10m 500k)
 
-.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-12 rshunt=1e12 num_threads=1
-.tran 1n 18.53u 0 10n
+.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 gminsteps=0 rshunt=1e12 num_threads=1
+.tran 1n 4.53u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 
 .control

@@ -10,6 +10,10 @@
 .param vdd=1.2 vddd=1.2
 .param fs=0.5 vicm_shift=0 rst_release=100n
 
+* Every source but the clocks starts at supply_start of its value and reaches
+* it after supply_ramp. Only the startup bench starts them from zero.
+.param supply_start=1 supply_ramp=1u
+
 * clocks, 4 MHz, 5 ns gaps, 1 ns edges, through 1 kOhm
 vphi1 phi1_src 0 pulse(0 {vdd} 2n 1n 1n 119n 250n)
 vphi2 phi2_src 0 pulse(0 {vdd} 127n 1n 1n 119n 250n)
@@ -17,19 +21,19 @@ rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
 * digital supply and reset
-vddd  vddd 0 dc {vddd}
+vddd  vddd 0 pwl(0 {supply_start*vddd} {supply_ramp} {vddd})
 vrst  rst_src 0 pwl(0 0 {rst_release} 0 {rst_release+1n} {vddd})
 rrst  rst_src rst_n 1k
 
 * bias current and mantissa reference, about vdda/2
-iref  vdda ibias 10u
-vrefp vrefp_src 0 dc {vdd/2+fs/2}
-vrefn vrefn_src 0 dc {vdd/2-fs/2}
+iref  vdda ibias pwl(0 {supply_start*10u} {supply_ramp} 10u)
+vrefp vrefp_src 0 pwl(0 {supply_start*(vdd/2+fs/2)} {supply_ramp} {vdd/2+fs/2})
+vrefn vrefn_src 0 pwl(0 {supply_start*(vdd/2-fs/2)} {supply_ramp} {vdd/2-fs/2})
 rrefp vrefp_src vrefp 100
 rrefn vrefn_src vrefn 100
 
 * differential input from the stimulus node vd, through 1 kOhm
-vicm  icm 0 dc {vdd/2+vicm_shift}
+vicm  icm 0 pwl(0 {supply_start*(vdd/2+vicm_shift)} {supply_ramp} {vdd/2+vicm_shift})
 einp  inp_src icm vd 0 0.5
 einn  inn_src icm vd 0 -0.5
 rinp  inp_src vinp 1k

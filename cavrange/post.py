@@ -20,6 +20,11 @@ EXPONENT_DELAY = 20e-9
 OUTPUT_LEAD = 0.5e-9
 STROBE_LEAD = 1e-9    # a decision can cross mid-rail before its strobe does
 INPUT_LEAD = 0.5e-9   # the input pins carry the switches' kick at the sampling instant itself
+RESOLVE_TIME = 2e-9   # a latch still short of half the supply by then is unresolved
+LATCHES = {"s1": ["xs1.xcmph", "xs1.xcmpl", "xs3.xcmph", "xs3.xcmpl"],
+           "s2": ["xs2.xcmph", "xs2.xcmpl"]}
+LATCH_COLUMNS = [f"v(xdut.{strobe})" for strobe in LATCHES] + [
+    f"v(xdut.{latch}.{side})" for latches in LATCHES.values() for latch in latches for side in ("outp", "outn")]
 COLUMNS = ["v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(exp2)", "v(exp1)", "v(exp0)",
            "v(valid)", "v(vddd)", "v(vdda)", "v(xdut.p1e)"]
 
@@ -66,12 +71,36 @@ def valid_only(samples):
     return Samples(*(field[keep] for field in vars(samples).values()))
 
 
+def unresolved_strobes(record):
+    """Strobes after which some StrongARM's |outp - outn| is still below half the supply RESOLVE_TIME later.
+
+    Strobes of the warm-up cycles are left out, because the pipeline then
+    holds no input yet and a comparator may sit near its balance point."""
+    vdd = float(np.median(record["v(vdda)"]))
+    end = record["time"][-1]
+    count = fired = 0
+    for strobe, latches in LATCHES.items():
+        for edge in records.rising_edges(record, f"v(xdut.{strobe})", vdd / 2):
+            moment = edge + RESOLVE_TIME
+            if edge < stimulus.WARMUP_CYCLES * PERIOD or moment > end:
+                continue
+            fired += 1
+            split = [abs(records.at(record, f"v(xdut.{latch}.outp)", moment)[0]
+                         - records.at(record, f"v(xdut.{latch}.outn)", moment)[0]) for latch in latches]
+            count += min(split) < vdd / 2
+    if not fired:
+        raise records.RecordError("no strobe fired in the record")
+    return count, fired
+
+
 def function(record):
     samples = valid_only(held_samples(record))
     wrong = measure.wrong_samples(samples.level, samples.output, samples.exponent)
     relative = np.abs(samples.output / 2.0**samples.exponent - samples.level) / np.abs(samples.level)
+    unresolved, fired = unresolved_strobes(record)
     return {"wrong_samples": wrong, "judged_samples": len(samples.level),
-            "worst_relative_error_pct": 100 * float(np.max(relative))}
+            "worst_relative_error_pct": 100 * float(np.max(relative)),
+            "unresolved_strobes": unresolved, "strobes_judged": fired}
 
 
 def gain(record):
@@ -115,38 +144,48 @@ def ripple(record):
             "lowest_exponent": int(samples.exponent.min())}
 
 
+STARTUP_NODES = {
+    "stage 1 output": (OUTPUT_EDGE, "v(xdut.o1p)", "v(xdut.o1n)"),
+    "stage 2 output": (SAMPLE_EDGE, "v(xdut.o2p)", "v(xdut.o2n)"),
+    "stage 3 output": (OUTPUT_EDGE, "v(voutp)", "v(voutn)"),
+    "vsum": (OUTPUT_EDGE, "v(xdut.vsum)", None),
+    "vcm": (OUTPUT_EDGE, "v(vcm)", None),
+    "ota1 cmfb": (OUTPUT_EDGE, "v(xdut.xs1.xota.cmc)", None),
+    "ota2 cmfb": (SAMPLE_EDGE, "v(xdut.xs2.xota.cmc)", None),
+    "ota3 cmfb": (OUTPUT_EDGE, "v(xdut.xs3.xota.cmc)", None),
+}
+STARTUP_COLUMNS = sorted({name for _, *pair in STARTUP_NODES.values() for name in pair if name} - set(COLUMNS))
+SETTLE_BAND = 20e-3
+FINAL_SPAN = 2e-6
+FINAL_DRIFT = 2e-3
+
+
 def startup(record, supply_final):
-    """Time from the supply reaching 90% until the stage outputs hold their common mode and the output is right."""
+    """Time from the supply reaching 90% until every analog node stays within 20 mV of its final value.
+
+    Each node is read once a cycle at the same moment, the stage outputs as
+    common mode at the end of their amplify phase. The final value is the mean
+    of the last 2 us, over which a node may drift 2 mV at most; a node that
+    drifts more counts as never settled."""
     time = record["time"]
     ramp_done = time[np.argmax(record["v(vdda)"] >= 0.9 * supply_final)]
-    samples = held_samples(record)
-    common = {}
-    for stage, edge, positive, negative in (("1", OUTPUT_EDGE, "v(xdut.o1p)", "v(xdut.o1n)"),
-                                            ("2", SAMPLE_EDGE, "v(xdut.o2p)", "v(xdut.o2n)"),
-                                            ("3", OUTPUT_EDGE, "v(voutp)", "v(voutn)")):
-        cycles = np.arange(1, int(time[-1] / PERIOD))
-        moments = cycles * PERIOD + edge - OUTPUT_LEAD
-        level = (records.at(record, positive, moments) + records.at(record, negative, moments)) / 2
-        common[stage] = (moments, level)
-    last = time[-1] - 2e-6
+    cycles = np.arange(1, int(time[-1] / PERIOD))
     settled_at = ramp_done
     drift = 0.0
-    for moments, level in common.values():
-        tail = level[moments >= last]
+    for edge, positive, negative in STARTUP_NODES.values():
+        moments = cycles * PERIOD + edge - OUTPUT_LEAD
+        level = records.at(record, positive, moments)
+        if negative:
+            level = (level + records.at(record, negative, moments)) / 2
+        tail = level[moments >= time[-1] - FINAL_SPAN]
         if len(tail) < 2:
             raise records.RecordError("the startup record is too short for a final value")
         drift = max(drift, float(np.ptp(tail)))
-        final = float(np.mean(tail))
-        outside = np.nonzero(np.abs(level - final) > 20e-3)[0]
+        outside = np.nonzero(np.abs(level - np.mean(tail)) > SETTLE_BAND)[0]
         if len(outside):
             settled_at = max(settled_at, moments[outside[-1]])
-    right = [measure.wrong_samples([level], [output], [exponent]) == 0
-             for level, output, exponent in zip(samples.level, samples.output, samples.exponent)]
-    wrong = np.nonzero(~np.array(right))[0]
-    if len(wrong):
-        settled_at = max(settled_at, samples.output_time[wrong[-1]])
     settle = settled_at - ramp_done
-    if drift > 2e-3:
+    if drift > FINAL_DRIFT:
         settle = time[-1] - ramp_done
     return {"settle_us": 1e6 * settle, "final_drift_mv": 1e3 * drift}
 
@@ -180,7 +219,8 @@ def main(argv):
         raise SystemExit(f"usage: python3 -m cavrange.post {{{'|'.join([*BENCHES, 'startup'])}}} [FOLDER]")
     bench = argv[1]
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
-    extra = {"startup": ["v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)"],
+    extra = {"function": LATCH_COLUMNS,
+             "startup": STARTUP_COLUMNS,
              "window": ["v(xdut.g1)", "v(xdut.g2)", "v(xdut.g3)", "v(xdut.s1)", "v(xdut.s2)"]}
     wanted = COLUMNS + extra.get(bench, [])
     record = records.read(folder / f"{bench}.txt", wanted)

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from . import FULL_SCALE, PERIOD, SAMPLE_EDGE
+from .budget import nominal_units, tap_mv
 
 EDGE = 1e-9
 WARMUP_CYCLES = 2
@@ -18,10 +19,12 @@ SEGMENT_EDGES = [FULL_SCALE / 2**k for k in range(1, 6)]
 # function: 0.625 FS / 2^e, both signs, so that no level sits on a window edge
 FUNCTION_LEVELS = [sign * 0.625 * FULL_SCALE / 2**e for e in range(6) for sign in (1, -1)]
 
-# gain: one pair of opposite levels per segment, the second level 64 cycles
-# (five ripple periods) after the first; segment 2 twice, once reached through
-# stage 1 (below T1) and once through stage 2 (between T1 and T2)
-GAIN_PAIR_SPACING = 64
+# gain: one pair of opposite levels per segment, the second level one ripple
+# period (8 cycles at 500 kHz) after the first, so that an additive supply term
+# cancels; segment 2 twice, once reached through stage 1 (below T1) and once
+# through stage 2 (between T1 and T2)
+GAIN_RIPPLE_FREQUENCY = 500e3
+GAIN_PAIR_SPACING = 8
 GAIN_PLAN = [
     ("e0",        0, 0.3125),
     ("e1",        1, 0.15625),
@@ -32,9 +35,13 @@ GAIN_PLAN = [
     ("e5",        5, 0.009765625),
 ]
 
-# ramp: steps of 0.1, 0.3, 1 and 3 mV on both sides of every segment edge
-RAMP_STEPS = [0.1e-3, 0.3e-3, 1e-3, 3e-3]
-RAMP_FILL = [0.49, 0.375, 0.0]
+# ramp: a point 0.5 mV either side of every segment edge, and 3 mV either side
+# of every threshold as the stage 1 input sees it, both signs
+RAMP_EDGE_STEP = 0.5e-3
+RAMP_THRESHOLD_STEP = 3e-3
+RAMP_FILL = [0.49]
+# the 100 Ohm reference pins lower the ladder span, and every tap with it
+REFERENCE_SPAN = 0.964
 
 # startup: alternating e = 3 levels, so that both gain settings of stages 1 and 3 act
 STARTUP_CYCLES = 60
@@ -60,11 +67,21 @@ def gain_levels():
     return levels, first
 
 
+def input_thresholds():
+    """Each stage's threshold referred to the stage 1 input, on the path where it can act.
+
+    Stage 2 acts at T2 with stage 1 at gain 1 and at T2/4 behind gain 4. Stage
+    3 acts at T3, at T3/4 behind one gain-4 stage and at T3/16 behind two."""
+    t1, t2, t3 = (REFERENCE_SPAN * tap_mv(nominal_units(index)) * 1e-3 for index in range(3))
+    return sorted({t1, t2, t2 / 4, t3, t3 / 4, t3 / 16})
+
+
 def ramp_levels():
     magnitudes = set(RAMP_FILL)
     for edge in SEGMENT_EDGES:
-        for step in RAMP_STEPS:
-            magnitudes |= {edge - step, edge + step}
+        magnitudes |= {edge - RAMP_EDGE_STEP, edge + RAMP_EDGE_STEP}
+    for threshold in input_thresholds():
+        magnitudes |= {threshold - RAMP_THRESHOLD_STEP, threshold + RAMP_THRESHOLD_STEP}
     levels = sorted({sign * magnitude for magnitude in magnitudes for sign in (1, -1)})
     return [levels[0]] * WARMUP_CYCLES + levels
 
@@ -113,7 +130,7 @@ def write(folder):
     function = [FUNCTION_LEVELS[0]] * WARMUP_CYCLES + FUNCTION_LEVELS + FUNCTION_LEVELS[:2]
     (folder / "function.spice").write_text(header("function", "0.625 FS / 2^e, both signs") + pwl(function))
     levels, _ = gain_levels()
-    (folder / "gain.spice").write_text(header("gain", "opposite level pairs, 64 cycles apart") + pwl(levels))
+    (folder / "gain.spice").write_text(header("gain", "opposite level pairs, one ripple period (8 cycles) apart") + pwl(levels))
     (folder / "ramp.spice").write_text(header("ramp", "monotonic staircase over +/-0.98 FS") + pwl(ramp_levels()))
     startup = [STARTUP_LEVEL * (-1) ** cycle for cycle in range(STARTUP_CYCLES)]
     (folder / "startup.spice").write_text(header("startup", "alternating 0.625 FS / 8") + pwl(startup))

@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from cavrange import PERIOD, measure
+from cavrange import PERIOD, measure, post
 
 STEP = 0.5e-9
 VDD = 1.2
@@ -17,7 +17,31 @@ def ideal_vga(level, gain_error=0.0, sign=1.0, offset=0.0):
     return sign * (level * 2**exponent * (1 + gain_error) + offset), exponent
 
 
-def write_record(path, levels, response=ideal_vga, valid_from=2):
+def latch_columns(time, slow=()):
+    """Strobes s1 (124 ns into each cycle) and s2 (249 ns), and StrongARM outputs that resolve in 0.3 ns.
+
+    slow holds (latch, cycle) pairs whose regeneration takes 5 ns instead."""
+    columns = {}
+    cycle = (time // PERIOD).astype(int)
+    phase = time - cycle * PERIOD
+    strobe_phase = {"s1": 124e-9, "s2": 249e-9}
+    for strobe, latches in post.LATCHES.items():
+        since = phase - strobe_phase[strobe]
+        if strobe == "s2":
+            since = np.where(since < -124e-9, since + PERIOD, since)
+            fired_in = np.where(phase < 124e-9, cycle - 1, cycle)
+        else:
+            fired_in = cycle
+        high = (since >= 0) & (since < 120e-9)
+        columns[f"v(xdut.{strobe})"] = VDD * np.clip(since / 0.1e-9, 0, 1) * high
+        for latch in latches:
+            regeneration = np.where(np.isin(fired_in, [c for name, c in slow if name == latch]), 5e-9, 0.3e-9)
+            columns[f"v(xdut.{latch}.outp)"] = VDD * np.clip(since / regeneration, 0, 1) * high
+            columns[f"v(xdut.{latch}.outn)"] = np.zeros_like(time)
+    return columns
+
+
+def write_record(path, levels, response=ideal_vga, valid_from=2, slow=()):
     """A record as the benches write it: inputs per cycle, held outputs and exponents one cycle later."""
     cycles = len(levels) + 2
     time = np.arange(0, cycles * PERIOD, STEP)
@@ -41,6 +65,7 @@ def write_record(path, levels, response=ideal_vga, valid_from=2):
         "v(exp2)": VDD * ((exponents.astype(int) >> 2) & 1), "v(exp1)": VDD * ((exponents.astype(int) >> 1) & 1),
         "v(exp0)": VDD * (exponents.astype(int) & 1), "v(valid)": valid,
         "v(vddd)": np.full_like(time, VDD), "v(vdda)": np.full_like(time, VDD), "v(xdut.p1e)": early,
+        **latch_columns(time, slow),
     }
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])

@@ -5,6 +5,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from cavrange import post, records, stimulus
@@ -52,13 +53,24 @@ def test_worse_path_of_segment_two_is_kept(tmp_path):
 def test_function_counts_wrong_samples(tmp_path):
     levels = [stimulus.FUNCTION_LEVELS[0]] * 2 + stimulus.FUNCTION_LEVELS
     path = write_record(tmp_path / "function.txt", levels)
-    assert post.function(records.read(path, post.COLUMNS))["wrong_samples"] == 0
+    assert post.function(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))["wrong_samples"] == 0
 
     def short_by_two(level):
         output, exponent = ideal_vga(level)
         return (output / 4, exponent - 2) if exponent >= 2 else (output, exponent)
     path = write_record(tmp_path / "function.txt", levels, short_by_two)
-    assert post.function(records.read(path, post.COLUMNS))["wrong_samples"] == 8
+    assert post.function(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))["wrong_samples"] == 8
+
+
+def test_unresolved_strobes_are_counted(tmp_path):
+    levels = stimulus.FUNCTION_LEVELS[:4]
+    path = write_record(tmp_path / "function.txt", levels)
+    unresolved, fired = post.unresolved_strobes(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))
+    assert (unresolved, fired) == (0, 7)
+    slow = [("xs2.xcmpl", 2), ("xs2.xcmph", 2), ("xs3.xcmph", 2), ("xs1.xcmph", 4), ("xs1.xcmpl", 0)]
+    path = write_record(tmp_path / "function.txt", levels, slow=slow)
+    assert post.unresolved_strobes(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))[0] == 3
+
 
 
 def test_missing_record_fails(tmp_path):
@@ -84,3 +96,29 @@ def test_pair_in_another_segment_gives_no_value(tmp_path):
     assert figures["error_e4_pct"] != figures["error_e4_pct"]
     assert figures["exponents_e4"] == 33
     assert figures["error_e5_pct"] < 1e-3
+
+
+def startup_record(path, time_constants, drift=0.0, length=15e-6):
+    """Every startup node settles exponentially after the supply ramp, each with its own time constant."""
+    time = np.arange(0, length, 1e-9)
+    columns = {"time": time, "v(vdda)": 1.2 * np.clip(time / 1e-6, 0, 1)}
+    names = [name for column in post.STARTUP_NODES.values() for name in column[1:] if name]
+    for name in post.COLUMNS + names:
+        constant = time_constants.get(name, 0.1e-6)
+        columns.setdefault(name, 0.6 - 0.3 * np.exp(-time / constant) + drift * time / length)
+    with open(path, "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        np.savetxt(stream, np.column_stack(list(columns.values())), fmt="%.9e")
+    return records.read(path, post.COLUMNS + post.STARTUP_COLUMNS)
+
+
+@pytest.mark.parametrize("slow", ["v(xdut.vsum)", "v(xdut.xs3.xota.cmc)"])
+def test_startup_follows_the_slowest_node(tmp_path, slow):
+    figures = post.startup(startup_record(tmp_path / "startup.txt", {slow: 2e-6}), 1.2)
+    expected = 2e-6 * np.log(0.3 / 0.02) - 0.9e-6
+    assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=0.26)
+
+
+def test_startup_that_drifts_never_settles(tmp_path):
+    figures = post.startup(startup_record(tmp_path / "startup.txt", {}, drift=20e-3), 1.2)
+    assert figures["settle_us"] == pytest.approx(15 - 0.9, abs=0.01)
