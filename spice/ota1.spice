@@ -19,17 +19,17 @@ xnm4    vpc    vbn1   vssa   vssa  sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4
 xpbc    vpc    vpc    vdda   vdda  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                          $ low density, cascode headroom
 
 * input pair and tail
-xptail  tail   ib     vdda   vdda  sg13_lv_pmos w=96u l=2u ng=12 as=32.64p ad=32.64p ps=200.2u pd=200.2u               $ 40 uA
-xpinp   foldp  inp    tail   tail  sg13_lv_pmos w=32u l=0.5u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u              $ gm/ID 18, offset and fold-node load
-xpinn   foldn  inn    tail   tail  sg13_lv_pmos w=32u l=0.5u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u              $ gm/ID 18, offset and fold-node load
+xptail  tail   ib     vdda   vdda  sg13_lv_pmos w=120u l=2u ng=15 as=40.8p ad=40.8p ps=250.2u pd=250.2u               $ 50 uA
+xpinp   foldp  inp    tail   tail  sg13_lv_pmos w=40u l=0.5u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u                  $ gm/ID 18, offset and noise
+xpinn   foldn  inn    tail   tail  sg13_lv_pmos w=40u l=0.5u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u                  $ gm/ID 18, offset and noise
 
 * folded cascode
-xnskp   foldp  vbn1   vssa   vssa  sg13_lv_nmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u                  $ gm/ID 10, 30 uA, offset
+xnskp   foldp  vbn1   vssa   vssa  sg13_lv_nmos w=21u l=4u ng=7 as=7.14p ad=7.14p ps=46.76u pd=46.76u                  $ gm/ID 10, 35 uA, offset
 xncsp   o1p    vnc    foldp  vssa  sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                          $ 10 uA
 xpcsp   o1p    vpc    srcp   vdda  sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u                       $ 10 uA
 xptfp   srcp   ib     vdda   vdda  sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u                        $ one finger, 3.3 uA
 xptcp   srcp   pcm    vdda   vdda  sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u                        $ 6.7 uA, common-mode control
-xnskn   foldn  vbn1   vssa   vssa  sg13_lv_nmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u                  $ gm/ID 10, 30 uA, offset
+xnskn   foldn  vbn1   vssa   vssa  sg13_lv_nmos w=21u l=4u ng=7 as=7.14p ad=7.14p ps=46.76u pd=46.76u                  $ gm/ID 10, 35 uA, offset
 xncsn   o1n    vnc    foldn  vssa  sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u                          $ 10 uA
 xpcsn   o1n    vpc    srcn   vdda  sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u                       $ 10 uA
 xptfn   srcn   ib     vdda   vdda  sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u                        $ one finger, 3.3 uA
@@ -38,12 +38,12 @@ xptcn   srcn   pcm    vdda   vdda  sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=1
 * output stage
 xpdrp   outp   o1p    vdda   vdda  sg13_lv_pmos w=36u l=0.5u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u              $ gm/ID 10, 90 uA
 xnldp   outp   vbn2   vssa   vssa  sg13_lv_nmos w=36u l=1u ng=24 as=12.24p ad=12.24p ps=88.32u pd=88.32u               $ 90 uA
-xccp    zp     outp   cap_cmim w=19.15u l=19.15u                                                                       $ 550 fF, Miller
-xrzp    o1p    zp     vssa  rppd w=0.5u l=7.5u b=0 m=1                    $ 3.9 kOhm, zero near the output pole
+xccp    zp     outp   cap_cmim w=23.09u l=23.09u                                                                       $ 800 fF, sets the amplify noise
+xrzp    o1p    zp     vssa  rppd w=0.5u l=6u b=0 m=1                      $ 3.1 kOhm, no doublet below crossover at ss_hot
 xpdrn   outn   o1n    vdda   vdda  sg13_lv_pmos w=36u l=0.5u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u              $ gm/ID 10, 90 uA
 xnldn   outn   vbn2   vssa   vssa  sg13_lv_nmos w=36u l=1u ng=24 as=12.24p ad=12.24p ps=88.32u pd=88.32u               $ 90 uA
-xccn    zn     outn   cap_cmim w=19.15u l=19.15u                                                                       $ 550 fF, Miller
-xrzn    o1n    zn     vssa  rppd w=0.5u l=7.5u b=0 m=1                    $ 3.9 kOhm, zero near the output pole
+xccn    zn     outn   cap_cmim w=23.09u l=23.09u                                                                       $ 800 fF, sets the amplify noise
+xrzn    o1n    zn     vssa  rppd w=0.5u l=6u b=0 m=1                      $ 3.1 kOhm, no doublet below crossover at ss_hot
 
 * common-mode control of stage 1
 * The output common mode is returned to stage 1 through this mirror, because
