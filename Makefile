@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMRUN  := build/signoff/cavrange.sim.function
 
-.PHONY: all deps rtl stimulus tables budget sim test pytest signoff plots results montecarlo clean
+.PHONY: all deps rtl stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
 
 all: rtl
 
@@ -59,6 +59,12 @@ montecarlo: rtl
 	-$(SIGNOFF) sim signoff/cavrange.toml ripple --corner $(MC_RIPPLE_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/ripple
 	-$(SIGNOFF) sim signoff/cavrange.toml gain --corner $(MC_GAIN_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/gain
 	$(PYTHON) -m cavrange.montecarlo doc/montecarlo.rst build/montecarlo/ripple/spec/values.csv build/montecarlo/gain/spec/values.csv
+
+# the shortest benches at corners that cross the specification's ranges, outside CI
+CROSSED := ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs
+crossed: rtl
+	-$(SIGNOFF) sim signoff/crossed/cavrange_crossed.toml function stability noise --corner $(CROSSED) --out build/crossed
+	cat build/crossed/spec/table.md
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

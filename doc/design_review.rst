@@ -53,8 +53,9 @@ run does not exist yet, or still fails, the finding is open and its row stands i
    * - R4
      - A coarse ramp and a coherent sine could not see a stage 1 overflow.
      - high
-     - Staircase with 0.1, 0.3, 1 and 3 mV steps on both sides of every
-       segment edge, and a sine chosen to straddle 125, 31.25 and 15.625 mV.
+     - Staircase with points 0.5 mV either side of every segment edge and
+       3 mV either side of every threshold as the stage 1 input sees it, and a
+       sine chosen to straddle 125, 31.25 and 15.625 mV.
      - Rows ``ramp_peak``, ``ramp_exponent``, ``sine_peak``,
        ``sine_exponent``. The planted wrong-tap fault is not built yet.
    * - R5
@@ -74,8 +75,9 @@ run does not exist yet, or still fails, the finding is open and its row stands i
    * - R7
      - The gain bench ran without supply disturbance.
      - medium
-     - 10 mV at 312.5 kHz on vdda during the gain bench, each pair 64 cycles
-       apart.
+     - 10 mV at 500 kHz on vdda during the gain bench, each pair one ripple
+       period (8 cycles) apart (first 312.5 kHz and 64 cycles, changed under
+       W8).
      - Rows ``gain_e0`` to ``gain_e5``.
    * - R8
      - 100 uV against 10 mV is exactly 40 dB, with no margin.
@@ -117,3 +119,86 @@ run does not exist yet, or still fails, the finding is open and its row stands i
        and the strobe rises 0.96 ns (tt) to 1.56 ns (ss_hot) after it. The
        ladder taps are still 1 to 4 mV short of their value at the strobe, a
        shrink of the window that the bench measures.
+
+2. Findings on the whole circuit
+--------------------------------
+
+The first whole circuit was reviewed as drawn, from its netlists, decks and
+records and from short runs. The table below keeps each finding in the same
+form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Function at ff_hot: with chgtol 1e-12 ngspice stepped 54 ps across a
+       10 ps regeneration of the stage 2 lower comparator, ahead of the
+       breakpoint comb, and took exponent 1 for -78.1 mV.
+     - high
+     - Breakpoints every 0.1 ns from 122.4 to 127.2 ns into each half period,
+       which covers both sampling instants and every strobe from ff_hot to
+       ss_hot, chgtol 1e-13 in the gain bench, and a row on strobes still
+       unresolved 2 ns after they fire.
+     - Row ``function_unresolved`` at every corner, and the option trials
+       against reference runs at ff_hot and ss_cold (doc/failures.rst). Open:
+       the held outputs differ from the reference by up to 0.055% at ff_hot
+       and 0.21% at ss_cold, against 0.02% asked.
+   * - W2
+     - Stage 2 lower comparator, -78.1 mV against T2 = 97.5 mV at ff_hot: 16.8
+       mV on the top plates at the strobe, about 6 mV at the latch gates
+       after the partner pulled the shared taps down by 8.7 mV.
+     - high
+     - See the comparator file and the window bench.
+     - Row ``window_margin`` at every corner.
+   * - W3
+     - The stability and noise benches left the summing nodes floating, so
+       ota1's input sat at 0.40 to 0.78 V in place of 0.30 V.
+     - high
+     - Each summing node reaches vsum through 1 GH (with 10 MOhm in the
+       stability bench), the benches print each summing-node level, and a
+       transient charge step checks each common-mode loop.
+     - Rows ``stability_dm``, ``stability_cm`` and ``noise`` at every corner.
+   * - W4
+     - The startup bench ramped only vdda, with the bias current, references
+       and vddd present from t = 0.
+     - medium
+     - vdda, vddd, the bias current, both references and the input common
+       mode rise together in 1 us, and the settling time is taken from the
+       stage outputs' common mode, vsum, vcm and the three common-mode
+       control nodes.
+     - Row ``startup`` at every corner.
+   * - W5
+     - One 250 fF C_F unit per side cannot share a centroid with its C_S and
+       the other side, and a bottom-plate to summing-node coupling moves the
+       stage 1 gain by -0.1% per fF.
+     - high
+     - 125 fF units, 6 + 2 per side, in one 4 x 4 common-centroid array,
+       shielded summing nodes.
+     - Open: stage 1 is not drawn yet.
+   * - W6
+     - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.
+     - medium
+     - ``make montecarlo``, 30 seeds of the ripple and gain benches at the
+       worst corner, recorded in doc/montecarlo.rst.
+     - Open: the target exists and has not been run yet.
+   * - W7
+     - The kT/C term left out the OTA input-pair gate capacitance, about 1.10
+       in noise power at ota1.
+     - medium
+     - The noise bench measures each input pair's gate capacitance and adds
+       it (2kT(C + C_gate)/C^2). It measured 146 fF at ota1 (1.16 in power),
+       so ota1 got a wider input pair and an 800 fF Miller capacitor.
+     - Row ``noise`` at every corner.
+   * - W8
+     - A whole run took 62 minutes on 8 cores and 7.9 CPU hours before W1
+       made the steps finer.
+     - medium
+     - Gain ripple at 500 kHz with each pair 8 cycles apart (18 cycles in
+       place of 74), a ramp of 48 levels in place of 87, gminsteps 0.
+     - The CPU table of the datasheet and the time of the whole run.

@@ -64,13 +64,63 @@ sampling instant, where the pins hold the source level.
 
 **Whole-circuit simulation cost.** A first tt run took about 30 s of CPU for
 each 250 ns cycle: 715 PSP transistors at 6 to 7 Newton iterations for each
-time point, 300 to 400 points a cycle. The arch estimate was 2 to 4.5 s. The
-benches now run with the trapezoidal method, reltol 1e-3, vntol 100 uV (10 uV
-in the gain and ripple benches) and a 10 ns step limit, which gives about 8.5 s
-a cycle at tt, and the ripple and window records were shortened (30 and 48
-cycles). The gain bench could not keep reltol 1e-4: a two-cycle trial took 53 s
-of CPU a cycle, so a 73-cycle record at 12 corner and seed points would need
-about 13 CPU hours.
+time point, 300 to 400 points a cycle. The plan's estimate was 2 to 4.5 s. The
+transistor count came down to 583, and the records were shortened (gain 18,
+ramp 48, sine 50, ripple 20 cycles). The gain bench could not keep reltol
+1e-4: a two-cycle trial took 53 s of CPU a cycle. The options that the
+transient benches use now are given under the next failure.
+
+**Decisions set by the time step at ff_hot.** With chgtol 1e-12 and a comb
+of breakpoints every 0.15 ns from 123.6 ns into each half period, the function
+bench at ff_hot took exponent 1 for -78.1 mV and 3 for -19.5 mV. The stage 2
+strobe fires at 123.5 ns there, ahead of the comb, and ngspice stepped 54 ps
+across a regeneration of about 10 ps. The function bench (16 cycles) was run at
+ff_hot under each option set below and compared with a reference run at reltol
+1e-4, vntol 1 uV and chgtol 1e-14. Every run used reltol 1e-3, vntol 10 uV and
+a 10 ns step limit unless the row says otherwise.
+
+==========================================  ======  ===========  ==================
+options                                     points  exponents    held output change
+==========================================  ======  ===========  ==================
+chgtol 1e-12, comb 0.15 ns from 123.6 ns    6154    2 differ
+chgtol 1e-14, no comb                       16696   same         0.020%
+chgtol 1e-14, comb 0.15 ns from 123.6 ns    19160   same         0.026%
+chgtol 3e-14, no comb                       11741   same         0.025%
+chgtol 1e-13, no comb                       7687    same         0.054%
+reltol 2e-3, chgtol 1e-14, no comb          13228   same         0.045%
+chgtol 1e-12, comb 0.1 ns from 123.2 ns     7980    same         0.065%
+same, reltol 5e-4                           8751    same         0.068%
+same, reltol 2e-4                           10460   same         0.076%
+same, vntol 1 uV                            7996    same         0.065%
+chgtol 1e-13, comb 0.1 ns from 123.2 ns     11946   same         0.057%
+chgtol 1e-12, comb 0.1 ns from 122.4 ns     8781    same         0.055%
+chgtol 1e-12, comb 0.2 ns from 122.4 ns     5595    6 differ
+reference                                   36557
+==========================================  ======  ===========  ==================
+
+At ss_cold the reference took 37785 points. Against it the comb of 0.1 ns from
+122.4 ns gave the same exponents with held outputs up to 0.21% apart (13
+samples, 8425 points), chgtol 1e-14 without a comb 0.057% (17108 points), and
+the comb with chgtol 1e-13 0.099% (11786 points). A 2 ns step limit with the
+comb gave 0.11%. The differences come from the amplify phase of stage 3 at
+ss_cold, where the reference settles within 10 uV over the last 40 ns and the
+looser runs still move by up to 0.5 mV. Taken as segment slopes, the comb at
+chgtol 1e-12 moved the gain errors by up to 0.18 percentage points at ss_cold
+(gain 2) and 0.025 at ff_hot, and the comb at chgtol 1e-13 by up to 0.083 at
+ss_cold.
+
+No option that a whole run can afford keeps the held outputs within 0.02% of
+the reference at ss_cold, and chgtol 1e-14 alone costs 2.3 to 2.7 times the
+points, which would put a whole run near 2 hours. Every transient bench
+therefore uses the comb of 0.1 ns from 122.4 to 127.2 ns, which covers both
+sampling instants and every strobe from ff_hot to ss_hot, with gear, reltol
+1e-3, abstol 0.1 nA, vntol 10 uV, chgtol 1e-12, gminsteps 0 and rshunt 1e12.
+The gain bench, whose figures are the held outputs themselves, runs at chgtol
+1e-13. The function bench prints the count of strobes after which a StrongARM
+is still unresolved 2 ns later (row ``function_unresolved``), which read 0 at
+tt, ss_cold, ss_hot and ff_hot once the warm-up cycles were left out. At ss_hot
+the first strobe of the run, before the pipeline holds an input, took 4.5 ns.
+The held-output agreement stays open in ``signoff/pending``.
 
 **Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
 bench stopped at 8.03 us with a time step of 1e-20 s and no cause named. The
@@ -101,9 +151,32 @@ trial levels, and the same control loop gives the right trip points when the
 decisions come from ideal sources, so the fault lies in how the loop reads the
 paused transient. It is not found yet, and the row stays open.
 
-**Common-mode phase margin moved with rshunt (open).** The stability bench gave
+**Common-mode phase margin moved with rshunt.** The stability bench gave
 46.5 deg at tt for ota3 in its high-gain setting before rshunt = 1e12 was added
-to it, and 59.0 to 65.4 deg over the corners after. The shunt cannot act at the
-crossover near 10 MHz, so the operating point that the testbench servo sets on
-node cmc differs between the two runs. The bench's figure needs a check against
-a transient step of the common-mode loop.
+to it, and 59.0 to 65.4 deg over the corners after. The summing nodes had no
+DC path in that bench, so leakage and the shunt set the OTA input common mode
+(0.40 to 0.78 V in place of 0.30 V). The stability and noise benches now tie
+each summing node to vsum through 1 GH, and every summing node reads 0.300 to
+0.3005 V at all four corners. The stability bench also injects 3 to 5 fC into
+each common-mode control node, and the loops settle to 1% in 47 to 146 ns with
+at most 5.7% overshoot (ss_cold, ota1 at unity gain).
+
+**Transient stall with the bench inductors.** A bare 1 GH inductor on a node
+that holds only capacitors stopped the stability bench's transient at its first
+step (time step too small), also when it followed the AC runs. Each inductor
+now has 10 MOhm in series, and the circuit is reset before the transient.
+
+**Noise estimate without the input-pair gate.** The kT/C term had left out the
+OTA input-pair gate capacitance. Measured in the noise bench it is 146 fF at
+the first ota1, which raises the noise power by 1.16 at ff_hot, so the estimate
+reached 175.2 uVrms against 180. ota1 now has a 50 uA tail, a 40 um input pair
+and an 800 fF Miller capacitor, and the estimate reads 164.2 uVrms at ff_hot.
+
+**Zero resistor left too large after raising Cc.** With the 800 fF Miller
+capacitor the old 3.9 kOhm zero resistor of ota1 gave 97.6 deg at ss_hot and a
+settling error of 0.0147% at 120 ns. At 3.1 kOhm the error is 0.0086%.
+
+**ota2 phase margin at ff_hot.** ota2 at unity gain had 57.8 deg at ff_hot
+(58.1 deg with the summing nodes tied). Its zero resistor went from 5.2 to
+7.3 kOhm, which gives 64.8 deg there and at least 72.8 deg at the other
+corners.

@@ -3,8 +3,10 @@
 * Stage 1 flip-around capacitors and switches
 *******************************************************************************
 
-* 250 fF units, C_S = 3 units, C_F = 1 unit, gain 1 or 4. Bottom-plate sampling: the top plates
-* leave vsum on the early phase pe, the inputs open on ps about 2 ns later.
+* 125 fF units, C_S = 6 units, C_F = 2 units, gain 1 or 4, so that both sides
+* and both capacitors can share one centroid in a 4 x 4 array. Bottom-plate
+* sampling: the top plates leave vsum on the early phase pe, the inputs open on
+* ps about 2 ns later.
 * In amplify C_F flips to the output and C_S goes to vcm (hi) or to the
 * output as well (lo). Transmission gates are sized for about 3 ns of tracking
 * time constant at ss_cold mid-rail, input switch widths follow their capacitors.
@@ -12,10 +14,14 @@
 .subckt capnet1 inp inn sump sumn outp outn vcm vsum ps psb pe peb pa pab hi hib lo lob vdda vssa
 
 * positive side capacitors, top plate on the summing node
-xcs1p sump  bsp   cap_cmim w=12.9u l=12.9u
-xcs2p sump  bsp   cap_cmim w=12.9u l=12.9u
-xcs3p sump  bsp   cap_cmim w=12.9u l=12.9u
-xcfp  sump  bfp   cap_cmim w=12.9u l=12.9u
+xcs1p sump  bsp   cap_cmim w=9.1u l=9.1u
+xcs2p sump  bsp   cap_cmim w=9.1u l=9.1u
+xcs3p sump  bsp   cap_cmim w=9.1u l=9.1u
+xcs4p sump  bsp   cap_cmim w=9.1u l=9.1u
+xcs5p sump  bsp   cap_cmim w=9.1u l=9.1u
+xcs6p sump  bsp   cap_cmim w=9.1u l=9.1u
+xcf1p sump  bfp   cap_cmim w=9.1u l=9.1u
+xcf2p sump  bfp   cap_cmim w=9.1u l=9.1u
 
 * positive side sampling
 xnisp   inp   ps   bsp   vssa sg13_lv_nmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
@@ -33,10 +39,14 @@ xnlop   bsp   lo   outp  vssa sg13_lv_nmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.6
 xplop   bsp   lob  outp  vdda sg13_lv_pmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
 
 * negative side capacitors, top plate on the summing node
-xcs1n sumn  bsn   cap_cmim w=12.9u l=12.9u
-xcs2n sumn  bsn   cap_cmim w=12.9u l=12.9u
-xcs3n sumn  bsn   cap_cmim w=12.9u l=12.9u
-xcfn  sumn  bfn   cap_cmim w=12.9u l=12.9u
+xcs1n sumn  bsn   cap_cmim w=9.1u l=9.1u
+xcs2n sumn  bsn   cap_cmim w=9.1u l=9.1u
+xcs3n sumn  bsn   cap_cmim w=9.1u l=9.1u
+xcs4n sumn  bsn   cap_cmim w=9.1u l=9.1u
+xcs5n sumn  bsn   cap_cmim w=9.1u l=9.1u
+xcs6n sumn  bsn   cap_cmim w=9.1u l=9.1u
+xcf1n sumn  bfn   cap_cmim w=9.1u l=9.1u
+xcf2n sumn  bfn   cap_cmim w=9.1u l=9.1u
 
 * negative side sampling
 xnisn   inn   ps   bsn   vssa sg13_lv_nmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
