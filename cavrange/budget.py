@@ -44,7 +44,7 @@ class Stage:
         return self.feedback / (self.sampling + self.feedback + self.summing_parasitic)
 
 
-STAGES = [Stage("stage 1", 250e-15, 3, 1, 90e-15),
+STAGES = [Stage("stage 1", 125e-15, 6, 2, 90e-15),
           Stage("stage 2", 125e-15, 3, 1, 50e-15),
           Stage("stage 3", 250e-15, 1, 1, 60e-15)]
 

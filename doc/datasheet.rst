@@ -26,7 +26,7 @@ The stages are given in the following table.
 =====  ======  ======  ======  =====  ================  ===========
 stage  C_S     C_F     unit    gains  window            threshold
 =====  ======  ======  ======  =====  ================  ===========
-1      750 fF  250 fF  250 fF  1, 4   15.6 to 125 mV    78.1 mV
+1      750 fF  250 fF  125 fF  1, 4   15.6 to 125 mV    78.1 mV
 2      375 fF  125 fF  125 fF  1, 4   62.5 to 125 mV    101.6 mV
 3      250 fF  250 fF  250 fF  1, 2   125 to 250 mV     195.3 mV
 =====  ======  ======  ======  =====  ================  ===========
