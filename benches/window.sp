@@ -10,8 +10,8 @@
 vstim vd 0 dc 0
 vsup  vdda 0 dc {vdd}
 
-.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-12 rshunt=1e12 num_threads=1
-.tran 1n 12.3u 0 10n
+.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-14 gminsteps=0 rshunt=1e12 num_threads=1
+.tran 1n 11.8u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
 
@@ -20,151 +20,115 @@ set rshunt=1e12 num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Targets, one per cycle in turn: upper and lower trip point of stage 1,
-* stage 2 (stage 1 at gain 1) and stage 3 (stages 1 and 2 at gain 1). Each
-* bracket is its window widened by 5 mV on both sides, so that a trip point
-* outside the window ends outside it, and is halved seven times (1 mV).
-let edge_low = vector(6)
-let edge_high = vector(6)
-let edge_low[0] = 15.625e-3
-let edge_low[1] = 15.625e-3
-let edge_high[0] = 125e-3
-let edge_high[1] = 125e-3
-let edge_low[2] = 62.5e-3
-let edge_low[3] = 62.5e-3
-let edge_high[2] = 125e-3
-let edge_high[3] = 125e-3
-let edge_low[4] = 125e-3
-let edge_low[5] = 125e-3
-let edge_high[4] = 250e-3
-let edge_high[5] = 250e-3
-let sign = vector(6)
-let sign[0] = 1
-let sign[1] = -1
-let sign[2] = 1
-let sign[3] = -1
-let sign[4] = 1
-let sign[5] = -1
-let nominal = sign
-let low = vector(6)
-let high = vector(6)
-let low[0] = edge_low[0] - 5e-3
-let high[0] = edge_high[0] + 5e-3
-let low[1] = -edge_high[1] - 5e-3
-let high[1] = -edge_low[1] + 5e-3
-let low[2] = edge_low[2] - 5e-3
-let high[2] = edge_high[2] + 5e-3
-let low[3] = -edge_high[3] - 5e-3
-let high[3] = -edge_low[3] + 5e-3
-let low[4] = edge_low[4] - 5e-3
-let high[4] = edge_high[4] + 5e-3
-let low[5] = -edge_high[5] - 5e-3
-let high[5] = -edge_low[5] + 5e-3
-let tried = vector(6)
-let warmup = 4
-let rounds = 7
-let period = 250n
-let half = 0.5
+*==============================================================================
+* Targets and brackets
+*==============================================================================
 
-* Two pauses a cycle, away from the clock edges. At 115 ns the stage 2 decision
-* on the previous level is held, at 240 ns those of stage 1 on this level and of
-* stage 3 on the previous one. The next level is applied at 240 ns, 130 ns
-* ahead of its sampling instant.
+* Six targets in turn, one a cycle: upper and lower trip point of stages 1, 2
+* and 3. Levels and trip points are magnitudes at the stage's own input. Stage
+* 2 is reached through stage 1 at gain 4 (input level/4), because its window
+* reaches below T1, where stage 1 at gain 1 would hand it nothing. Stage 3 is
+* reached with stages 1 and 2 at gain 1. Each bracket is the window widened by
+* 5 mV on both sides and is halved seven times (0.6 to 1.1 mV).
+compose edge_low   values 15.625m 62.5m 125m
+compose edge_high  values 125m    125m  250m
+compose gain_ahead values 1       4     1
+let low = vector(6) * 0
+let high = vector(6) * 0
+let target = 0
+while target lt 6
+  let stage = floor(target / 2)
+  let low[target] = edge_low[stage] - 5m
+  let high[target] = edge_high[stage] + 5m
+  let target = target + 1
+end
+
+let rounds = 7
+let samples = 6 * rounds
+let warmup = 4
+let period = 250n
+let trial = vector(samples) * 0
+let first = vector(samples) * 0
+let second = vector(samples) * 0
+let third = vector(samples) * 0
+let off_path = 0
+
+*==============================================================================
+* Control loop
+*==============================================================================
+
+* Sample n is applied 240 ns into cycle warmup+n-1 and taken by stage 1 in
+* cycle warmup+n. Its decisions are read while they are held: g1 at 240 ns of
+* that cycle, g2 at 115 ns and g3 at 240 ns of the next. Comparisons use gt,
+* because '>' on a let line redirects its output to a file.
 let early = 115n
 let late = 240n
-let last_cycle = warmup + 6 * rounds + 1
+let last_cycle = warmup + samples
 let cycle = warmup - 1
 let stop_at = cycle * period + late
 stop when time > $&stop_at
 run
 
-while cycle < last_cycle
+while cycle lt last_cycle
+
 * next level
-  let next = cycle + 1 - warmup
-  let level = 0
-  if next >= 0
-    if next < 6 * rounds
-      let target = next - 6 * floor(next / 6)
-      let level = (low[target] + high[target]) * half
-      let tried[target] = level
-    end
+  let sample = cycle + 1 - warmup
+  let input = 0
+  if sample lt samples
+    let target = sample - 6 * floor(sample / 6)
+    let stage = floor(target / 2)
+    let polarity = 1 - 2 * (target - 2 * stage)
+    let trial[sample] = (low[target] + high[target]) / 2
+    let input = polarity * trial[sample] / gain_ahead[stage]
   end
-  alter vstim dc = $&level
+  alter vstim dc = $&input
   delete all
   let cycle = cycle + 1
   let stop_at = cycle * period + early
   stop when time > $&stop_at
   resume
 
-* stage 2 on the previous level
+* stage 2 on the previous sample
   let last = length(time) - 1
-  let logic = v(vdda)[last] * half
-  let earlier = cycle - 1 - warmup
-  if earlier >= 0
-    let target = earlier - 6 * floor(earlier / 6)
-    if target >= 2
-      if target < 4
-        let inside = v(xdut.g2)[last] > logic
-        if nominal[target] > 0
-          if inside
-            let low[target] = tried[target]
-          else
-            let high[target] = tried[target]
-          end
-        else
-          if inside
-            let high[target] = tried[target]
-          else
-            let low[target] = tried[target]
-          end
-        end
-      end
-    end
+  let logic = v(vdda)[last] / 2
+  let previous = cycle - 1 - warmup
+  if previous ge 0
+    let second[previous] = v(xdut.g2)[last] gt logic
   end
   delete all
   let stop_at = cycle * period + late
   stop when time > $&stop_at
   resume
 
-* stage 1 on this level, stage 3 on the previous one
+* stage 1 on this sample, stage 3 on the previous one
   let last = length(time) - 1
-  let now = cycle - warmup
-  if now >= 0
-    let target = now - 6 * floor(now / 6)
-    if target < 2
-      let inside = v(xdut.g1)[last] > logic
-      if nominal[target] > 0
-        if inside
-          let low[target] = tried[target]
-        else
-          let high[target] = tried[target]
-        end
-      else
-        if inside
-          let high[target] = tried[target]
-        else
-          let low[target] = tried[target]
-        end
+  let current = cycle - warmup
+  if current lt samples
+    let first[current] = v(xdut.g1)[last] gt logic
+  end
+  if previous ge 0
+    let third[previous] = v(xdut.g3)[last] gt logic
+
+* bisection step on the previous sample, now complete
+    let target = previous - 6 * floor(previous / 6)
+    let stage = floor(target / 2)
+    let inside = first[previous]
+    if stage eq 1
+      let inside = second[previous]
+      if first[previous] eq 0
+        let off_path = off_path + 1
       end
     end
-  end
-  if earlier >= 0
-    let target = earlier - 6 * floor(earlier / 6)
-    if target >= 4
-      let inside = v(xdut.g3)[last] > logic
-      if nominal[target] > 0
-        if inside
-          let low[target] = tried[target]
-        else
-          let high[target] = tried[target]
-        end
-      else
-        if inside
-          let high[target] = tried[target]
-        else
-          let low[target] = tried[target]
-        end
+    if stage eq 2
+      let inside = third[previous]
+      if (first[previous] + second[previous]) gt 0
+        let off_path = off_path + 1
       end
+    end
+    if inside
+      let low[target] = trial[previous]
+    else
+      let high[target] = trial[previous]
     end
   end
 end
@@ -172,24 +136,45 @@ delete all
 resume
 rusage tranpoints traniter trantime
 
-* trip points, mV at the input, and margins to the window edges
-let trip = (low + high) * half * 1000
-let magnitude = abs(trip)
-let lower_margin = magnitude - edge_low*1000
-let upper_margin = edge_high*1000 - magnitude
+*==============================================================================
+* Trip points and margins
+*==============================================================================
+
+let magnitude = (low + high) / 2
+let trip = magnitude * 1000
 let trip_s1_upper_mv = trip[0]
-let trip_s1_lower_mv = trip[1]
+let trip_s1_lower_mv = -trip[1]
 let trip_s2_upper_mv = trip[2]
-let trip_s2_lower_mv = trip[3]
+let trip_s2_lower_mv = -trip[3]
 let trip_s3_upper_mv = trip[4]
-let trip_s3_lower_mv = trip[5]
-let margin_min_mv = vecmin(lower_margin)
-if vecmin(upper_margin) < margin_min_mv
-  let margin_min_mv = vecmin(upper_margin)
+let trip_s3_lower_mv = -trip[5]
+print trip_s1_upper_mv trip_s1_lower_mv trip_s2_upper_mv trip_s2_lower_mv trip_s3_upper_mv trip_s3_lower_mv
+
+let margin_min_mv = 1e3
+let target = 0
+while target lt 6
+  let stage = floor(target / 2)
+  let lower_margin = trip[target] - edge_low[stage] * 1000
+  let upper_margin = edge_high[stage] * 1000 - trip[target]
+  if lower_margin lt margin_min_mv
+    let margin_min_mv = lower_margin
+  end
+  if upper_margin lt margin_min_mv
+    let margin_min_mv = upper_margin
+  end
+  let target = target + 1
 end
 let bracket_mv = vecmax(high - low) * 1000
-print trip_s1_upper_mv trip_s1_lower_mv trip_s2_upper_mv trip_s2_lower_mv trip_s3_upper_mv trip_s3_lower_mv
-print margin_min_mv bracket_mv
+print bracket_mv
+print off_path
+
+* A trial on which a stage ahead took the other gain measured nothing, so the
+* margin is withheld and the row fails.
+if off_path eq 0
+  print margin_min_mv
+else
+  echo window: $&off_path trials reached their stage through the wrong gain so no margin is given
+end
 wrdata window.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
 .endc
 
