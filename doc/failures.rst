@@ -144,12 +144,19 @@ testbench shows a threshold shrink of 4 to 5 mV at tt and 7.4 mV at ss_cold
 from the tap dip at the strobe, which does not explain a 20 mV shift. The cause
 is not found yet, so the gain_e4 and range rows stay open.
 
-**Window bench bisection (open).** At every corner the window bench returned all
-six trip points at the ends of their brackets, with the same margin of -4.7 mV
-to the last digit. Its record shows the decisions falling on both sides of the
-trial levels, and the same control loop gives the right trip points when the
-decisions come from ideal sources, so the fault lies in how the loop reads the
-paused transient. It is not found yet, and the row stays open.
+**Window bench bisection.** At every corner the window bench returned all six
+trip points at the ends of their brackets, with the same margin of -4.7 mV to
+the last digit. In an ngspice control block, ``>`` on a ``let`` line redirects
+that line's output to a file, so ``let inside = v(xdut.g2)[last] > logic``
+stored the decision voltage and wrote a file named ``logic``. A decision at its
+low level still sits near 0.7 uV, which ``if`` takes as true, so every trial
+counted as inside. With ideal decision sources the low level is exactly 0 V,
+which hid the fault. Every comparison on a ``let`` line now uses ``gt``, ``lt``,
+``ge`` or ``eq``. The rewritten loop reaches stage 2 through stage 1 at gain 4,
+since at gain 1 stage 2 sees only levels above T1, and it prints no margin when
+a stage ahead took the other gain. At tt, a staircase of 13 fixed levels 0.25 mV
+apart put the stage 2 lower trip point at -90.51 +/- 0.13 mV, against -90.64 mV
+from the loop with a final bracket of [-90.92, -90.35] mV.
 
 **Common-mode phase margin moved with rshunt.** The stability bench gave
 46.5 deg at tt for ota3 in its high-gain setting before rshunt = 1e12 was added
