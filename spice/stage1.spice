@@ -15,14 +15,4 @@ xcmph inp inn tp tn vsum pe peb strobe qhi qhib vdda vssa comparator
 xcmpl inp inn tn tp vsum pe peb strobe qlo qlob vdda vssa comparator
 xdec  qhi qlob pa g hi hib lo lob vdda vssa decision
 
-* wire load estimates
-cwsp  sump  vssa 10f
-cwsn  sumn  vssa 10f
-cwop  outp  vssa 60f
-cwon  outn  vssa 60f
-cwhi  hi    vssa 15f
-cwhb  hib   vssa 15f
-cwlo  lo    vssa 15f
-cwlb  lob   vssa 15f
-
 .ends stage1

@@ -1,0 +1,539 @@
+# =============================================================================
+# stage1.py
+# Drawn layout of the stage 1 core
+# =============================================================================
+
+import os
+import re
+import sys
+from collections import defaultdict
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout", "stage1.gds")
+
+# -----------------------------------------------------------------------------
+# Layers and rules
+# -----------------------------------------------------------------------------
+
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+METAL1   = (8, 0)
+PSD      = (14, 0)
+SALBLOCK = (28, 0)
+NWELL    = (31, 0)
+METAL2   = (10, 0)
+VIA1     = (19, 0)
+METAL3   = (30, 0)
+VIA2     = (29, 0)
+METAL4   = (50, 0)
+VIA3     = (49, 0)
+METAL5   = (67, 0)
+VIA4     = (66, 0)
+MIM      = (36, 0)
+VMIM     = (129, 0)
+TOPVIA1  = (125, 0)
+TOPMET1  = (126, 0)
+EXTBLOCK = (111, 0)
+POLYRES  = (128, 0)
+M3PIN    = (30, 2)
+M3TEXT   = (30, 25)
+
+GATE_GAP   = 0.40      # contact strip centre to gate edge, leaves room for an M2 line each
+WIRE       = 0.22      # M2 and M4 lines
+TRACK      = 0.24      # M3 tracks
+TRACK_STEP = 0.50
+GROUP_GAP  = 1.60
+WELL_GAP   = 3.00
+
+# -----------------------------------------------------------------------------
+# Netlist
+# -----------------------------------------------------------------------------
+
+PRIMITIVES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}
+
+
+def read_subcircuits(names):
+    circuits = {}
+    for name in names:
+        lines = []
+        for raw in open(os.path.join(ROOT, "spice", name + ".spice")):
+            raw = raw.split("$")[0].strip()
+            if not raw or raw.startswith("*"):
+                continue
+            if raw.startswith("+"):
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        current = None
+        for line in lines:
+            words = line.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = circuits[words[1]] = {"ports": words[2:], "items": []}
+            elif key == ".ends":
+                current = None
+            elif current is not None and key.startswith("x"):
+                current["items"].append(words)
+    return circuits
+
+
+def flatten(circuits, name, prefix, binding, devices):
+    for words in circuits[name]["items"]:
+        params = dict(w.split("=") for w in words if "=" in w)
+        plain = [w for w in words if "=" not in w]
+        model = next(w for w in plain[1:] if w in PRIMITIVES or w in circuits)
+        nets = plain[1:plain.index(model)]
+        local = [binding.get(n, prefix + n) for n in nets]
+        path = prefix + plain[0]
+        if model in circuits:
+            inner = dict(zip(circuits[model]["ports"], local))
+            flatten(circuits, model, path + "_", inner, devices)
+        else:
+            devices.append({"name": path, "model": model, "nets": local, "params": params})
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    text = text.strip().lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+cell = gdstk.Cell("stage1")
+drops = defaultdict(list)        # net -> [(x, y, layer)] where a line must reach its track
+
+
+def box(layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contacts_along(x, y0, y1):
+    count = max(1, int((y1 - y0 - 0.14 - 0.16) / 0.34 + 1e-6) + 1)
+    span = 0.16 + (count - 1) * 0.34
+    start = (y0 + y1 - span) / 2
+    for index in range(count):
+        square(CONT, x, start + 0.08 + index * 0.34, 0.16)
+
+# -----------------------------------------------------------------------------
+# Transistor groups
+# -----------------------------------------------------------------------------
+
+# A group is one row of fingers that share diffusion: strips[i] and strips[i+1]
+# are the terminals of the finger whose gate is gates[i]. Every strip and every
+# gate gets its own M2 line up to the channel.
+
+
+def draw_group(group, x0):
+    width, length = group["w"], group["l"]
+    pitch = length + 2 * GATE_GAP
+    strips = [x0 + 0.15 + index * pitch for index in range(len(group["strips"]))]
+    x1 = strips[-1] + 0.15
+    box(ACTIV, x0, -width, x1, 0)
+    if group["type"] == "p":
+        box(PSD, x0 - 0.18, -width - 0.30, x1 + 0.18, 0.30)
+
+    for x, net in zip(strips, group["strips"]):
+        box(METAL1, x - 0.08, -width, x + 0.08, 0)
+        contacts_along(x, -width, 0)
+        box(METAL1, x - 0.145, -0.38, x + 0.145, -0.09)
+        square(VIA1, x, -0.235, 0.19)
+        drops[net].append((x, -0.38, "m2"))
+
+    for index, net in enumerate(group["gates"]):
+        gate = strips[index] + GATE_GAP
+        centre = gate + length / 2
+        box(GATPOLY, gate, -width - 0.18, gate + length, 0.63)
+        head = max(length, 0.30) / 2
+        box(GATPOLY, centre - head, 0.33, centre + head, 0.63)
+        square(CONT, centre, 0.48, 0.16)
+        box(METAL1, centre - 0.155, 0.325, centre + 0.155, 0.635)
+        square(VIA1, centre, 0.48, 0.19)
+        drops[net].append((centre, 0.335, "m2"))
+    return x1
+
+
+def draw_tap(kind, net, x0, x1, y):
+    box(ACTIV, x0, y - 0.5, x1, y)
+    if kind == "p":
+        box(PSD, x0 - 0.03, y - 0.53, x1 + 0.03, y + 0.03)
+    count = int((x1 - x0 - 0.43) / 0.36) + 1
+    for index in range(count):
+        square(CONT, x0 + 0.23 + index * 0.36, y - 0.25, 0.16)
+    box(METAL1, x0 + 0.07, y - 0.42, x1 - 0.07, y - 0.08)
+    box(METAL1, x0 + 0.07, y - 0.42, x0 + 0.45, 0.0)
+    square(VIA1, x0 + 0.26, -0.235, 0.19)
+    box(METAL1, x0 + 0.07, -0.38, x0 + 0.45, -0.09)
+    drops[net].append((x0 + 0.26, -0.38, "m2"))
+
+
+def draw_resistor(device, x0):
+    first, second = device["nets"][0], device["nets"][1]
+    length = microns(device["params"]["l"])
+    top = -0.61
+    bottom = top - length
+    box(GATPOLY, x0, bottom - 0.43, x0 + 0.5, top + 0.43)
+    box(PSD, x0 - 0.18, bottom - 0.61, x0 + 0.68, top + 0.61)
+    box(EXTBLOCK, x0 - 0.20, bottom - 0.61, x0 + 0.70, top + 0.61)
+    box(SALBLOCK, x0 - 0.20, bottom, x0 + 0.70, top)
+    box(POLYRES, x0, bottom, x0 + 0.5, top)
+    for y in (top + 0.28, bottom - 0.28):
+        box(CONT, x0 + 0.07, y - 0.08, x0 + 0.43, y + 0.08)
+        box(METAL1, x0 + 0.02, y - 0.15, x0 + 0.48, y + 0.15)
+    box(METAL1, x0 + 0.02, top + 0.13, x0 + 0.48, -0.09)
+    box(METAL1, x0 + 0.02, -0.38, x0 + 0.48, -0.09)
+    square(VIA1, x0 + 0.25, -0.235, 0.19)
+    drops[first].append((x0 + 0.25, -0.38, "m2"))
+    box(METAL1, x0 + 0.02, bottom - 0.43, x0 + 1.25, bottom - 0.13)
+    box(METAL1, x0 + 0.95, bottom - 0.43, x0 + 1.25, -0.09)
+    square(VIA1, x0 + 1.10, -0.235, 0.19)
+    drops[second].append((x0 + 1.10, -0.38, "m2"))
+    return x0 + 1.25, bottom - 0.61
+
+# -----------------------------------------------------------------------------
+# MIM capacitors
+# -----------------------------------------------------------------------------
+
+
+def draw_mim(x0, y0, side, plate):
+    box(MIM, x0, y0, x0 + side, y0 + side)
+    box(TOPMET1, x0 + 0.14, y0 + 0.14, x0 + side - 0.14, y0 + side - 0.14)
+    count = int((side - 1.12 - 0.42) / 1.26 + 1e-6) + 1
+    start = x0 + (side - 0.42 - (count - 1) * 1.26) / 2
+    for i in range(count):
+        for j in range(count):
+            box(VMIM, start + i * 1.26, y0 - x0 + start + j * 1.26,
+                start + i * 1.26 + 0.42, y0 - x0 + start + j * 1.26 + 0.42)
+    if plate:
+        box(METAL5, x0 - 0.6, y0 - 0.6, x0 + side + 0.6, y0 + side + 0.6)
+
+
+def top_plate_drop(net, x0, y0, side, x):
+    """TopMetal1 tongue below the plate onto its own Metal5 island"""
+    box(TOPMET1, x - 0.82, y0 + 1.0, x + 0.82, y0 - 3.6)
+    box(METAL5, x - 0.82, y0 - 3.6, x + 0.82, y0 - 1.9)
+    square(TOPVIA1, x, y0 - 2.75, 0.42)
+    square(VIA4, x, y0 - 2.75, 0.19)
+    drops[net].append((x, y0 - 2.75 + 0.145, "m4"))
+
+
+def bottom_plate_drop(net, x, y):
+    square(VIA4, x, y, 0.19)
+    drops[net].append((x, y + 0.145, "m4"))
+
+
+def draw_capacitor(device, x0, y0):
+    top, bottom = device["nets"]
+    side = microns(device["params"]["w"])
+    draw_mim(x0, y0, side, True)
+    top_plate_drop(top, x0, y0, side, x0 + 1.2)
+    bottom_plate_drop(bottom, x0 + side - 0.3, y0 - 0.3)
+    return x0 + side + 2.0
+
+# -----------------------------------------------------------------------------
+# Capacitor array of the flip-around network
+# -----------------------------------------------------------------------------
+
+# Rows of the 4 x 4 core, point symmetric about its centre for every group.
+PATTERN = [["sp", "sn", "sp", "sn"],
+           ["sn", "fp", "fn", "sp"],
+           ["sp", "fn", "fp", "sn"],
+           ["sn", "sp", "sn", "sp"]]
+UNIT      = 9.1
+PLATE     = UNIT + 1.2
+COL_GAP   = 4.0
+ROW_GAP   = 10.0
+COL_PITCH = PLATE + COL_GAP
+ROW_PITCH = PLATE + ROW_GAP
+CLEARANCE = 0.7        # Metal5 space to a wide plate (M5.f)
+
+
+def draw_array(prefix, x0, y0):
+    """6 x 6 units with the dummies outside, returns the right edge"""
+    bottoms = {"sp": prefix + "bsp", "fp": prefix + "bfp", "sn": prefix + "bsn", "fn": prefix + "bfn"}
+    left = x0 + 3.0
+    base = y0 + 3.0
+    width = 6 * COL_PITCH - COL_GAP
+    height = 6 * ROW_PITCH - ROW_GAP
+    shield = gdstk.rectangle((x0, y0), (left + width + 3.0, base + height + 3.0))
+    cutouts = []
+
+    def corner(row, col):
+        return left + col * COL_PITCH + 0.6, base + (5 - row) * ROW_PITCH + 0.6
+
+    def gap_centre(gap):
+        return base + (5 - gap) * ROW_PITCH - ROW_GAP / 2
+
+    # units
+    for row in range(6):
+        for col in range(6):
+            ux, uy = corner(row, col)
+            draw_mim(ux, uy, UNIT, False)
+            if not (1 <= row <= 4 and 1 <= col <= 4):
+                continue
+            kind = PATTERN[row - 1][col - 1]
+            margin = 0.6 + CLEARANCE
+            cutouts.append(gdstk.rectangle((ux - margin, uy - margin), (ux + UNIT + margin, uy + UNIT + margin)))
+            box(METAL5, ux - 0.6, uy - 0.6, ux + UNIT + 0.6, uy + UNIT + 0.6)
+            line = ["sp", "fp", "sn", "fn"].index(kind)
+            bottom_plate_drop(bottoms[kind], ux + (0.5, 1.5, 7.6, 8.6)[line], uy - 0.3)
+
+            # top plate tongue into the gap that carries its own summing node
+            side = "p" if kind in ("sp", "fp") else "n"
+            up = ((row - 1) % 2 == 0) == (side == "p")
+            cx = ux + UNIT / 2
+            if up:
+                box(TOPMET1, cx - 0.82, uy + UNIT - 0.5, cx + 0.82, uy + UNIT + ROW_GAP / 2 + 0.5)
+            else:
+                box(TOPMET1, cx - 0.82, uy - ROW_GAP / 2 - 0.5, cx + 0.82, uy + 0.5)
+
+    # dummy top plates onto the grounded Metal5
+    for row in range(6):
+        for col in range(6):
+            if 1 <= row <= 4 and 1 <= col <= 4:
+                continue
+            ux, uy = corner(row, col)
+            cx, cy = ux + UNIT / 2, uy + UNIT / 2
+            if row == 0:
+                box(TOPMET1, cx - 0.82, uy + UNIT - 0.5, cx + 0.82, uy + UNIT + 2.9)
+                square(TOPVIA1, cx, uy + UNIT + 2.0, 0.42)
+            elif row == 5:
+                box(TOPMET1, cx - 0.82, uy - 2.9, cx + 0.82, uy + 0.5)
+                square(TOPVIA1, cx, uy - 2.0, 0.42)
+            elif col == 0:
+                box(TOPMET1, ux - 2.9, cy - 0.82, ux + 0.5, cy + 0.82)
+                square(TOPVIA1, ux - 2.0, cy, 0.42)
+            else:
+                box(TOPMET1, ux + UNIT - 0.5, cy - 0.82, ux + UNIT + 2.9, cy + 0.82)
+                square(TOPVIA1, ux + UNIT + 2.0, cy, 0.42)
+
+    # summing lines in the row gaps, sump joined on the left and sumn on the right
+    for gap in range(5):
+        gy = gap_centre(gap)
+        if gap % 2 == 0:
+            box(TOPMET1, x0 - 4.0, gy - 0.82, left + width - 0.5, gy + 0.82)
+        else:
+            box(TOPMET1, left + 0.5, gy - 0.82, left + width + 7.0, gy + 0.82)
+    box(TOPMET1, x0 - 5.64, gap_centre(4) - 0.82, x0 - 4.0, gap_centre(0) + 0.82)
+    box(TOPMET1, left + width + 7.0, gap_centre(3) - 0.82, left + width + 8.64, gap_centre(1) + 0.82)
+
+    # grounded TopMetal1 between each summing line and the plates that do not
+    # reach into it, and down the column gaps, to keep the sides apart
+    for row in range(1, 5):
+        for col in range(1, 5):
+            ux, uy = corner(row, col)
+            kind = PATTERN[row - 1][col - 1]
+            side = "p" if kind in ("sp", "fp") else "n"
+            up = ((row - 1) % 2 == 0) == (side == "p")
+            gap, sign = (row, 1) if up else (row - 1, -1)
+            near, far = gap_centre(gap) + sign * 2.46, gap_centre(gap) + sign * 4.10
+            box(TOPMET1, ux - 0.6 - COL_GAP / 2, near, ux + UNIT + 0.6 + COL_GAP / 2, far)
+            square(TOPVIA1, ux + UNIT / 2, (near + far) / 2, 0.42)
+    for col in range(5):
+        cx = left + (col + 1) * COL_PITCH - COL_GAP / 2
+        for row in range(1, 5):
+            box(TOPMET1, cx - 0.82, gap_centre(row) + 2.46, cx + 0.82, gap_centre(row - 1) - 2.46)
+            square(TOPVIA1, cx, gap_centre(row) + ROW_PITCH / 2, 0.42)
+
+    # grounded Metal5 under everything but the active plates
+    for piece in gdstk.boolean(shield, cutouts, "not", layer=METAL5[0], datatype=METAL5[1]):
+        cell.add(piece)
+    bottom_plate_drop("vssa", x0 + 1.0, y0 + 0.5)
+
+    # summing node drops below the array
+    for net, x, gap in (("sump", x0 - 4.82, 4), ("sumn", left + width + 7.82, 3)):
+        box(TOPMET1, x - 0.82, gap_centre(gap), x + 0.82, y0 - 3.6)
+        box(METAL5, x - 0.82, y0 - 3.6, x + 0.82, y0 - 1.9)
+        square(TOPVIA1, x, y0 - 2.75, 0.42)
+        square(VIA4, x, y0 - 2.75, 0.19)
+        drops[net].append((x, y0 - 2.75 + 0.145, "m4"))
+    return left + width + 10.0
+
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+
+# Matched pairs are drawn as one group of interleaved fingers, ABBA, with the
+# common source on every other strip.
+PAIRS = [("xota_xpinp", "xota_xpinn", 5),
+         ("xota_xnskp", "xota_xnskn", 7),
+         ("xcmph_xinp", "xcmph_xinn", 4),
+         ("xcmpl_xinp", "xcmpl_xinn", 4)]
+
+# Left to right: the OTA input pair next to the summing-node drops, then the
+# summing switches, so that the summing tracks stay short.
+ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
+
+
+def single(device):
+    drain, gate, source, bulk = device["nets"]
+    fingers = int(device["params"].get("ng", "1"))
+    strips = [drain if index % 2 == 0 else source for index in range(fingers + 1)]
+    return strips, [gate] * fingers
+
+
+def interleaved(first, second, fingers):
+    source = first["nets"][2]
+    sequence = [(index + 1) // 2 % 2 for index in range(2 * fingers)]
+    drains = [first["nets"][0], second["nets"][0]]
+    gates = [first["nets"][1], second["nets"][1]]
+    strips = []
+    for index, which in enumerate(sequence):
+        if index % 2 == 0:
+            strips += [drains[which], source]
+    strips.append(drains[sequence[-1]])
+    return strips, [gates[which] for which in sequence]
+
+
+def build_groups(devices):
+    named = {device["name"]: device for device in devices}
+    paired = {}
+    for first, second, fingers in PAIRS:
+        if first in named and second in named:
+            paired[first] = (named[first], named[second], fingers)
+            paired[second] = None
+    groups = []
+    for device in devices:
+        if not device["model"].startswith("sg13_lv"):
+            continue
+        name = device["name"]
+        if name in paired and paired[name] is None:
+            continue
+        params = device["params"]
+        width = microns(params["w"])
+        if name in paired:
+            strips, gates = interleaved(*paired[name])
+            width = width / paired[name][2]
+        else:
+            strips, gates = single(device)
+            width = width / int(params.get("ng", "1"))
+        groups.append({"name": name, "type": device["model"][-4], "w": round(width, 3),
+                       "l": microns(params["l"]), "bulk": device["nets"][3],
+                       "strips": strips, "gates": gates})
+
+    def rank(group):
+        return next(i for i, key in enumerate(ORDER) if group["name"].startswith(key))
+    return sorted(groups, key=lambda group: (rank(group), group["name"]))
+
+
+def place_row(groups, resistors):
+    regions = [("p", "xota_tail"), ("n", "vssa"), ("p", "vdda")]
+    x = 0.0
+    for kind, bulk in regions:
+        members = [g for g in groups if g["type"] == kind and g["bulk"] == bulk]
+        start = x
+        lowest = 0.0
+        for group in members:
+            x += 1.0
+            right = draw_group(group, x)
+            tap = -group["w"] - 0.8
+            draw_tap("n" if kind == "p" else "p", bulk, x - 1.0, right, tap)
+            lowest = min(lowest, tap - 0.5)
+            x = right + GROUP_GAP
+        if kind == "p":
+            box(NWELL, start - 0.4, lowest - 0.4, x - GROUP_GAP + 0.5, 1.0)
+        if kind == "n":
+            for device in resistors:
+                x += 1.0
+                right, bottom = draw_resistor(device, x)
+                draw_tap("p", "vssa", x - 1.0, right, bottom - 0.8)
+                x = right + GROUP_GAP
+        x += WELL_GAP
+
+
+def place_capacitors(capacitors, y0):
+    x = draw_array("xcap_", 6.0, y0)
+    for device in capacitors:
+        if device["name"].startswith("xcap_"):
+            continue
+        x = draw_capacitor(device, x + 1.0, y0 + 2.0)
+
+# -----------------------------------------------------------------------------
+# Channel
+# -----------------------------------------------------------------------------
+
+# Each net owns one Metal3 track. Transistor terminals rise to it on Metal2,
+# capacitor terminals come down on Metal4. vssa guard tracks flank the summing
+# tracks and are joined to vssa at the left edge.
+GUARDED = ["vssa", "sump", "vssa:1", "sumn", "vssa:2"]
+
+
+def channel_order():
+    rest = sorted((net for net in drops if net not in GUARDED),
+                  key=lambda net: min(x for x, y, layer in drops[net]))
+    return GUARDED + rest
+
+
+def draw_channel(order, ports):
+    tracks = {net: 2.0 + TRACK_STEP * index for index, net in enumerate(order)}
+    summing = [x for net in ("sump", "sumn") for x, y, layer in drops[net]]
+    edge = -2.0
+    for net in order:
+        y = tracks[net]
+        if ":" in net:
+            box(METAL3, edge - 0.145, y - TRACK / 2, max(summing) + 1.0, y + TRACK / 2)
+            continue
+        points = drops[net]
+        xs = [x for x, _, _ in points]
+        low = min(xs + ([edge] if net == "vssa" else []))
+        box(METAL3, low - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
+        for x, end, layer in points:
+            if layer == "m2":
+                box(METAL2, x - WIRE / 2, end, x + WIRE / 2, y + 0.145)
+                square(VIA2, x, y, 0.19)
+            else:
+                box(METAL4, x - WIRE / 2, y - 0.145, x + WIRE / 2, end)
+                square(VIA3, x, y, 0.19)
+        if net in ports:
+            box(M3PIN, low - 0.145, y - TRACK / 2, low + 0.5, y + TRACK / 2)
+            cell.add(gdstk.Label(net, (low + 0.2, y), layer=M3TEXT[0], texttype=M3TEXT[1]))
+
+    # guard tracks onto vssa
+    box(METAL2, edge - WIRE / 2, tracks["vssa"] - 0.145, edge + WIRE / 2, tracks["vssa:2"] + 0.145)
+    for net in ("vssa", "vssa:1", "vssa:2"):
+        square(VIA2, edge, tracks[net], 0.19)
+    return 2.0 + TRACK_STEP * len(order)
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+
+def main():
+    circuits = read_subcircuits(["stage1", "ota1", "capnet1", "comparator", "decision"])
+    ports = circuits["stage1"]["ports"]
+    devices = []
+    flatten(circuits, "stage1", "", {port: port for port in ports}, devices)
+    transistors = [d for d in devices if d["model"].startswith("sg13_lv")]
+    resistors = [d for d in devices if d["model"] == "rppd"]
+    capacitors = [d for d in devices if d["model"] == "cap_cmim"]
+
+    place_row(build_groups(transistors), resistors)
+
+    # the capacitor row needs the channel height, which needs its drops first
+    nets = set(drops) | {n for d in capacitors for n in d["nets"]}
+    height = 2.0 + TRACK_STEP * (len(nets) + 3) + 6.0
+    place_capacitors(capacitors, height)
+    top = draw_channel(channel_order(), ports)
+    assert top + 1.0 < height, "channel overlaps the capacitor row"
+
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(cell)
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    library.write_gds(OUT)
+    print(f"{len(devices)} devices, {len(drops)} nets, {OUT}")
+
+
+if __name__ == "__main__":
+    main()
