@@ -358,7 +358,7 @@ def draw_array(prefix, x0, y0):
         square(TOPVIA1, x, y0 - 2.75, 0.42)
         square(VIA4, x, y0 - 2.75, 0.19)
         drops[net].append((x, y0 - 2.75 + 0.145, "m4"))
-    return left + width + 10.0
+    return left + width + 16.0
 
 # -----------------------------------------------------------------------------
 # Placement
