@@ -286,8 +286,15 @@ def draw_array(prefix, x0, y0):
             margin = 0.6 + CLEARANCE
             cutouts.append(gdstk.rectangle((ux - margin, uy - margin), (ux + UNIT + margin, uy + UNIT + margin)))
             box(METAL5, ux - 0.6, uy - 0.6, ux + UNIT + 0.6, uy + UNIT + 0.6)
-            line = ["sp", "fp", "sn", "fn"].index(kind)
-            bottom_plate_drop(bottoms[kind], ux + (0.5, 1.5, 7.6, 8.6)[line], uy - 0.3)
+            # bottom plate down on Metal3, under the grounded Metal4 of the gaps
+            x = ux + (0.5, 1.5, 7.6, 8.6)[["sp", "fp", "sn", "fn"].index(kind)]
+            square(VIA4, x, uy - 0.3, 0.19)
+            box(METAL4, x - 0.15, uy - 0.45, x + 0.15, uy + 0.45)
+            square(VIA3, x, uy + 0.3, 0.19)
+            box(METAL3, x - 0.12, y0 - 1.145, x + 0.12, uy + 0.445)
+            square(VIA3, x, y0 - 1.0, 0.19)
+            box(METAL4, x - WIRE / 2, y0 - 1.145, x + WIRE / 2, y0 - 0.855)
+            drops[bottoms[kind]].append((x, y0 - 0.855, "m4"))
 
             # top plate tongue into the gap that carries its own summing node
             side = "p" if kind in ("sp", "fp") else "n"
@@ -346,7 +353,16 @@ def draw_array(prefix, x0, y0):
             box(TOPMET1, cx - 0.82, gap_centre(row) + 2.46, cx + 0.82, gap_centre(row - 1) - 2.46)
             square(TOPVIA1, cx, gap_centre(row) + ROW_PITCH / 2, 0.42)
 
-    # grounded Metal5 under everything but the active plates
+    # Grounded Metal5 around the plates, and grounded Metal4 rather than Metal5
+    # under the summing lines, because Metal5 there adds about 60 fF to each
+    # summing node.
+    for gap in range(5):
+        gy = gap_centre(gap)
+        cutouts.append(gdstk.rectangle((x0 - 1.0, gy - 1.5), (left + width + 4.0, gy + 1.5)))
+        box(METAL4, x0, gy - 2.6, left + width + 3.0, gy + 2.6)
+        for index in range(int((width + 4.0) / 5.0)):
+            for sign in (-1, 1):
+                square(VIA4, x0 + 1.0 + 5.0 * index, gy + sign * 2.1, 0.19)
     for piece in gdstk.boolean(shield, cutouts, "not", layer=METAL5[0], datatype=METAL5[1]):
         cell.add(piece)
     bottom_plate_drop("vssa", x0 + 1.0, y0 + 0.5)
