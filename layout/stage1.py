@@ -384,8 +384,14 @@ def draw_array(prefix, x0, y0):
 # common source on every other strip.
 PAIRS = [("xota_xpinp", "xota_xpinn", 5),
          ("xota_xnskp", "xota_xnskn", 7),
+         ("xota_xptfp", "xota_xptfn", 1),
+         ("xota_xptcp", "xota_xptcn", 1),
+         ("xota_xpdrp", "xota_xpdrn", 4),
+         ("xota_xnldp", "xota_xnldn", 24),
          ("xcmph_xinp", "xcmph_xinn", 4),
-         ("xcmpl_xinp", "xcmpl_xinn", 4)]
+         ("xcmpl_xinp", "xcmpl_xinn", 4),
+         ("xcmph_xlnp", "xcmph_xlnn", 1),
+         ("xcmpl_xlnp", "xcmpl_xlnn", 1)]
 
 # Left to right: the OTA input pair next to the summing-node drops, then the
 # summing switches, so that the summing tracks stay short.
