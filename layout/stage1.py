@@ -4,8 +4,6 @@
 # =============================================================================
 
 import os
-import re
-import sys
 from collections import defaultdict
 
 import gdstk
@@ -41,18 +39,19 @@ POLYRES  = (128, 0)
 M3PIN    = (30, 2)
 M3TEXT   = (30, 25)
 
-GATE_GAP   = 0.40      # contact strip centre to gate edge, leaves room for an M2 line each
+GATE_GAP   = 0.40      # strip centre to gate edge, room for an M2 line on each
 WIRE       = 0.22      # M2 and M4 lines
 TRACK      = 0.24      # M3 tracks
 TRACK_STEP = 0.50
-GROUP_GAP  = 1.60
+GROUP_GAP  = 0.50
+TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
 WELL_GAP   = 3.00
 
 # -----------------------------------------------------------------------------
 # Netlist
 # -----------------------------------------------------------------------------
 
-PRIMITIVES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rppd": 3}
+PRIMITIVES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
 
 
 def read_subcircuits(names):
@@ -219,8 +218,8 @@ def draw_mim(x0, y0, side, plate):
         box(METAL5, x0 - 0.6, y0 - 0.6, x0 + side + 0.6, y0 + side + 0.6)
 
 
-def top_plate_drop(net, x0, y0, side, x):
-    """TopMetal1 tongue below the plate onto its own Metal5 island"""
+def top_plate_drop(net, y0, x):
+    # TopMetal1 tongue below the plate onto a Metal5 island of its own
     box(TOPMET1, x - 0.82, y0 + 1.0, x + 0.82, y0 - 3.6)
     box(METAL5, x - 0.82, y0 - 3.6, x + 0.82, y0 - 1.9)
     square(TOPVIA1, x, y0 - 2.75, 0.42)
@@ -237,7 +236,7 @@ def draw_capacitor(device, x0, y0):
     top, bottom = device["nets"]
     side = microns(device["params"]["w"])
     draw_mim(x0, y0, side, True)
-    top_plate_drop(top, x0, y0, side, x0 + 1.2)
+    top_plate_drop(top, y0, x0 + 1.2)
     bottom_plate_drop(bottom, x0 + side - 0.3, y0 - 0.3)
     return x0 + side + 2.0
 
@@ -260,7 +259,6 @@ CLEARANCE = 0.7        # Metal5 space to a wide plate (M5.f)
 
 
 def draw_array(prefix, x0, y0):
-    """6 x 6 units with the dummies outside, returns the right edge"""
     bottoms = {"sp": prefix + "bsp", "fp": prefix + "bfp", "sn": prefix + "bsn", "fn": prefix + "bfn"}
     left = x0 + 3.0
     base = y0 + 3.0
@@ -457,10 +455,10 @@ def place_row(groups, resistors):
         start = x
         lowest = 0.0
         for group in members:
-            x += 1.0
+            x += TAP_RISER
             right = draw_group(group, x)
             tap = -group["w"] - 0.8
-            draw_tap("n" if kind == "p" else "p", bulk, x - 1.0, right, tap)
+            draw_tap("n" if kind == "p" else "p", bulk, x - TAP_RISER, right, tap)
             lowest = min(lowest, tap - 0.5)
             x = right + GROUP_GAP
         if kind == "p":
