@@ -472,8 +472,8 @@ def place_row(groups, resistors):
         x += WELL_GAP
 
 
-def place_capacitors(capacitors, y0):
-    x = draw_array("xcap_", 6.0, y0)
+def place_capacitors(capacitors, x0, y0):
+    x = draw_array("xcap_", x0, y0)
     for device in capacitors:
         if device["name"].startswith("xcap_"):
             continue
@@ -485,8 +485,8 @@ def place_capacitors(capacitors, y0):
 
 # Each net owns one Metal3 track. Transistor terminals rise to it on Metal2,
 # capacitor terminals come down on Metal4. vssa guard tracks flank the summing
-# tracks and are joined to vssa at the left edge.
-GUARDED = ["vssa", "sump", "vssa:1", "sumn", "vssa:2"]
+# tracks one empty track away and are joined to vssa at the left edge.
+GUARDED = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
 
 
 def channel_order():
@@ -501,7 +501,9 @@ def draw_channel(order, ports):
     edge = -2.0
     for net in order:
         y = tracks[net]
-        if ":" in net:
+        if net.startswith("space"):
+            continue
+        if net.startswith("vssa:"):
             box(METAL3, edge - 0.145, y - TRACK / 2, max(summing) + 1.0, y + TRACK / 2)
             continue
         points = drops[net]
@@ -541,10 +543,20 @@ def main():
 
     place_row(build_groups(transistors), resistors)
 
+    # array centred over the OTA input pair, so that both summing tracks are short
+    pair = [x for net in ("sump", "sumn") for x, _, _ in drops[net]]
+    centre = (min(pair) + max(pair)) / 2
+    half = (6 * COL_PITCH - COL_GAP + 6.0) / 2
+    shift = max(0.0, half + 6.0 - centre)
+    for polygon in cell.polygons:
+        polygon.translate(shift, 0)
+    for net in drops:
+        drops[net] = [(x + shift, y, layer) for x, y, layer in drops[net]]
+
     # the capacitor row needs the channel height, which needs its drops first
     nets = set(drops) | {n for d in capacitors for n in d["nets"]}
-    height = 2.0 + TRACK_STEP * (len(nets) + 3) + 6.0
-    place_capacitors(capacitors, height)
+    height = 2.0 + TRACK_STEP * (len(nets) + len(GUARDED)) + 6.0
+    place_capacitors(capacitors, centre + shift - half, height)
     top = draw_channel(channel_order(), ports)
     assert top + 1.0 < height, "channel overlaps the capacitor row"
 
