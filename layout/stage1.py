@@ -274,6 +274,7 @@ def draw_array(prefix, x0, y0):
         return base + (5 - gap) * ROW_PITCH - ROW_GAP / 2
 
     # units
+    tongues = defaultdict(list)
     for row in range(6):
         for col in range(6):
             ux, uy = corner(row, col)
@@ -302,6 +303,7 @@ def draw_array(prefix, x0, y0):
                 box(TOPMET1, cx - 0.82, uy + UNIT - 0.5, cx + 0.82, uy + UNIT + ROW_GAP / 2 + 0.5)
             else:
                 box(TOPMET1, cx - 0.82, uy - ROW_GAP / 2 - 0.5, cx + 0.82, uy + 0.5)
+            tongues[row - 1 if up else row].append(cx)
 
     # dummy top plates onto the grounded Metal5
     for row in range(6):
@@ -323,13 +325,15 @@ def draw_array(prefix, x0, y0):
                 box(TOPMET1, ux + UNIT - 0.5, cy - 0.82, ux + UNIT + 2.9, cy + 0.82)
                 square(TOPVIA1, ux + UNIT + 2.0, cy, 0.42)
 
-    # summing lines in the row gaps, sump joined on the left and sumn on the right
+    # Summing lines in the row gaps, sump joined on the left and sumn on the
+    # right. Each stops at its last tongue, because every um of line adds about
+    # 0.14 fF to its summing node.
     for gap in range(5):
         gy = gap_centre(gap)
         if gap % 2 == 0:
-            box(TOPMET1, x0 - 4.0, gy - 0.82, left + width - 0.5, gy + 0.82)
+            box(TOPMET1, x0 - 4.0, gy - 0.82, max(tongues[gap]) + 0.82, gy + 0.82)
         else:
-            box(TOPMET1, left + 0.5, gy - 0.82, left + width + 7.0, gy + 0.82)
+            box(TOPMET1, min(tongues[gap]) - 0.82, gy - 0.82, left + width + 7.0, gy + 0.82)
     box(TOPMET1, x0 - 5.64, gap_centre(4) - 0.82, x0 - 4.0, gap_centre(0) + 0.82)
     box(TOPMET1, left + width + 7.0, gap_centre(3) - 0.82, left + width + 8.64, gap_centre(1) + 0.82)
 
