@@ -3,6 +3,7 @@
 # Drawn layout of the stage 1 core
 # =============================================================================
 
+import math
 import os
 from collections import defaultdict
 
@@ -44,6 +45,7 @@ WIRE       = 0.22      # M2 and M4 lines
 TRACK      = 0.24      # M3 tracks
 TRACK_STEP = 0.50
 GROUP_GAP  = 0.50
+MAX_FINGER = 10.0      # wider devices are folded into more fingers
 TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
 WELL_GAP   = 3.00
 
@@ -400,9 +402,8 @@ PAIRS = [("xota_xpinp", "xota_xpinn", 5),
 ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
 
 
-def single(device):
+def single(device, fingers):
     drain, gate, source, bulk = device["nets"]
-    fingers = int(device["params"].get("ng", "1"))
     strips = [drain if index % 2 == 0 else source for index in range(fingers + 1)]
     return strips, [gate] * fingers
 
@@ -440,8 +441,10 @@ def build_groups(devices):
             strips, gates = interleaved(*paired[name])
             width = width / paired[name][2]
         else:
-            strips, gates = single(device)
-            width = width / int(params.get("ng", "1"))
+            fingers = int(params.get("ng", "1"))
+            fingers *= math.ceil(width / fingers / MAX_FINGER - 1e-9)
+            strips, gates = single(device, fingers)
+            width = width / fingers
         groups.append({"name": name, "type": device["model"][-4], "w": round(width, 3),
                        "l": microns(params["l"]), "bulk": device["nets"][3],
                        "strips": strips, "gates": gates})
