@@ -454,11 +454,12 @@ def build_groups(devices):
     return sorted(groups, key=lambda group: (rank(group), group["name"]))
 
 
-def place_row(groups, resistors):
+def place_row(groups, resistors, x=0.0):
     regions = [("p", "xota_tail"), ("n", "vssa"), ("p", "vdda")]
-    x = 0.0
     for kind, bulk in regions:
         members = [g for g in groups if g["type"] == kind and g["bulk"] == bulk]
+        if not members:
+            continue
         start = x
         lowest = 0.0
         for group in members:
@@ -477,6 +478,7 @@ def place_row(groups, resistors):
                 draw_tap("p", "vssa", x - 1.0, right, bottom - 0.8)
                 x = right + GROUP_GAP
         x += WELL_GAP
+    return x
 
 
 def place_capacitors(capacitors, x0, y0):
@@ -490,22 +492,34 @@ def place_capacitors(capacitors, x0, y0):
 # Channel
 # -----------------------------------------------------------------------------
 
-# Each net owns one Metal3 track. Transistor terminals rise to it on Metal2,
-# capacitor terminals come down on Metal4. vssa guard tracks flank the summing
-# tracks one empty track away and are joined to vssa at the left edge.
+# Each net owns one Metal3 track. Transistor terminals reach it on Metal2,
+# capacitor terminals come down on Metal4. Nets of the upper row have their
+# own tracks above those of the lower row (NET^), so that the Metal2 lines of
+# the two rows never meet, and a net on both is linked at the right end. vssa
+# guard tracks flank the summing tracks one empty track away and are joined to
+# vssa at the left edge.
 GUARDED = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
 
 
 def channel_order():
-    rest = sorted((net for net in drops if net not in GUARDED),
-                  key=lambda net: min(x for x, y, layer in drops[net]))
-    return GUARDED + rest
+    def start(net):
+        return min(x for x, y, layer in drops[net])
+    lower = sorted((net for net in drops if net not in GUARDED and not net.endswith("^")), key=start)
+    upper = sorted((net for net in drops if net.endswith("^")), key=start)
+    return GUARDED + lower + upper
 
 
 def draw_channel(order, ports):
     tracks = {net: 2.0 + TRACK_STEP * index for index, net in enumerate(order)}
     summing = [x for net in ("sump", "sumn") for x, y, layer in drops[net]]
     edge = -2.0
+    link = max(x for points in drops.values() for x, y, layer in points) + 2.0
+    links = {}
+    for net in order:
+        if net.endswith("^") and net[:-1] in tracks:
+            links[net[:-1]] = link
+            link += TRACK_STEP
+
     for net in order:
         y = tracks[net]
         if net.startswith("space"):
@@ -515,23 +529,28 @@ def draw_channel(order, ports):
             continue
         points = drops[net]
         xs = [x for x, _, _ in points]
-        low = min(xs + ([edge] if net == "vssa" else []))
-        box(METAL3, low - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
+        if net == "vssa":
+            xs.append(edge)
+        if net.rstrip("^") in links:
+            xs.append(links[net.rstrip("^")])
+        box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
         for x, end, layer in points:
-            if layer == "m2":
-                box(METAL2, x - WIRE / 2, end, x + WIRE / 2, y + 0.145)
-                square(VIA2, x, y, 0.19)
-            else:
-                box(METAL4, x - WIRE / 2, y - 0.145, x + WIRE / 2, end)
-                square(VIA3, x, y, 0.19)
-        if net in ports:
+            wire, via = (METAL2, VIA2) if layer == "m2" else (METAL4, VIA3)
+            box(wire, x - WIRE / 2, min(end, y - 0.145), x + WIRE / 2, max(end, y + 0.145))
+            square(via, x, y, 0.19)
+        if net in ports or (net.endswith("^") and net[:-1] in ports and net[:-1] not in tracks):
+            low = min(xs)
             box(M3PIN, low - 0.145, y - TRACK / 2, low + 0.5, y + TRACK / 2)
-            cell.add(gdstk.Label(net, (low + 0.2, y), layer=M3TEXT[0], texttype=M3TEXT[1]))
+            cell.add(gdstk.Label(net.rstrip("^"), (low + 0.2, y), layer=M3TEXT[0], texttype=M3TEXT[1]))
 
-    # guard tracks onto vssa
+    # guard tracks onto vssa, and the links between the two rows' tracks
     box(METAL2, edge - WIRE / 2, tracks["vssa"] - 0.145, edge + WIRE / 2, tracks["vssa:2"] + 0.145)
     for net in ("vssa", "vssa:1", "vssa:2"):
         square(VIA2, edge, tracks[net], 0.19)
+    for net, x in links.items():
+        box(METAL2, x - WIRE / 2, tracks[net] - 0.145, x + WIRE / 2, tracks[net + "^"] + 0.145)
+        square(VIA2, x, tracks[net], 0.19)
+        square(VIA2, x, tracks[net + "^"], 0.19)
     return 2.0 + TRACK_STEP * len(order)
 
 # -----------------------------------------------------------------------------
@@ -540,6 +559,7 @@ def draw_channel(order, ports):
 
 
 def main():
+    global cell, drops
     circuits = read_subcircuits(["stage1", "ota1", "capnet1", "comparator", "decision"])
     ports = circuits["stage1"]["ports"]
     devices = []
@@ -547,8 +567,14 @@ def main():
     transistors = [d for d in devices if d["model"].startswith("sg13_lv")]
     resistors = [d for d in devices if d["model"] == "rppd"]
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
+    groups = build_groups(transistors)
+    def upper(group):
+        name = group["name"]
+        return name.startswith(("xcmph_", "xcmpl_", "xdec_")) or (
+            name.startswith("xcap_") and not name.startswith("xcap_xnt"))
 
-    place_row(build_groups(transistors), resistors)
+    # lower row, the OTA and the summing switches
+    place_row([g for g in groups if not upper(g)], resistors)
 
     # array centred over the OTA input pair, so that both summing tracks are short
     pair = [x for net in ("sump", "sumn") for x, _, _ in drops[net]]
@@ -560,18 +586,52 @@ def main():
     for net in drops:
         drops[net] = [(x + shift, y, layer) for x, y, layer in drops[net]]
 
-    # the capacitor row needs the channel height, which needs its drops first
-    nets = set(drops) | {n for d in capacitors for n in d["nets"]}
-    height = 2.0 + TRACK_STEP * (len(nets) + len(GUARDED)) + 6.0
-    place_capacitors(capacitors, centre + shift - half, height)
-    top = draw_channel(channel_order(), ports)
-    assert top + 1.0 < height, "channel overlaps the capacitor row"
+    # upper row, the other switches, the comparators and the decision, drawn
+    # apart and mirrored
+    lower_cell, lower_drops = cell, drops
+    cell, drops = gdstk.Cell("upper"), defaultdict(list)
+    switches = [g for g in groups if upper(g) and g["name"].startswith("xcap_")]
+    middle = place_row(switches, []) / 2
+    place_row([g for g in groups if upper(g) and g not in switches], [], 2 * middle)
+    upper_cell, upper_drops = cell, drops
+
+    # The bottom-plate switches sit between the two summing drops, so that
+    # their tracks never pass under them.
+    for polygon in upper_cell.polygons:
+        polygon.translate(centre + shift - middle, 0)
+    for net in upper_drops:
+        upper_drops[net] = [(x + centre + shift - middle, y, layer) for x, y, layer in upper_drops[net]]
+    cell, drops = lower_cell, lower_drops
+
+    cap_nets = {n for d in capacitors for n in d["nets"]}
+    tracks = len(GUARDED) + len(set(drops) | cap_nets) + len(upper_drops)
+    base = 2.0 + TRACK_STEP * tracks + 1.5
+    depth = -upper_cell.bounding_box()[0][1]
+    for polygon in upper_cell.polygons:
+        polygon.mirror((0, 0), (1, 0))
+        polygon.translate(0, base)
+        cell.add(polygon)
+    for net, points in upper_drops.items():
+        drops[net + "^"] = [(x, base - y, layer) for x, y, layer in points]
+
+    # capacitor terminals go to the upper track of a net that has one
+    place_capacitors(capacitors, centre + shift - half, base + depth + 6.0)
+    for net in list(drops):
+        if net + "^" in drops:
+            drops[net + "^"] += [point for point in drops[net] if point[2] == "m4"]
+            drops[net] = [point for point in drops[net] if point[2] == "m2"]
+            if not drops[net]:
+                del drops[net]
+
+    order = channel_order()
+    top = draw_channel(order, ports)
+    assert top + 1.0 < base, "channel overlaps the upper row"
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     library.write_gds(OUT)
-    print(f"{len(devices)} devices, {len(drops)} nets, {OUT}")
+    print(f"{len(devices)} devices, {len(order)} tracks, {OUT}")
 
 
 if __name__ == "__main__":
