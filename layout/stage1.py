@@ -133,7 +133,7 @@ def contacts_along(x, y0, y1):
 
 # A group is one row of fingers that share diffusion: strips[i] and strips[i+1]
 # are the terminals of the finger whose gate is gates[i]. Every strip and every
-# gate gets its own M2 line up to the channel.
+# gate gets its own M2 line to the channel.
 
 
 def draw_group(group, x0):
@@ -207,17 +207,18 @@ def draw_resistor(device, x0):
 # -----------------------------------------------------------------------------
 
 
-def draw_mim(x0, y0, side, plate):
-    box(MIM, x0, y0, x0 + side, y0 + side)
-    box(TOPMET1, x0 + 0.14, y0 + 0.14, x0 + side - 0.14, y0 + side - 0.14)
-    count = int((side - 1.12 - 0.42) / 1.26 + 1e-6) + 1
-    start = x0 + (side - 0.42 - (count - 1) * 1.26) / 2
-    for i in range(count):
-        for j in range(count):
-            box(VMIM, start + i * 1.26, y0 - x0 + start + j * 1.26,
-                start + i * 1.26 + 0.42, y0 - x0 + start + j * 1.26 + 0.42)
+def draw_mim(x0, y0, width, length, plate):
+    box(MIM, x0, y0, x0 + width, y0 + length)
+    box(TOPMET1, x0 + 0.14, y0 + 0.14, x0 + width - 0.14, y0 + length - 0.14)
+    across = int((width - 1.12 - 0.42) / 1.26 + 1e-6) + 1
+    along = int((length - 1.12 - 0.42) / 1.26 + 1e-6) + 1
+    left = x0 + (width - 0.42 - (across - 1) * 1.26) / 2
+    bottom = y0 + (length - 0.42 - (along - 1) * 1.26) / 2
+    for i in range(across):
+        for j in range(along):
+            box(VMIM, left + i * 1.26, bottom + j * 1.26, left + i * 1.26 + 0.42, bottom + j * 1.26 + 0.42)
     if plate:
-        box(METAL5, x0 - 0.6, y0 - 0.6, x0 + side + 0.6, y0 + side + 0.6)
+        box(METAL5, x0 - 0.6, y0 - 0.6, x0 + width + 0.6, y0 + length + 0.6)
 
 
 def top_plate_drop(net, y0, x):
@@ -236,11 +237,11 @@ def bottom_plate_drop(net, x, y):
 
 def draw_capacitor(device, x0, y0):
     top, bottom = device["nets"]
-    side = microns(device["params"]["w"])
-    draw_mim(x0, y0, side, True)
+    width, length = microns(device["params"]["w"]), microns(device["params"]["l"])
+    draw_mim(x0, y0, width, length, True)
     top_plate_drop(top, y0, x0 + 1.2)
-    bottom_plate_drop(bottom, x0 + side - 0.3, y0 - 0.3)
-    return x0 + side + 2.0
+    bottom_plate_drop(bottom, x0 + width - 0.3, y0 - 0.3)
+    return x0 + width + 2.0
 
 # -----------------------------------------------------------------------------
 # Capacitor array of the flip-around network
@@ -280,7 +281,7 @@ def draw_array(prefix, x0, y0):
     for row in range(6):
         for col in range(6):
             ux, uy = corner(row, col)
-            draw_mim(ux, uy, UNIT, False)
+            draw_mim(ux, uy, UNIT, UNIT, False)
             if not (1 <= row <= 4 and 1 <= col <= 4):
                 continue
             kind = PATTERN[row - 1][col - 1]
@@ -357,9 +358,7 @@ def draw_array(prefix, x0, y0):
             box(TOPMET1, cx - 0.82, gap_centre(row) + 2.46, cx + 0.82, gap_centre(row - 1) - 2.46)
             square(TOPVIA1, cx, gap_centre(row) + ROW_PITCH / 2, 0.42)
 
-    # Grounded Metal5 around the plates, and grounded Metal4 rather than Metal5
-    # under the summing lines, because Metal5 there adds about 60 fF to each
-    # summing node.
+    # grounded Metal5 around the plates, grounded Metal4 under the summing lines
     for gap in range(5):
         gy = gap_centre(gap)
         cutouts.append(gdstk.rectangle((x0 - 1.0, gy - 1.5), (left + width + 4.0, gy + 1.5)))
@@ -456,6 +455,8 @@ def build_groups(devices):
 
 def place_row(groups, resistors, x=0.0):
     regions = [("p", "xota_tail"), ("n", "vssa"), ("p", "vdda")]
+    stray = [g["name"] for g in groups if (g["type"], g["bulk"]) not in regions]
+    assert not stray, f"no well for {stray}"
     for kind, bulk in regions:
         members = [g for g in groups if g["type"] == kind and g["bulk"] == bulk]
         if not members:
