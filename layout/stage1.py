@@ -44,6 +44,10 @@ GATE_GAP   = 0.40      # strip centre to gate edge, room for an M2 line on each
 WIRE       = 0.22      # M2 and M4 lines
 TRACK      = 0.24      # M3 tracks
 TRACK_STEP = 0.50
+LOCAL_STEP = 0.50
+LOCAL_Y    = 1.20      # first local bar above a row
+LOCAL_BARS = 5
+CHANNEL_Y  = LOCAL_Y + LOCAL_STEP * LOCAL_BARS + 0.30
 GROUP_GAP  = 0.50
 MAX_FINGER = 10.0      # wider devices are folded into more fingers
 TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
@@ -144,13 +148,14 @@ def draw_group(group, x0):
     box(ACTIV, x0, -width, x1, 0)
     if group["type"] == "p":
         box(PSD, x0 - 0.18, -width - 0.30, x1 + 0.18, 0.30)
+    terminals = []
 
     for x, net in zip(strips, group["strips"]):
         box(METAL1, x - 0.08, -width, x + 0.08, 0)
         contacts_along(x, -width, 0)
         box(METAL1, x - 0.145, -0.38, x + 0.145, -0.09)
         square(VIA1, x, -0.235, 0.19)
-        drops[net].append((x, -0.38, "m2"))
+        terminals.append((x, -0.38, net))
 
     for index, net in enumerate(group["gates"]):
         gate = strips[index] + GATE_GAP
@@ -161,7 +166,24 @@ def draw_group(group, x0):
         square(CONT, centre, 0.48, 0.16)
         box(METAL1, centre - 0.155, 0.325, centre + 0.155, 0.635)
         square(VIA1, centre, 0.48, 0.19)
-        drops[net].append((centre, 0.335, "m2"))
+        terminals.append((centre, 0.335, net))
+
+    # terminals of one net joined on a local Metal3 bar, one line on to the channel
+    shared = [net for net in dict.fromkeys(net for _, _, net in terminals)
+              if sum(1 for _, _, other in terminals if other == net) > 1]
+    assert len(shared) <= LOCAL_BARS, f"{group['name']} needs more local bars"
+    for x, start, net in terminals:
+        if net not in shared:
+            drops[net].append((x, start, "m2"))
+            continue
+        y = LOCAL_Y + LOCAL_STEP * shared.index(net)
+        box(METAL2, x - WIRE / 2, start, x + WIRE / 2, y + 0.145)
+        square(VIA2, x, y, 0.19)
+    for net in shared:
+        y = LOCAL_Y + LOCAL_STEP * shared.index(net)
+        xs = [x for x, _, other in terminals if other == net]
+        box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
+        drops[net].append((xs[0], y - 0.145, "m2"))
     return x1
 
 
@@ -511,7 +533,7 @@ def channel_order():
 
 
 def draw_channel(order, ports):
-    tracks = {net: 2.0 + TRACK_STEP * index for index, net in enumerate(order)}
+    tracks = {net: CHANNEL_Y + TRACK_STEP * index for index, net in enumerate(order)}
     summing = [x for net in ("sump", "sumn") for x, y, layer in drops[net]]
     edge = -2.0
     link = max(x for points in drops.values() for x, y, layer in points) + 2.0
@@ -552,7 +574,7 @@ def draw_channel(order, ports):
         box(METAL2, x - WIRE / 2, tracks[net] - 0.145, x + WIRE / 2, tracks[net + "^"] + 0.145)
         square(VIA2, x, tracks[net], 0.19)
         square(VIA2, x, tracks[net + "^"], 0.19)
-    return 2.0 + TRACK_STEP * len(order)
+    return CHANNEL_Y + TRACK_STEP * len(order)
 
 # -----------------------------------------------------------------------------
 # Main
@@ -606,7 +628,7 @@ def main():
 
     cap_nets = {n for d in capacitors for n in d["nets"]}
     tracks = len(GUARDED) + len(set(drops) | cap_nets) + len(upper_drops)
-    base = 2.0 + TRACK_STEP * tracks + 1.5
+    base = CHANNEL_Y + TRACK_STEP * tracks + CHANNEL_Y
     depth = -upper_cell.bounding_box()[0][1]
     for polygon in upper_cell.polygons:
         polygon.mirror((0, 0), (1, 0))
