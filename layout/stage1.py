@@ -521,6 +521,9 @@ def place_capacitors(capacitors, x0, y0):
 # the two rows never meet, and a net on both is linked at the right end. vssa
 # guard tracks flank the summing tracks one empty track away and are joined to
 # vssa at the left edge.
+# The outputs get an empty track on each side, which takes about a third off
+# their wiring load.
+SPACED = {"outp", "outn"}
 GUARDED = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
 
 
@@ -529,7 +532,13 @@ def channel_order():
         return min(x for x, y, layer in drops[net])
     lower = sorted((net for net in drops if net not in GUARDED and not net.endswith("^")), key=start)
     upper = sorted((net for net in drops if net.endswith("^")), key=start)
-    return GUARDED + lower + upper
+    order = []
+    for net in GUARDED + lower + upper:
+        if net.rstrip("^") in SPACED:
+            order += [f"space:{len(order)}", net, f"space:{len(order) + 2}"]
+        else:
+            order.append(net)
+    return order
 
 
 def draw_channel(order, ports):
@@ -627,7 +636,7 @@ def main():
     cell, drops = lower_cell, lower_drops
 
     cap_nets = {n for d in capacitors for n in d["nets"]}
-    tracks = len(GUARDED) + len(set(drops) | cap_nets) + len(upper_drops)
+    tracks = len(GUARDED) + len(set(drops) | cap_nets) + len(upper_drops) + 4 * len(SPACED)
     base = CHANNEL_Y + TRACK_STEP * tracks + CHANNEL_Y
     depth = -upper_cell.bounding_box()[0][1]
     for polygon in upper_cell.polygons:
