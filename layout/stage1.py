@@ -481,7 +481,7 @@ def place_row(groups, resistors, x=0.0):
     assert not stray, f"no well for {stray}"
     for kind, bulk in regions:
         members = [g for g in groups if g["type"] == kind and g["bulk"] == bulk]
-        if not members:
+        if not members and not (kind == "n" and resistors):
             continue
         start = x
         lowest = 0.0
