@@ -5,6 +5,41 @@
 
 * vref must be tied to vsum, because the PMOS input pair needs a gate level near
 * 0.3 V to evaluate fast at 1.08 V.
+*
+* Threshold subtraction by differential shorts (design review W2). Each gate
+* carries two equal capacitors: cs tracks the input and ct tracks the swapped
+* tap while pe is high, with the gates at vref. When pe falls the gates float
+* first (the stage's own sampling instant), then the input and tap gates open,
+* and then each capacitor pair has its bottom plates shorted together. The
+* gate difference becomes C (T - vin) / (2 C + Cg), about 0.45 (T - vin),
+* whatever the bottom plates do once the gates float, so the charge that the
+* input and tap gates inject drops out too.
+*
+* The first cut switched its bottom plates from the input onto the shared tap
+* pair. Its partner, deciding at 152 mV of overdrive, kicked the taps by 8.7 mV
+* within 150 ps, and the rising tail shrank its own gate signal to 0.6. In
+* transients of stage 1 driving stage 2, its trips sat 5.5 mV (ff_hot) to
+* 16 mV (ss_cold) inside the ladder's T2. Here, from the sampling instant to
+* the end of the decision, a comparator touches no net that its partner
+* touches (inputs, taps and vref are cut off). The shorted pairs hold the gate
+* difference on a linear 2 C, so the rising tail keeps about 0.8 of it, and
+* each short sits at its own pair's common level, so the tail's common-mode
+* kick stays common mode. The taps charge ct while pe is high and are not
+* needed at the strobe; they take their dip when pe rises and settle long
+* before the next sample.
+* Own tap pairs would have doubled the ladder current or its impedance, a
+* trial that cut the taps off at the strobe left the bottom plates unsettled,
+* a local reference capacitor behind a switch turned the tail's kick into
+* 10 mV of offset through that switch's channel, and a preamplifier needs
+* static current that the 0.05 mW budget does not hold.
+*
+* The two shorts must settle alike by the strobe, or a common mode of the
+* input away from the taps' leaks into the trip. They are sized for ss_cold,
+* where the strobe comes 1.3 ns after pe falls. On one comparator with its
+* previous decision either way, the trip stays within 0.25 mV of the tap pair
+* over vcm +/- 50 mV at tt, ff_hot and ss_cold. Each input sees about 105 fF
+* a side (175 fF before), each tap 105 fF from each comparator while pe is
+* high. peb is not used.
 
 .subckt comparator vinp vinn tapp tapn vref pe peb strobe q qb vdda vssa
 
@@ -12,42 +47,45 @@
 * Switch phases
 *==============================================================================
 
-* The input gates open on pe itself, slightly before the top plates. The charge
-* they inject is sampled, but it is nearly the same on both sides. The taps
-* connect only once pe is low and its local complement ped is high.
-xpedn    ped      pe       vssa     vssa  sg13_lv_nmos w=1.5u  l=0.13u as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u   $ drives 8 um of tap gates
-xpedp    ped      pe       vdda     vdda  sg13_lv_pmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ drives 8 um of tap gates
+* delayed copies of pe: gates float, then inputs and taps open, then shorts
+xpedn    ped      pe       vssa     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ input and tap PMOS, 8 um, next stage
+xpedp    ped      pe       vdda     vdda  sg13_lv_pmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ input and tap PMOS, 8 um, next stage
+xpe2n    pe2      ped      vssa     vssa  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ input and tap NMOS and short PMOS, 40 um
+xpe2p    pe2      ped      vdda     vdda  sg13_lv_pmos w=8u    l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ input and tap NMOS and short PMOS, 40 um
+xpe3n    pe3      pe2      vssa     vssa  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ short NMOS, 32 um
+xpe3p    pe3      pe2      vdda     vdda  sg13_lv_pmos w=8u    l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ short NMOS, 32 um
 
 *==============================================================================
 * Sampling capacitors and switches
 *==============================================================================
 
-* sampling capacitors
-xcsp     topp     botp     cap_cmim w=10u   l=10u                                                              $ 150 fF, 3x the input pair gate
-xcsn     topn     botn     cap_cmim w=10u   l=10u                                                              $ 150 fF, 3x the input pair gate
+* input and threshold capacitors, equal so that the trip is at vin = T
+xcsp     topp     botp     cap_cmim w=8.16u l=8.16u                                                            $ 100 fF, gain C / (2 C + Cg), about 0.45
+xcsn     topn     botn     cap_cmim w=8.16u l=8.16u                                                            $ 100 fF, gain C / (2 C + Cg), about 0.45
+xctp     topp     bttp     cap_cmim w=8.16u l=8.16u                                                            $ 100 fF, matches cs
+xctn     topn     bttn     cap_cmim w=8.16u l=8.16u                                                            $ 100 fF, matches cs
 
-* bottom plate shunts
-* Both comparators of a stage share one tap pair, so the one that decides
-* first kicks the other through the taps. The shunts damp that kick, but every
-* fF here also deepens the tap dip that must settle before the strobe.
-xcbp     botp     vssa     cap_cmim w=4.08u l=4.08u                                                            $ 25 fF, kick against tap settling
-xcbn     botn     vssa     cap_cmim w=4.08u l=4.08u                                                            $ 25 fF, kick against tap settling
-
-* input transmission gates
-xsinpn   botp     pe       vinp     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ mid-rail input at 1.08 V
-xsinpp   botp     peb      vinp     vdda  sg13_lv_pmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ mid-rail input at 1.08 V
-xsinnn   botn     pe       vinn     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ mid-rail input at 1.08 V
-xsinnp   botn     peb      vinn     vdda  sg13_lv_pmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ mid-rail input at 1.08 V
-
-* tap transmission gates
-xstapn   botp     ped      tapp     vssa  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ 1 ns window onto the taps
-xstapp   botp     pe       tapp     vdda  sg13_lv_pmos w=8u    l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ 1 ns window onto the taps
-xstann   botn     ped      tapn     vssa  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ 1 ns window onto the taps
-xstanp   botn     pe       tapn     vdda  sg13_lv_pmos w=8u    l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ 1 ns window onto the taps
-
-* top plate reset
+* gate reset, opens at the sampling instant
 xrstp    topp     pe       vref     vssa  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ minimum, low injection
 xrstn    topn     pe       vref     vssa  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ minimum, low injection
+
+* input transmission gates
+xsinpn   botp     pe2      vinp     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+xsinpp   botp     ped      vinp     vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+xsinnn   botn     pe2      vinn     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+xsinnp   botn     ped      vinn     vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+
+* tap transmission gates, swapped: the positive gate's ct takes tapn
+xstapn   bttp     pe2      tapn     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+xstapp   bttp     ped      tapn     vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+xstann   bttn     pe2      tapp     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+xstanp   bttn     ped      tapp     vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 120 ns to track
+
+* bottom plate shorts, one across each pair
+xshsn    botp     pe3      botn     vssa  sg13_lv_nmos w=16u   l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u  $ settles before the strobe at ss_cold
+xshsp    botp     pe2      botn     vdda  sg13_lv_pmos w=16u   l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u  $ settles before the strobe at ss_cold
+xshtn    bttp     pe3      bttn     vssa  sg13_lv_nmos w=16u   l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u  $ same as the input pair's short
+xshtp    bttp     pe2      bttn     vdda  sg13_lv_pmos w=16u   l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u  $ same as the input pair's short
 
 *==============================================================================
 * StrongARM latch, PMOS input
@@ -87,14 +125,15 @@ xsetbp   setb     outn     vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p 
 xrstbn   resetb   outp     vssa     vssa  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ small load on outp
 xrstbp   resetb   outp     vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ small load on outp
 
-* set and reset, outn high sets q
-xsetq    q        setb     vdda     vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ overrides the keeper
-xrstq    qb       resetb   vdda     vdda  sg13_lv_pmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ overrides the keeper
-
-* keeper
-xkqn     q        qb       vssa     vssa  sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ weak, loses to the set device
-xkqp     q        qb       vdda     vdda  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ drives 10 fF
-xkqbn    qb       q        vssa     vssa  sg13_lv_nmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ weak, loses to the reset device
-xkqbp    qb       q        vdda     vdda  sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ drives 10 fF
+* set-reset latch of two NAND gates, outn high sets q. Neither side fights a
+* keeper, so q and qb settle one gate after the StrongARM output.
+xsqp1    q        setb     vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ sets q
+xsqp2    q        qb       vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ holds q
+xsqn1    q        setb     sq       vssa  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ series pair
+xsqn2    sq       qb       vssa     vssa  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ series pair
+xrqp1    qb       resetb   vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ sets qb
+xrqp2    qb       q        vdda     vdda  sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ holds qb
+xrqn1    qb       resetb   rq       vssa  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ series pair
+xrqn2    rq       q        vssa     vssa  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ series pair
 
 .ends comparator

@@ -9,8 +9,12 @@
 *   T2 = 26 units = 101.563 mV
 *   T3 = 50 units = 195.313 mV
 * Each unit is its own instance so that mismatch is drawn per unit. Units of
-* about 41 Ohm keep the tap impedance near 1.3 kOhm, because the comparators
-* switch 150 fF onto each tap 1 ns before their strobe.
+* about 41 Ohm keep the tap impedance near 1.3 kOhm. Each comparator holds
+* 100 fF a side on its taps while its early phase is high and lets go at the
+* sampling instant, so no tap is needed at a strobe. In transients of stage 1
+* driving stage 2, the T2 pair dipped when its early phase rose and was back
+* within 0.01 mV 10 ns later at tt and ff_hot (0.22 mV at ss_cold, within
+* 0.01 mV by 50 ns), well ahead of the next sampling instant.
 
 .subckt thresholds vrefp vrefn t1p t1n t2p t2n t3p t3n vcm vssa
 
