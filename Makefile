@@ -8,9 +8,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMRUN  := build/signoff/cavrange.sim.function
 
-.PHONY: all deps rtl stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
+.PHONY: all deps rtl layout stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
 
-all: rtl
+all: rtl layout
 
 # Python packages the measurement code imports
 deps:
@@ -23,6 +23,12 @@ build/rtl/exponent.vvp: rtl/exponent.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# drawn stage 1 core
+layout: build/layout/stage1.gds
+
+build/layout/stage1.gds: layout/stage1.py spice/stage1.spice spice/ota1.spice spice/capnet1.spice spice/comparator.spice spice/decision.spice
+	$(PYTHON) layout/stage1.py
+
 stimulus:
 	$(PYTHON) -m cavrange.stimulus benches/stimulus
 
@@ -33,7 +39,7 @@ budget:
 	$(PYTHON) -m cavrange.budget
 
 # whole circuit at tt, one line per held sample
-sim: deps rtl
+sim: deps rtl layout
 	$(SIGNOFF) sim signoff/cavrange.toml function --corner tt
 	$(PYTHON) -m cavrange.report $$(find $(SIMRUN) -name function.txt | head -n 1)
 
@@ -55,21 +61,21 @@ results:
 MC_SAMPLES       ?= 30
 MC_RIPPLE_CORNER ?= ff_hot
 MC_GAIN_CORNER   ?= ff_hot
-montecarlo: rtl
+montecarlo: rtl layout
 	-$(SIGNOFF) sim signoff/cavrange.toml ripple --corner $(MC_RIPPLE_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/ripple
 	-$(SIGNOFF) sim signoff/cavrange.toml gain --corner $(MC_GAIN_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/gain
 	$(PYTHON) -m cavrange.montecarlo doc/montecarlo.rst build/montecarlo/ripple/spec/values.csv build/montecarlo/gain/spec/values.csv
 
 # the shortest benches at corners that cross the specification's ranges, outside CI
 CROSSED := ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs
-crossed: rtl
+crossed: rtl layout
 	-$(SIGNOFF) sim signoff/crossed/cavrange_crossed.toml function stability noise --corner $(CROSSED) --out build/crossed
 	cat build/crossed/spec/table.md
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 

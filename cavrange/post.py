@@ -21,10 +21,11 @@ OUTPUT_LEAD = 0.5e-9
 STROBE_LEAD = 1e-9    # a decision can cross mid-rail before its strobe does
 INPUT_LEAD = 0.5e-9   # the input pins carry the switches' kick at the sampling instant itself
 RESOLVE_TIME = 2e-9   # a latch still short of half the supply by then is unresolved
-LATCHES = {"s1": ["xs1.xcmph", "xs1.xcmpl", "xs3.xcmph", "xs3.xcmpl"],
-           "s2": ["xs2.xcmph", "xs2.xcmpl"]}
+# Stage 1 is simulated from its flat extracted netlist, where x1/n becomes x1_n.
+LATCHES = {"s1": ["xs1.xcmph_", "xs1.xcmpl_", "xs3.xcmph.", "xs3.xcmpl."],
+           "s2": ["xs2.xcmph.", "xs2.xcmpl."]}
 LATCH_COLUMNS = [f"v(xdut.{strobe})" for strobe in LATCHES] + [
-    f"v(xdut.{latch}.{side})" for latches in LATCHES.values() for latch in latches for side in ("outp", "outn")]
+    f"v(xdut.{latch}{side})" for latches in LATCHES.values() for latch in latches for side in ("outp", "outn")]
 COLUMNS = ["v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(exp2)", "v(exp1)", "v(exp0)",
            "v(valid)", "v(vddd)", "v(vdda)", "v(xdut.p1e)"]
 
@@ -85,8 +86,8 @@ def unresolved_strobes(record):
             if edge < stimulus.WARMUP_CYCLES * PERIOD or moment > end:
                 continue
             fired += 1
-            split = [abs(records.at(record, f"v(xdut.{latch}.outp)", moment)[0]
-                         - records.at(record, f"v(xdut.{latch}.outn)", moment)[0]) for latch in latches]
+            split = [abs(records.at(record, f"v(xdut.{latch}outp)", moment)[0]
+                         - records.at(record, f"v(xdut.{latch}outn)", moment)[0]) for latch in latches]
             count += min(split) < vdd / 2
     if not fired:
         raise records.RecordError("no strobe fired in the record")
@@ -150,7 +151,7 @@ STARTUP_NODES = {
     "stage 3 output": (OUTPUT_EDGE, "v(voutp)", "v(voutn)"),
     "vsum": (OUTPUT_EDGE, "v(xdut.vsum)", None),
     "vcm": (OUTPUT_EDGE, "v(vcm)", None),
-    "ota1 cmfb": (OUTPUT_EDGE, "v(xdut.xs1.xota.cmc)", None),
+    "ota1 cmfb": (OUTPUT_EDGE, "v(xdut.xs1.xota_cmc)", None),
     "ota2 cmfb": (SAMPLE_EDGE, "v(xdut.xs2.xota.cmc)", None),
     "ota3 cmfb": (OUTPUT_EDGE, "v(xdut.xs3.xota.cmc)", None),
 }

@@ -11,7 +11,7 @@
 * output as well (lo). Transmission gates are sized for about 3 ns of tracking
 * time constant at ss_cold mid-rail, input switch widths follow their capacitors.
 
-.subckt capnet1 inp inn sump sumn outp outn vcm vsum ps psb pe peb pa pab hi hib lo lob vdda vssa
+.subckt capnet1 inp inn sump sumn outp outn vcm vsum ps psb pe pa pab hi hib lo lob vdda vssa
 
 * positive side capacitors, top plate on the summing node
 xcs1p sump  bsp   cap_cmim w=9.1u l=9.1u

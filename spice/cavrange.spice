@@ -10,14 +10,14 @@
 .subckt cavrange vinp vinn voutp voutn exp2 exp1 exp0 valid phi1 phi2 rst_n ibias vrefp vrefn vcm vdda vssa vddd vssd
 
 * clocks, bias, thresholds
-xclk  phi1 phi2 p1 p1b p1e p1eb s1 p2 p2b p2e p2eb s2 vdda vssa clockgen
+xclk  phi1 phi2 p1 p1b p1e s1 p2 p2b p2e s2 vdda vssa clockgen
 xbias ibias ib1 ib2 ib3 vsum vdda vssa bias
 xref  vrefp vrefn t1p t1n t2p t2n t3p t3n vcm vssa thresholds
 
 * pipeline
-xs1 vinp vinn o1p o1n vcm vsum t1p t1n ib1 p1 p1b p1e p1eb p2 p2b s1 g1 vdda vssa stage1
-xs2 o1p  o1n  o2p o2n vcm vsum t2p t2n ib2 p2 p2b p2e p2eb p1 p1b s2 g2 vdda vssa stage2
-xs3 o2p  o2n  voutp voutn vcm vsum t3p t3n ib3 p1 p1b p1e p1eb p2 p2b s1 g3 vdda vssa stage3
+xs1 vinp vinn o1p o1n vcm vsum t1p t1n ib1 p1 p1b p1e p2 p2b s1 g1 vdda vssa stage1
+xs2 o1p  o1n  o2p o2n vcm vsum t2p t2n ib2 p2 p2b p2e p1 p1b s2 g2 vdda vssa stage2
+xs3 o2p  o2n  voutp voutn vcm vsum t3p t3n ib3 p1 p1b p1e p2 p2b s1 g3 vdda vssa stage3
 
 * wire load estimates between blocks
 cwp1  p1   vssa 100f

@@ -3,7 +3,7 @@
 * Two-phase clock generator with early phases and strobes
 *******************************************************************************
 
-.subckt clockgen phi1 phi2 p1 p1b p1e p1eb s1 p2 p2b p2e p2eb s2 vdda vssa
+.subckt clockgen phi1 phi2 p1 p1b p1e s1 p2 p2b p2e s2 vdda vssa
 
 *******************************************************************************
 * Phase 1
@@ -85,12 +85,6 @@ xphase1_early_true3_n   phase1_early_true3     phase1_early_true2  vssa         
 xphase1_early_true3_p   phase1_early_true3     phase1_early_true2  vdda                   vdda sg13_lv_pmos w=5u    l=0.13u ng=2 as=1.7p   ad=1.7p   ps=11.36u pd=11.36u  $ fanout 2.5
 xphase1_early_true4_n   p1e                    phase1_early_true3  vssa                   vssa sg13_lv_nmos w=5u    l=0.13u ng=2 as=1.7p   ad=1.7p   ps=11.36u pd=11.36u  $ 0.5 pF, 0.3 ns edges
 xphase1_early_true4_p   p1e                    phase1_early_true3  vdda                   vdda sg13_lv_pmos w=12u   l=0.13u ng=3 as=4.08p  ad=4.08p  ps=26.04u pd=26.04u  $ p/n 2.4, equal edges
-xphase1_early_comp1_n   phase1_early_comp1     phase1_early_int    vssa                   vssa sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u  pd=1.58u   $ fanout 3.5
-xphase1_early_comp1_p   phase1_early_comp1     phase1_early_int    vdda                   vdda sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ fanout 3.5
-xphase1_early_comp2_n   phase1_early_comp2     phase1_early_comp1  vssa                   vssa sg13_lv_nmos w=1.6u  l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u  pd=3.88u   $ fanout 3.5
-xphase1_early_comp2_p   phase1_early_comp2     phase1_early_comp1  vdda                   vdda sg13_lv_pmos w=3.8u  l=0.13u ng=1 as=1.292p ad=1.292p ps=8.28u  pd=8.28u   $ fanout 3.5
-xphase1_early_comp3_n   p1eb                   phase1_early_comp2  vssa                   vssa sg13_lv_nmos w=5u    l=0.13u ng=2 as=1.7p   ad=1.7p   ps=11.36u pd=11.36u  $ 0.5 pF, 0.3 ns edges
-xphase1_early_comp3_p   p1eb                   phase1_early_comp2  vdda                   vdda sg13_lv_pmos w=12u   l=0.13u ng=3 as=4.08p  ad=4.08p  ps=26.04u pd=26.04u  $ p/n 2.4, equal edges
 
 *******************************************************************************
 * Phase 2
@@ -172,11 +166,5 @@ xphase2_early_true3_n   phase2_early_true3     phase2_early_true2  vssa         
 xphase2_early_true3_p   phase2_early_true3     phase2_early_true2  vdda                   vdda sg13_lv_pmos w=5u    l=0.13u ng=2 as=1.7p   ad=1.7p   ps=11.36u pd=11.36u  $ fanout 2.5
 xphase2_early_true4_n   p2e                    phase2_early_true3  vssa                   vssa sg13_lv_nmos w=5u    l=0.13u ng=2 as=1.7p   ad=1.7p   ps=11.36u pd=11.36u  $ 0.5 pF, 0.3 ns edges
 xphase2_early_true4_p   p2e                    phase2_early_true3  vdda                   vdda sg13_lv_pmos w=12u   l=0.13u ng=3 as=4.08p  ad=4.08p  ps=26.04u pd=26.04u  $ p/n 2.4, equal edges
-xphase2_early_comp1_n   phase2_early_comp1     phase2_early_int    vssa                   vssa sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u  pd=1.58u   $ fanout 3.5
-xphase2_early_comp1_p   phase2_early_comp1     phase2_early_int    vdda                   vdda sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ fanout 3.5
-xphase2_early_comp2_n   phase2_early_comp2     phase2_early_comp1  vssa                   vssa sg13_lv_nmos w=1.6u  l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u  pd=3.88u   $ fanout 3.5
-xphase2_early_comp2_p   phase2_early_comp2     phase2_early_comp1  vdda                   vdda sg13_lv_pmos w=3.8u  l=0.13u ng=1 as=1.292p ad=1.292p ps=8.28u  pd=8.28u   $ fanout 3.5
-xphase2_early_comp3_n   p2eb                   phase2_early_comp2  vssa                   vssa sg13_lv_nmos w=5u    l=0.13u ng=2 as=1.7p   ad=1.7p   ps=11.36u pd=11.36u  $ 0.5 pF, 0.3 ns edges
-xphase2_early_comp3_p   p2eb                   phase2_early_comp2  vdda                   vdda sg13_lv_pmos w=12u   l=0.13u ng=3 as=4.08p  ad=4.08p  ps=26.04u pd=26.04u  $ p/n 2.4, equal edges
 
 .ends clockgen

@@ -5,43 +5,18 @@
 
 * vref must be tied to vsum, because the PMOS input pair needs a gate level near
 * 0.3 V to evaluate fast at 1.08 V.
-*
-* Threshold subtraction by differential shorts (design review W2). Each gate
-* carries two equal capacitors: cs tracks the input and ct tracks the swapped
-* tap while pe is high, with the gates at vref. When pe falls the gates float
-* first (the stage's own sampling instant), then the input and tap gates open,
-* and then each capacitor pair has its bottom plates shorted together. The
-* gate difference becomes C (T - vin) / (2 C + Cg), about 0.45 (T - vin),
-* whatever the bottom plates do once the gates float, so the charge that the
-* input and tap gates inject drops out too.
-*
-* The first cut switched its bottom plates from the input onto the shared tap
-* pair. Its partner, deciding at 152 mV of overdrive, kicked the taps by 8.7 mV
-* within 150 ps, and the rising tail shrank its own gate signal to 0.6. In
-* transients of stage 1 driving stage 2, its trips sat 5.5 mV (ff_hot) to
-* 16 mV (ss_cold) inside the ladder's T2. Here, from the sampling instant to
-* the end of the decision, a comparator touches no net that its partner
-* touches (inputs, taps and vref are cut off). The shorted pairs hold the gate
-* difference on a linear 2 C, so the rising tail keeps about 0.8 of it, and
-* each short sits at its own pair's common level, so the tail's common-mode
-* kick stays common mode. The taps charge ct while pe is high and are not
-* needed at the strobe; they take their dip when pe rises and settle long
-* before the next sample.
-* Own tap pairs would have doubled the ladder current or its impedance, a
-* trial that cut the taps off at the strobe left the bottom plates unsettled,
-* a local reference capacitor behind a switch turned the tail's kick into
-* 10 mV of offset through that switch's channel, and a preamplifier needs
-* static current that the 0.05 mW budget does not hold.
-*
-* The two shorts must settle alike by the strobe, or a common mode of the
-* input away from the taps' leaks into the trip. They are sized for ss_cold,
-* where the strobe comes 1.3 ns after pe falls. On one comparator with its
-* previous decision either way, the trip stays within 0.25 mV of the tap pair
-* over vcm +/- 50 mV at tt, ff_hot and ss_cold. Each input sees about 105 fF
-* a side (175 fF before), each tap 105 fF from each comparator while pe is
-* high. peb is not used.
 
-.subckt comparator vinp vinn tapp tapn vref pe peb strobe q qb vdda vssa
+* Each gate carries two equal capacitors, cs on the input and ct on the swapped
+* tap, while pe is high. When pe falls the gates float first, then the input
+* and tap switches open, and then each pair's bottom plates are shorted, which
+* leaves about 0.45 (T - vin) across the gates. From then to the decision the
+* comparator touches no net that its partner touches, so the partner's kick
+* cannot reach it through the shared taps, and the charge that the input and
+* tap switches inject drops out. Own tap pairs would double the ladder current
+* or its impedance, and a preamplifier needs static current that the budget
+* does not hold.
+
+.subckt comparator vinp vinn tapp tapn vref pe strobe q qb vdda vssa
 
 *==============================================================================
 * Switch phases

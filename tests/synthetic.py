@@ -36,8 +36,8 @@ def latch_columns(time, slow=()):
         columns[f"v(xdut.{strobe})"] = VDD * np.clip(since / 0.1e-9, 0, 1) * high
         for latch in latches:
             regeneration = np.where(np.isin(fired_in, [c for name, c in slow if name == latch]), 5e-9, 0.3e-9)
-            columns[f"v(xdut.{latch}.outp)"] = VDD * np.clip(since / regeneration, 0, 1) * high
-            columns[f"v(xdut.{latch}.outn)"] = np.zeros_like(time)
+            columns[f"v(xdut.{latch}outp)"] = VDD * np.clip(since / regeneration, 0, 1) * high
+            columns[f"v(xdut.{latch}outn)"] = np.zeros_like(time)
     return columns
 
 
