@@ -49,7 +49,7 @@ STARTUP_LEVEL = 0.625 * FULL_SCALE / 2**3
 
 # sine: 0.98 FS near 1.8 MHz
 SINE_AMPLITUDE = 0.98 * FULL_SCALE
-SINE_SAMPLES = 48
+SINE_SAMPLES = 32
 SINE_WINDOW = 8e-3
 SINE_DELAY = 1e-9     # expected lag of the sampling instant behind phi1 falling
 

@@ -134,15 +134,32 @@ pauses moved into the quiet part of the cycle, and the decisions are now read
 while they are held (stage 2 at 115 ns, stages 1 and 3 at 240 ns), because the
 second comparator cut releases its decision at the next sampling phase.
 
-**Stage 2 declines inside its window (open).** In the gain bench at tt the
-gain-16 pair (19.5 mV, 78 mV at the stage 2 input) took exponent 3 in all three
-mismatch samples, and the ramp at tt, sample 2, took exponent 1 at -62.4 mV, a
-shortfall of 2. Both mean that a stage 2 comparator judged an input well inside
-its window to be outside. The function bench, with no ripple and no mismatch,
-took the right exponent for 19.5 mV at all four corners. The comparator's own
-testbench shows a threshold shrink of 4 to 5 mV at tt and 7.4 mV at ss_cold
-from the tap dip at the strobe, which does not explain a 20 mV shift. The cause
-is not found yet, so the gain_e4 and range rows stay open.
+**Stage 2 declines inside its window.** In the gain bench at tt the gain-16
+pair (19.5 mV, 78 mV at the stage 2 input) took exponent 3 in all three
+mismatch samples, and the ramp at tt took exponent 1 at -62.4 mV. At ff_hot a
+stage 2 lower comparator with -78.1 mV against T2 = 97.5 mV held 16.8 mV on its
+top plates at the strobe and about 6 mV at the latch gates 150 ps later. Both
+comparators of a stage switched their bottom plates onto one shared tap pair,
+so the partner, deciding at 152 mV of overdrive, pulled the taps down by 8.7 mV
+within 150 ps, and the rising tail scaled the gate signal by about 0.6. In a
+stage deck with stage 1 driving stage 2, the trip points sat 5.5 mV (ff_hot) to
+16 mV (ss_cold) inside the ladder's T2. Two trials failed: a series switch that
+cut the taps at the strobe left the bottom plates unsettled, and a local
+reference capacitor behind a switch turned the tail's common-mode kick into
+about 10 mV of offset through that switch's channel. The comparator now
+subtracts its threshold by shorting a capacitor pair on each gate after the
+gates float, and touches no shared net from the sampling instant to the
+decision. In the same stage deck its stage 2 trip points lie within 0.43 mV of
+the ladder's T2 at tt, ff_hot, ss_cold and ss_hot, and the function bench gave
+no wrong sample at those corners. The ladder's own T2 is 3.6% below nominal
+because of the 100 Ohm reference pins.
+
+**Window decisions set by chgtol.** A staircase of fixed levels around the
+stage 2 lower trip point at tt (stage 1 at gain 4, the first comparator) found
+the trip between 22.5 and 23.0 mV at the input with chgtol 1e-14, while with
+the breakpoint comb and chgtol 1e-12 every level up to 28 mV (112 mV at stage
+2) stayed inside, although no strobe was left unresolved. The function bench,
+whose inputs lie far from every threshold, had not shown it.
 
 **Window bench bisection.** At every corner the window bench returned all six
 trip points at the ends of their brackets, with the same margin of -4.7 mV to
@@ -187,3 +204,14 @@ settling error of 0.0147% at 120 ns. At 3.1 kOhm the error is 0.0086%.
 (58.1 deg with the summing nodes tied). Its zero resistor went from 5.2 to
 7.3 kOhm, which gives 64.8 deg there and at least 72.8 deg at the other
 corners.
+
+**Stage 1 drawn.** The first LVS run found 77 PMOS bodies unconnected, because
+pSD had been drawn over the N-well ties, which made them p+ diffusion. Tap
+contacts ran off the end of their diffusion (Cnt.h, Cnt.c, M1.c, Cnt.g2), and
+Metal5 beside the wide capacitor plates sat 0.3 um away where M5.f asks for
+0.6 um. The first array coupled 1.5 fF from one side's bottom plates to the
+other side's summing node, through plate edges and the summing lines beside
+them. Wider gaps, grounded TopMetal1 strips between the lines and grounded
+metal under them brought it to 0.04 fF. An early trial had cut the grounded
+Metal5 into pieces that were no longer connected, so the drop in summing-node
+capacitance that it showed went onto floating metal and was not real.
