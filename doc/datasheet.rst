@@ -64,21 +64,25 @@ samples the held output of the same sample, 1.5 cycles after it was taken.
 3. Blocks
 ---------
 
-The blocks and their first-cut figures are listed below. Each figure comes from
-the block's own testbench (schematic, tt unless stated).
+The blocks and their figures are listed below. Each figure comes from the
+block's own testbench (schematic, tt unless stated), outside the project's
+benches.
 
 ==========  ================================================  ==================================
 block       contents                                          figures
 ==========  ================================================  ==================================
-ota1..3     folded-cascode first stage, PMOS input, Miller    A0 83, 82, 82 dB; worst 74.4 dB
-            second stage with rppd zero, SC CMFB              (ota2, ss_hot, output at +/-0.25 V)
+ota1..3     folded-cascode first stage, PMOS input, Miller    A0 worst 74.4 dB (ota2, ss_hot,
+            second stage with rppd zero, SC CMFB; ota1 has    output at +/-0.25 V); ota1 0.344
+            a 50 uA tail and an 800 fF Miller capacitor       mW, offset sigma 0.69 mV (20 seeds)
 capnet1..3  flip-around C_S and C_F, transmission gates       sized for about 3 ns at ss_cold
-comparator  capacitive threshold subtraction, PMOS            0.79 ns at 1 mV overdrive;
-            StrongARM, isolating inverters, NAND latch        1.47 ns at ss_cold
+comparator  two capacitor pairs on each gate, shorted after     stage 2 trips within 0.43 mV of
+            the gates float; PMOS StrongARM, NAND latch       the ladder's T2; g2 within 0.84 ns
+                                                              (tt), 1.96 ns (ss_cold, 0.5 mV);
+                                                              offset sigma 5.0 mV (16 seeds)
 decision    window AND, gated drivers of the gain switches
 thresholds  128 rppd units of about 41 Ohm, vcm tap 5.4 pF    taps 78.1, 101.6, 195.3 mV
 bias        NMOS mirrors from ibias, vsum from 30 kOhm rppd   vsum 0.32 V
-clockgen    early and main phases, strobes, complements       see section 2
+clockgen    early and main phases, strobes, main complements  see section 2
 ==========  ================================================  ==================================
 
 4. Results
@@ -124,3 +128,38 @@ The whole run takes 7.9 CPU hours, against the 4 hours the plan allows, with
 eight runs in parallel. All transient benches use the gear method, reltol
 1e-3, vntol 10 uV, chgtol 1e-12, rshunt 1e12 and a breakpoint comb across every
 strobe window (doc/failures.rst).
+
+6. Stage 1 layout
+-----------------
+
+Stage 1 (ota1, capnet1, both comparators and the decision block) is drawn by
+``layout/stage1.py`` in gdstk, from the kit's device shapes, and checked by
+``signoff run signoff/stage1.toml``: KLayout DRC, netgen LVS against the stage 1
+netlists and Magic capacitance extraction. The 16 capacitor units of both sides
+form one common-centroid array inside a ring of dummies, and the summing lines
+run on TopMetal1 between grounded shields. The extracted coupling from one
+side's bottom plates to the other side's summing node is 0.038 fF against a
+limit of 0.3 fF (row ``cross_coupling``).
+
+.. image:: stage1_layout.png
+
+This first cut places the transistors in two rows on either side of one
+routing channel, and its wiring is heavy, as the following table shows
+(extracted, against the wire loads first estimated for the schematic).
+
+==============  =========  ========
+net             extracted  estimate
+==============  =========  ========
+sump, sumn      105, 96    10
+outp, outn      204, 210   60
+hi, lo          127, 144   15
+comparator top  55 to 65   none
+==============  =========  ========
+
+All figures are in fF. With the extracted stage 1 in the function bench at tt
+the stage 1 comparators took 1.2 to 2.7 ns to resolve and three samples went
+wrong, so the whole-circuit benches still simulate the stage 1 schematic. Its
+internal wire-load estimates were taken out so that it matches the layout, and
+its output estimate (60 fF a side) was moved onto nets o1p and o1n of the top
+level.
+
