@@ -70,6 +70,9 @@ with its d_cosim and Icarus shim, Icarus Verilog, the IHP SG13G2 kit under
 | `make budget` | prints the error, noise, window and power budgets and the thresholds |
 | `make tables` | writes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos to `build/tables` |
 | `make stimulus` | writes the generated input sequences in `benches/stimulus` |
+| `make layout` | draws the stage 1 core into `build/layout/stage1.gds` |
+| `make montecarlo` | runs the ripple and gain benches with 30 fixed seeds at their worst corner and writes `doc/montecarlo.rst` (outside CI) |
+| `make crossed` | runs the function, stability and noise benches at corners that cross the specification's ranges (outside CI) |
 
 ## 3. Interface
 
@@ -93,8 +96,9 @@ The top cell `cavrange` (spice/cavrange.spice) has the ports below.
 |---|---|
 | spice/ | one subcircuit a block, and the parent levels stage1 to stage3 and cavrange |
 | rtl/ | exponent assembly |
+| layout/ | gdstk script of the drawn stage 1 core |
 | benches/ | ngspice decks of the sign-off benches and their generated stimulus |
 | cavrange/ | budget, gm/ID tables, stimulus generator and the measurement code the benches call |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | sign-off configurations (cavrange and the drawn stage 1), the copy of the locked limits, the crossed-corner configuration and the pending list |
 | doc/ | design review table and design failures |
-| tests/ | unit tests of the measurement code, with their cases |
+| tests/ | unit tests of the measurement code, with their cases, and the planted faults |
