@@ -25,11 +25,13 @@ FUNCTION_LEVELS = [sign * 0.625 * FULL_SCALE / 2**e for e in range(6) for sign i
 # through stage 2 (between T1 and T2)
 GAIN_RIPPLE_FREQUENCY = 500e3
 GAIN_PAIR_SPACING = 8
+# The segment 2 levels sit midway between the loaded ladder's thresholds
+# (T1 75.3 mV, T2 97.9 mV), and 10 mV below T1 for the stage 1 path.
 GAIN_PLAN = [
     ("e0",        0, 0.3125),
     ("e1",        1, 0.15625),
-    ("e2_stage1", 2, 0.070),
-    ("e2_stage2", 2, 0.090),
+    ("e2_stage1", 2, 0.065),
+    ("e2_stage2", 2, 0.0865),
     ("e3",        3, 0.0390625),
     ("e4",        4, 0.01953125),
     ("e5",        5, 0.009765625),

@@ -42,9 +42,11 @@ def test_flipped_sign_fails(tmp_path):
 
 
 def test_worse_path_of_segment_two_is_kept(tmp_path):
+    stage_two_level = dict((label, level) for label, _, level in stimulus.GAIN_PLAN)["e2_stage2"]
+
     def one_path_off(level):
         output, exponent = ideal_vga(level)
-        return (output * 1.01 if abs(abs(level) - 0.090) < 1e-6 else output), exponent
+        return (output * 1.01 if abs(abs(level) - stage_two_level) < 1e-6 else output), exponent
     figures = gain_figures(tmp_path / "gain.txt", one_path_off)
     assert figures["error_e2_pct"] == pytest.approx(1.0, abs=1e-3)
     assert figures["signed_e2_stage1_pct"] == pytest.approx(0.0, abs=1e-3)
