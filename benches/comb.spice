@@ -6,9 +6,9 @@
 * Each pulse edge is a breakpoint, so ngspice restarts with steps of 10 ps or
 * less every 0.1 ns from 122.4 to 127.2 ns into each half period. That window
 * holds both sampling instants and every strobe and regeneration from ff_hot
-* (sampling instant at 122.9 ns) to ss_hot (strobe at 125.0 ns), which the
-* truncation control alone misses at chgtol 1e-12. The sources drive only their
-* own resistors.
+* (sampling instant at 122.9 ns) to ss_hot (strobe at 125.0 ns). At chgtol
+* 1e-12 the truncation control alone stepped across regenerations. The sources
+* drive only their own resistors.
 
 vcomb0  comb0  0 pulse(0 1 122.4n 0.1n 0.1n 0.1n 125n)
 rcomb0  comb0  0 1meg

@@ -111,15 +111,15 @@ ss_cold.
 
 No option that a whole run can afford keeps the held outputs within 0.02% of
 the reference at ss_cold, and chgtol 1e-14 alone costs 2.3 to 2.7 times the
-points, which would put a whole run near 2 hours. Every transient bench
-therefore uses the comb of 0.1 ns from 122.4 to 127.2 ns, which covers both
-sampling instants and every strobe from ff_hot to ss_hot, with gear, reltol
-1e-3, abstol 0.1 nA, vntol 10 uV, chgtol 1e-12, gminsteps 0 and rshunt 1e12.
-The gain bench, whose figures are the held outputs themselves, runs at chgtol
-1e-13. The function bench prints the count of strobes after which a StrongARM
-is still unresolved 2 ns later (row ``function_unresolved``), which read 0 at
-tt, ss_cold, ss_hot and ff_hot once the warm-up cycles were left out. At ss_hot
-the first strobe of the run, before the pipeline holds an input, took 4.5 ns.
+points, which would put a whole run near 2 hours. The comb with chgtol 1e-12
+was chosen first, until a staircase of fixed levels showed that it moves a
+trip point by about 20 mV (next failure). Every transient bench now uses the
+comb of 0.1 ns from 122.4 to 127.2 ns, which covers both sampling instants and
+every strobe from ff_hot to ss_hot, with gear, reltol 1e-3, abstol 0.1 nA,
+vntol 10 uV, chgtol 1e-13, gminsteps 0 and rshunt 1e12. The function bench
+prints the count of strobes after which a StrongARM is still unresolved 2 ns
+later (row ``function_unresolved``), leaving out the warm-up cycles, in which
+the first strobe at ss_hot took 4.5 ns because the pipeline held no input yet.
 The held-output agreement stays open in ``signoff/pending``.
 
 **Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
