@@ -69,7 +69,7 @@ def test_unresolved_strobes_are_counted(tmp_path):
     path = write_record(tmp_path / "function.txt", levels)
     unresolved, fired = post.unresolved_strobes(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))
     assert (unresolved, fired) == (0, 7)
-    slow = [("xs2.xcmpl.", 2), ("xs2.xcmph.", 2), ("xs3.xcmph.", 2), ("xs1.xcmph_", 4), ("xs1.xcmpl_", 0)]
+    slow = [("xs2.xcmpl.", 2), ("xs2.xcmph.", 2), ("xs3.xcmph.", 2), ("xs1.xcmph.", 4), ("xs1.xcmpl.", 0)]
     path = write_record(tmp_path / "function.txt", levels, slow=slow)
     assert post.unresolved_strobes(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))[0] == 3
 
