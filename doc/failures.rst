@@ -160,7 +160,8 @@ the trip between 22.5 and 23.0 mV at the input with chgtol 1e-14, while with
 the breakpoint comb and chgtol 1e-12 every level up to 28 mV (112 mV at stage
 2) stayed inside, although no strobe was left unresolved. The function bench,
 whose inputs lie far from every threshold, had not shown it. With the present
-comparator the same staircase (22 to 28.5 mV in 0.5 mV steps) put the trip
+comparator, and stage 1 from its extracted layout, the same staircase (22 to
+28.5 mV in 0.5 mV steps) put the trip
 between 24.0 and 24.5 mV with chgtol 1e-14 (22196 points) and with the comb at
 chgtol 1e-13 (12963 points), and at 27.5 to 28.0 mV with the comb at chgtol
 1e-12 (9130 points). The benches therefore run at chgtol 1e-13.
