@@ -6,7 +6,7 @@
 
 .include harness.spice
 
-.param rst_release=600n
+.param rst_release=1.1u
 vstim vd 0 dc 0
 vsup  vdda 0 dc {vdd} sin({vdd} 10m 312.5k)
 

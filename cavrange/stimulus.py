@@ -13,7 +13,7 @@ from . import FULL_SCALE, PERIOD, SAMPLE_EDGE
 from .budget import nominal_units, tap_mv
 
 EDGE = 1e-9
-WARMUP_CYCLES = 2
+WARMUP_CYCLES = 4
 SEGMENT_EDGES = [FULL_SCALE / 2**k for k in range(1, 6)]
 
 # function: 0.625 FS / 2^e, both signs, so that no level sits on a window edge
