@@ -143,12 +143,13 @@ form as above.
      - high
      - Breakpoints every 0.1 ns from 122.4 to 127.2 ns into each half period,
        which covers both sampling instants and every strobe from ff_hot to
-       ss_hot, chgtol 1e-13 in the gain bench, and a row on strobes still
-       unresolved 2 ns after they fire.
-     - Row ``function_unresolved`` at every corner, and the option trials
-       against reference runs at ff_hot and ss_cold (doc/failures.rst). Open:
-       the held outputs differ from the reference by up to 0.055% at ff_hot
-       and 0.21% at ss_cold, against 0.02% asked.
+       ss_hot, chgtol 1e-13 in every transient bench, and a row on strobes
+       still unresolved 2 ns after they fire. A staircase around a stage 2
+       trip point showed that chgtol 1e-12 with the comb moves the trip by
+       about 20 mV, where 1e-13 and 1e-14 agree.
+     - Row ``function_unresolved`` at every corner, the option trials and
+       the staircase (doc/failures.rst). Open: the held outputs differ from
+       the reference by more than the 0.02% asked.
    * - W2
      - Stage 2 lower comparator, -78.1 mV against T2 = 97.5 mV at ff_hot: 16.8
        mV on the top plates at the strobe, about 6 mV at the latch gates

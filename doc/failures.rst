@@ -122,6 +122,14 @@ later (row ``function_unresolved``), leaving out the warm-up cycles, in which
 the first strobe at ss_hot took 4.5 ns because the pipeline held no input yet.
 The held-output agreement stays open in ``signoff/pending``.
 
+**First samples wrong at ss_cold.** With the present comparator and OTAs the
+function bench at ss_cold put the first valid sample (312.5 mV, two cycles
+after the operating point) out at 138 mV with exponent 3, and every later
+sample right. The held outputs of the cycles before read 0.1 and 2.5 mV, so the
+pipeline had not yet reached its periodic state from the operating point. Reset
+is now released after four warm-up cycles in the function, gain, ramp, sine and
+ripple benches. Settling from the supply ramp itself is the startup row's.
+
 **Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
 bench stopped at 8.03 us with a time step of 1e-20 s and no cause named. The
 same deck with itl4 = 100 and abstol 1e-10, vntol 10 uV ran to the end. Every
