@@ -155,8 +155,14 @@ form as above.
        mV on the top plates at the strobe, about 6 mV at the latch gates
        after the partner pulled the shared taps down by 8.7 mV.
      - high
-     - See the comparator file and the window bench.
-     - Row ``window_margin`` at every corner.
+     - Each comparator gate carries an input and a tap capacitor that are
+       shorted after the gates float, so from the sampling instant to the
+       decision no comparator touches a net that its partner touches. In a
+       stage deck the stage 2 trip points lie within 0.43 mV of the ladder's
+       T2 at tt, ff_hot, ss_cold and ss_hot. The window bench's loop compared
+       with ``>``, which redirects output in ngspice, and now uses ``gt``.
+     - Row ``window_margin`` at every corner. Open: the comparator's offset
+       sigma is 5.0 mV against the 2.5 mV of the window budget.
    * - W3
      - The stability and noise benches left the summing nodes floating, so
        ota1's input sat at 0.40 to 0.78 V in place of 0.30 V.
