@@ -13,7 +13,7 @@ from . import FULL_SCALE, PERIOD, SAMPLE_EDGE
 from .budget import nominal_units, tap_mv
 
 EDGE = 1e-9
-WARMUP_CYCLES = 4
+WARMUP_CYCLES = 3
 SEGMENT_EDGES = [FULL_SCALE / 2**k for k in range(1, 6)]
 
 # function: 0.625 FS / 2^e, both signs, so that no level sits on a window edge
@@ -51,7 +51,7 @@ STARTUP_LEVEL = 0.625 * FULL_SCALE / 2**3
 
 # sine: 0.98 FS near 1.8 MHz
 SINE_AMPLITUDE = 0.98 * FULL_SCALE
-SINE_SAMPLES = 32
+SINE_SAMPLES = 24
 SINE_WINDOW = 8e-3
 SINE_DELAY = 1e-9     # expected lag of the sampling instant behind phi1 falling
 

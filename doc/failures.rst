@@ -65,8 +65,8 @@ sampling instant, where the pins hold the source level.
 **Whole-circuit simulation cost.** A first tt run took about 30 s of CPU for
 each 250 ns cycle: 715 PSP transistors at 6 to 7 Newton iterations for each
 time point, 300 to 400 points a cycle. The plan's estimate was 2 to 4.5 s. The
-transistor count came down to 583, and the records were shortened (gain 18,
-ramp 48, sine 50, ripple 20 cycles). The gain bench could not keep reltol
+records were shortened to fit a whole run (function 17, gain 18, ramp 49, sine
+27, ripple 17 cycles, each with three warm-up cycles). The gain bench could not keep reltol
 1e-4: a two-cycle trial took 53 s of CPU a cycle. The options that the
 transient benches use now are given under the next failure.
 
@@ -120,15 +120,22 @@ vntol 10 uV, chgtol 1e-13, gminsteps 0 and rshunt 1e12. The function bench
 prints the count of strobes after which a StrongARM is still unresolved 2 ns
 later (row ``function_unresolved``), leaving out the warm-up cycles, in which
 the first strobe at ss_hot took 4.5 ns because the pipeline held no input yet.
-The held-output agreement stays open in ``signoff/pending``.
+With the present comparator and OTAs a fresh reference run was made at ff_hot
+and ss_cold. Against it the comb at chgtol 1e-13 gave the same exponents, with held
+outputs up to 0.045% apart at ff_hot (12654 points against 39041) and 0.083% at
+ss_cold (11736 against 40448), leaving out the first sample at ss_cold, which
+had not settled in either run (next failure). The held-output agreement stays
+open in ``signoff/pending``.
 
 **First samples wrong at ss_cold.** With the present comparator and OTAs the
 function bench at ss_cold put the first valid sample (312.5 mV, two cycles
 after the operating point) out at 138 mV with exponent 3, and every later
 sample right. The held outputs of the cycles before read 0.1 and 2.5 mV, so the
-pipeline had not yet reached its periodic state from the operating point. Reset
-is now released after four warm-up cycles in the function, gain, ramp, sine and
-ripple benches. Settling from the supply ramp itself is the startup row's.
+pipeline had not yet reached its periodic state from the operating point. The
+reference run at reltol 1e-4 and chgtol 1e-14 gave the same sample (129.3 mV,
+exponent 3), and in both runs the next sample was right. Reset is now released
+after three warm-up cycles in the function, gain, ramp, sine and ripple
+benches. Settling from the supply ramp itself is the startup row's.
 
 **Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
 bench stopped at 8.03 us with a time step of 1e-20 s and no cause named. The
