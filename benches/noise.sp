@@ -28,9 +28,9 @@ btemp celsius 0 v=temper
 
 * sampling capacitance of each stage, seen from its summing nodes while the
 * inputs are held, so that only charge left on the top plates counts
-xs1 vcm vcm ts1p ts1n vcm vcm vcm tv1 vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet1
-xs2 vcm vcm ts2p ts2n vcm vcm vcm tv2 vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet2
-xs3 vcm vcm ts3p ts3n vcm vcm vcm tv3 vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet3
+xs1 vcm vcm ts1p ts1n vcm vcm vcm tv1 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet1
+xs2 vcm vcm ts2p ts2n vcm vcm vcm tv2 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet2
+xs3 vcm vcm ts3p ts3n vcm vcm vcm tv3 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet3
 vtv1 tv1 0 dc 0.3 ac 1
 vtv2 tv2 0 dc 0.3 ac 1
 vtv3 tv3 0 dc 0.3 ac 1
@@ -64,7 +64,7 @@ vhi1h  hi1h  0 dc {vdd}
 vhib1h hib1h 0 dc 0
 vlo1h  lo1h  0 dc 0
 vlob1h lob1h 0 dc {vdd}
-xc1h  vcm vcm sp1h sn1h op1h on1h vcm vsum 0 vdda 0 vdda vdda 0 hi1h hib1h lo1h lob1h vdda 0 capnet1
+xc1h vcm vcm sp1h sn1h op1h on1h vcm vsum 0 vdda 0 vdda 0 hi1h hib1h lo1h lob1h vdda 0 capnet1
 vfp1h fp1h sp1h dc 0
 vfn1h fn1h sn1h dc 0
 lsp1h sp1h vsum 1g
@@ -73,9 +73,9 @@ xo1h  fn1h fp1h op1h on1h vcm ib1h 0 vdda vdda 0 vdda 0 ota1
 iib1h ib1h 0 10u
 bsv1h sv1h 0 v='(v(op1h)+v(on1h))/2-v(vcm)+v(xo1h.vbn1)'
 rsv1h sv1h xo1h.cmc 10meg
-xl1h  op1h on1h ls1hp ls1hn vcm vcm vcm vsum vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet2
-xkh1h op1h on1h vcm vcm vsum vdda 0 0 qh1h qhb1h vdda 0 comparator
-xkl1h op1h on1h vcm vcm vsum vdda 0 0 ql1h qlb1h vdda 0 comparator
+xl1h op1h on1h ls1hp ls1hn vcm vcm vcm vsum vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet2
+xkh1h op1h on1h vcm vcm vsum vdda 0 qh1h qhb1h vdda 0 comparator
+xkl1h op1h on1h vcm vcm vsum vdda 0 ql1h qlb1h vdda 0 comparator
 cwp1h op1h 0 60f
 cwn1h on1h 0 60f
 
@@ -84,7 +84,7 @@ vhi2h  hi2h  0 dc {vdd}
 vhib2h hib2h 0 dc 0
 vlo2h  lo2h  0 dc 0
 vlob2h lob2h 0 dc {vdd}
-xc2h  vcm vcm sp2h sn2h op2h on2h vcm vsum 0 vdda 0 vdda vdda 0 hi2h hib2h lo2h lob2h vdda 0 capnet2
+xc2h vcm vcm sp2h sn2h op2h on2h vcm vsum 0 vdda 0 vdda 0 hi2h hib2h lo2h lob2h vdda 0 capnet2
 vfp2h fp2h sp2h dc 0
 vfn2h fn2h sn2h dc 0
 lsp2h sp2h vsum 1g
@@ -93,9 +93,9 @@ xo2h  fn2h fp2h op2h on2h vcm ib2h 0 vdda vdda 0 vdda 0 ota2
 iib2h ib2h 0 10u
 bsv2h sv2h 0 v='(v(op2h)+v(on2h))/2-v(vcm)+v(xo2h.vbn1)'
 rsv2h sv2h xo2h.cmc 10meg
-xl2h  op2h on2h ls2hp ls2hn vcm vcm vcm vsum vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet3
-xkh2h op2h on2h vcm vcm vsum vdda 0 0 qh2h qhb2h vdda 0 comparator
-xkl2h op2h on2h vcm vcm vsum vdda 0 0 ql2h qlb2h vdda 0 comparator
+xl2h op2h on2h ls2hp ls2hn vcm vcm vcm vsum vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet3
+xkh2h op2h on2h vcm vcm vsum vdda 0 qh2h qhb2h vdda 0 comparator
+xkl2h op2h on2h vcm vcm vsum vdda 0 ql2h qlb2h vdda 0 comparator
 cwp2h op2h 0 60f
 cwn2h on2h 0 60f
 
@@ -104,7 +104,7 @@ vhi3h  hi3h  0 dc {vdd}
 vhib3h hib3h 0 dc 0
 vlo3h  lo3h  0 dc 0
 vlob3h lob3h 0 dc {vdd}
-xc3h  vcm vcm sp3h sn3h op3h on3h vcm vsum 0 vdda 0 vdda vdda 0 hi3h hib3h lo3h lob3h vdda 0 capnet3
+xc3h vcm vcm sp3h sn3h op3h on3h vcm vsum 0 vdda 0 vdda 0 hi3h hib3h lo3h lob3h vdda 0 capnet3
 vfp3h fp3h sp3h dc 0
 vfn3h fn3h sn3h dc 0
 lsp3h sp3h vsum 1g

@@ -42,7 +42,7 @@ vhi1h  hi1h  0 dc {vdd}
 vhib1h hib1h 0 dc 0
 vlo1h  lo1h  0 dc 0
 vlob1h lob1h 0 dc {vdd}
-xc1h  vcm vcm sp1h sn1h op1h on1h vcm vsum 0 vdda 0 vdda vdda 0 hi1h hib1h lo1h lob1h vdda 0 capnet1
+xc1h vcm vcm sp1h sn1h op1h on1h vcm vsum 0 vdda 0 vdda 0 hi1h hib1h lo1h lob1h vdda 0 capnet1
 vfp1h fp1h sp1h dc 0 ac 0.5
 vfn1h fn1h sn1h dc 0 ac -0.5
 lsp1h sp1h msp1h 1g
@@ -55,9 +55,9 @@ bsv1h sv1h 0 v='(v(op1h)+v(on1h))/2-v(vcm)+v(xo1h.vbn1)'
 lsv1h sv1h ms1h 1g
 rsv1h ms1h xo1h.cmc 10meg
 icm1h 0 xo1h.cmc dc 0 ac 0 pulse(0 4.8u 20n 0.2n 0.2n 0.8n 1)
-xl1h  op1h on1h ls1hp ls1hn vcm vcm vcm vsum vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet2
-xkh1h op1h on1h vcm vcm vsum vdda 0 0 qh1h qhb1h vdda 0 comparator
-xkl1h op1h on1h vcm vcm vsum vdda 0 0 ql1h qlb1h vdda 0 comparator
+xl1h op1h on1h ls1hp ls1hn vcm vcm vcm vsum vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet2
+xkh1h op1h on1h vcm vcm vsum vdda 0 qh1h qhb1h vdda 0 comparator
+xkl1h op1h on1h vcm vcm vsum vdda 0 ql1h qlb1h vdda 0 comparator
 cwp1h op1h 0 60f
 cwn1h on1h 0 60f
 
@@ -66,7 +66,7 @@ vhi1l  hi1l  0 dc 0
 vhib1l hib1l 0 dc {vdd}
 vlo1l  lo1l  0 dc {vdd}
 vlob1l lob1l 0 dc 0
-xc1l  vcm vcm sp1l sn1l op1l on1l vcm vsum 0 vdda 0 vdda vdda 0 hi1l hib1l lo1l lob1l vdda 0 capnet1
+xc1l vcm vcm sp1l sn1l op1l on1l vcm vsum 0 vdda 0 vdda 0 hi1l hib1l lo1l lob1l vdda 0 capnet1
 vfp1l fp1l sp1l dc 0 ac 0.5
 vfn1l fn1l sn1l dc 0 ac -0.5
 lsp1l sp1l msp1l 1g
@@ -79,9 +79,9 @@ bsv1l sv1l 0 v='(v(op1l)+v(on1l))/2-v(vcm)+v(xo1l.vbn1)'
 lsv1l sv1l ms1l 1g
 rsv1l ms1l xo1l.cmc 10meg
 icm1l 0 xo1l.cmc dc 0 ac 0 pulse(0 4.8u 20n 0.2n 0.2n 0.8n 1)
-xl1l  op1l on1l ls1lp ls1ln vcm vcm vcm vsum vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet2
-xkh1l op1l on1l vcm vcm vsum vdda 0 0 qh1l qhb1l vdda 0 comparator
-xkl1l op1l on1l vcm vcm vsum vdda 0 0 ql1l qlb1l vdda 0 comparator
+xl1l op1l on1l ls1lp ls1ln vcm vcm vcm vsum vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet2
+xkh1l op1l on1l vcm vcm vsum vdda 0 qh1l qhb1l vdda 0 comparator
+xkl1l op1l on1l vcm vcm vsum vdda 0 ql1l qlb1l vdda 0 comparator
 cwp1l op1l 0 60f
 cwn1l on1l 0 60f
 
@@ -90,7 +90,7 @@ vhi2h  hi2h  0 dc {vdd}
 vhib2h hib2h 0 dc 0
 vlo2h  lo2h  0 dc 0
 vlob2h lob2h 0 dc {vdd}
-xc2h  vcm vcm sp2h sn2h op2h on2h vcm vsum 0 vdda 0 vdda vdda 0 hi2h hib2h lo2h lob2h vdda 0 capnet2
+xc2h vcm vcm sp2h sn2h op2h on2h vcm vsum 0 vdda 0 vdda 0 hi2h hib2h lo2h lob2h vdda 0 capnet2
 vfp2h fp2h sp2h dc 0 ac 0.5
 vfn2h fn2h sn2h dc 0 ac -0.5
 lsp2h sp2h msp2h 1g
@@ -103,9 +103,9 @@ bsv2h sv2h 0 v='(v(op2h)+v(on2h))/2-v(vcm)+v(xo2h.vbn1)'
 lsv2h sv2h ms2h 1g
 rsv2h ms2h xo2h.cmc 10meg
 icm2h 0 xo2h.cmc dc 0 ac 0 pulse(0 3.2u 20n 0.2n 0.2n 0.8n 1)
-xl2h  op2h on2h ls2hp ls2hn vcm vcm vcm vsum vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet3
-xkh2h op2h on2h vcm vcm vsum vdda 0 0 qh2h qhb2h vdda 0 comparator
-xkl2h op2h on2h vcm vcm vsum vdda 0 0 ql2h qlb2h vdda 0 comparator
+xl2h op2h on2h ls2hp ls2hn vcm vcm vcm vsum vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet3
+xkh2h op2h on2h vcm vcm vsum vdda 0 qh2h qhb2h vdda 0 comparator
+xkl2h op2h on2h vcm vcm vsum vdda 0 ql2h qlb2h vdda 0 comparator
 cwp2h op2h 0 60f
 cwn2h on2h 0 60f
 
@@ -114,7 +114,7 @@ vhi2l  hi2l  0 dc 0
 vhib2l hib2l 0 dc {vdd}
 vlo2l  lo2l  0 dc {vdd}
 vlob2l lob2l 0 dc 0
-xc2l  vcm vcm sp2l sn2l op2l on2l vcm vsum 0 vdda 0 vdda vdda 0 hi2l hib2l lo2l lob2l vdda 0 capnet2
+xc2l vcm vcm sp2l sn2l op2l on2l vcm vsum 0 vdda 0 vdda 0 hi2l hib2l lo2l lob2l vdda 0 capnet2
 vfp2l fp2l sp2l dc 0 ac 0.5
 vfn2l fn2l sn2l dc 0 ac -0.5
 lsp2l sp2l msp2l 1g
@@ -127,9 +127,9 @@ bsv2l sv2l 0 v='(v(op2l)+v(on2l))/2-v(vcm)+v(xo2l.vbn1)'
 lsv2l sv2l ms2l 1g
 rsv2l ms2l xo2l.cmc 10meg
 icm2l 0 xo2l.cmc dc 0 ac 0 pulse(0 3.2u 20n 0.2n 0.2n 0.8n 1)
-xl2l  op2l on2l ls2lp ls2ln vcm vcm vcm vsum vdda 0 vdda 0 0 vdda 0 vdda 0 vdda vdda 0 capnet3
-xkh2l op2l on2l vcm vcm vsum vdda 0 0 qh2l qhb2l vdda 0 comparator
-xkl2l op2l on2l vcm vcm vsum vdda 0 0 ql2l qlb2l vdda 0 comparator
+xl2l op2l on2l ls2lp ls2ln vcm vcm vcm vsum vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 capnet3
+xkh2l op2l on2l vcm vcm vsum vdda 0 qh2l qhb2l vdda 0 comparator
+xkl2l op2l on2l vcm vcm vsum vdda 0 ql2l qlb2l vdda 0 comparator
 cwp2l op2l 0 60f
 cwn2l on2l 0 60f
 
@@ -138,7 +138,7 @@ vhi3h  hi3h  0 dc {vdd}
 vhib3h hib3h 0 dc 0
 vlo3h  lo3h  0 dc 0
 vlob3h lob3h 0 dc {vdd}
-xc3h  vcm vcm sp3h sn3h op3h on3h vcm vsum 0 vdda 0 vdda vdda 0 hi3h hib3h lo3h lob3h vdda 0 capnet3
+xc3h vcm vcm sp3h sn3h op3h on3h vcm vsum 0 vdda 0 vdda 0 hi3h hib3h lo3h lob3h vdda 0 capnet3
 vfp3h fp3h sp3h dc 0 ac 0.5
 vfn3h fn3h sn3h dc 0 ac -0.5
 lsp3h sp3h msp3h 1g
@@ -161,7 +161,7 @@ vhi3l  hi3l  0 dc 0
 vhib3l hib3l 0 dc {vdd}
 vlo3l  lo3l  0 dc {vdd}
 vlob3l lob3l 0 dc 0
-xc3l  vcm vcm sp3l sn3l op3l on3l vcm vsum 0 vdda 0 vdda vdda 0 hi3l hib3l lo3l lob3l vdda 0 capnet3
+xc3l vcm vcm sp3l sn3l op3l on3l vcm vsum 0 vdda 0 vdda 0 hi3l hib3l lo3l lob3l vdda 0 capnet3
 vfp3l fp3l sp3l dc 0 ac 0.5
 vfn3l fn3l sn3l dc 0 ac -0.5
 lsp3l sp3l msp3l 1g
