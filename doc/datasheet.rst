@@ -14,11 +14,12 @@ at 4 MS/s in IHP SG13G2. Each stage is a flip-around network around a fully
 differential two-stage Miller OTA. On its sampling phase both capacitors track
 the stage input with bottom-plate sampling, the top plates held at vsum (about
 0.3 V). On its amplify phase the feedback capacitor flips to the OTA output and
-the sampling capacitor goes to vcm for the high gain or to the output for gain
-1. Two window comparators watch each stage's own input through their own
-capacitor pairs, which move from the input onto a pair of ladder taps at the
-sampling instant, so one StrongARM input pair sees vin - T. Their held decision
-sets the capacitor configuration before the amplify phase. The exponent
+the sampling capacitor goes to vcm for the high gain or to the output for the
+gain of 1. Two window comparators watch each stage's own input. Each gate of
+their StrongARM pair carries one capacitor on the input and one on a ladder
+tap, and the two are shorted once the gates float at the sampling instant, so
+the pair sees a share of T - vin. Their held decision sets the capacitor
+configuration before the amplify phase. The exponent
 e = 2 g1 + 2 g2 + g3 leaves with the held output of the same sample.
 
 The stages are given in the following table.
@@ -88,46 +89,50 @@ clockgen    early and main phases, strobes, main complements  see section 2
 4. Results
 ----------
 
-The results of every row are in the table of ``doc/results.md``, generated
-from the ``signoff run`` of a whole ``.ci/run`` on a clean clone, with every
-figure from the schematic. The rows met are function_tt (0 wrong samples at
-tt), noise (173.1 uVrms at ff_hot, an estimate), ripple (93.4 uV peak at ff_hot,
-mismatch sample 3), power (0.948 mW at tt) and stability_cm (59.0 deg at
-ss_cold). Where a gain pair stayed in its segment the segment error was at most
-0.29% (gain 32, tt, sample 3). The rows missed, with their figures and causes,
-stand in ``signoff/pending``. The main misses share one cause, a stage 2
-comparator that declines inputs inside its window, and ff_hot adds overflow
-above the stage 1 window.
+The figures of every row, worst over the four corners and three fixed-seed
+mismatch samples a corner, are in the README's table and in
+``doc/results.md``, from the ``signoff run`` of a whole ``.ci/run`` on a clean
+clone, with every figure from the schematic. The function rows hold at every
+corner with no strobe left unresolved. Where a run gave a figure, every
+segment gain error lay within 0.42% (gain 32, ff_hot, sample 3), every ramp and
+sine sample within 98.5% of full scale with an exponent at most one below the
+ideal, and the ripple within 5.8 uV peak input-referred. Five mismatch runs
+found no operating point at ss_cold (one each of gain, ramp and sine, two of
+ripple), and one sine run stopped on a time step at ss_hot, so those rows stay
+open in ``signoff/pending``. At ff_hot two gain pairs left their segment,
+because the comparator offset (sigma 5.0 mV) and the OTA offsets ahead of
+stages 2 and 3 use up their window margins.
 
 .. image:: ramp_tt.png
 
-The plot above shows the ramp at tt, mismatch sample 1 (schematic). Every
-exponent lies at its ideal value or one below it, and the output over 2^e
-follows the input.
+The plot above shows the ramp at tt, mismatch sample 1 (schematic, whole run).
+Every exponent lies at its ideal value or one below it, and the output over
+2^e follows the input.
 
 5. Simulation cost
 ------------------
 
-Each whole-circuit bench was timed in the same run at tt (first mismatch
-sample where the row has samples), from ngspice's own counters. The following
-table gives the points and CPU seconds for each clock cycle.
+Each whole-circuit bench was timed in the whole run at tt (first mismatch sample
+where the row has samples), from ngspice's own counters, with eight runs
+sharing the eight cores. The following table gives the points and CPU seconds
+for each clock cycle.
 
 ========  ======  ===============  =============
 bench     cycles  points a cycle   CPU s a cycle
 ========  ======  ===============  =============
-function  16      368              10.0
-gain      73      363              9.2
-ramp      87      363              8.4
-sine      50      375              7.3
-ripple    20      373              9.2
-startup   60      356              9.6
-window    48      377              10.0
+function  17      777              21.8
+gain      18      796              21.9
+ramp      49      760              22.4
+sine      27      803              26.3
+ripple    17      782              23.2
+startup   60      740              23.9
+window    47      774              25.5
 ========  ======  ===============  =============
 
-The whole run takes 7.9 CPU hours, against the 4 hours the plan allows, with
-eight runs in parallel. All transient benches use the gear method, reltol
-1e-3, vntol 10 uV, chgtol 1e-12, rshunt 1e12 and a breakpoint comb across every
-strobe window (doc/failures.rst).
+Every transient bench uses gear, reltol 1e-3, abstol 0.1 nA, vntol 10 uV,
+chgtol 1e-13, gminsteps 0, rshunt 1e12 and a comb of breakpoints every 0.1 ns
+over each strobe window (doc/failures.rst). The whole ``.ci/run`` took
+100 minutes on 8 cores, over the 75 minutes allowed.
 
 6. Stage 1 layout
 -----------------

@@ -137,6 +137,16 @@ exponent 3), and in both runs the next sample was right. Reset is now released
 after three warm-up cycles in the function, gain, ramp, sine and ripple
 benches. Settling from the supply ramp itself is the startup row's.
 
+**Operating point lost at ss_cold (open).** In the whole run five mismatch
+runs found no operating point at ss_cold (gain sample 3, ramp sample 2, sine
+sample 3, ripple sample 3) and one at tt (ripple sample 2), and one sine run
+stopped at 2.25 us at ss_hot with a time step of 1e-20 s. All of them ran with
+gminsteps 0, which goes straight to source stepping, and signoff noted that in
+runs of every transient bench the operating point converged only through
+ngspice's transient fallback. Dropping
+gminsteps 0, so that ngspice tries gmin stepping first, is the next trial; it
+changes every run, so it waits for the next whole run.
+
 **Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
 bench stopped at 8.03 us with a time step of 1e-20 s and no cause named. The
 same deck with itl4 = 100 and abstol 1e-10, vntol 10 uV ran to the end. Every

@@ -21,40 +21,51 @@ exponent assembly is SystemVerilog.
 
 ## 1. Results
 
-The table below gives each figure with the run that made it. Every figure
-comes from the schematic (transistor-level SPICE of every block, estimated
-wire loads, the exponent RTL in Icarus through d_cosim). No layout exists yet.
-
-The figures below are the worst over the corners (tt, ss_hot, ss_cold, ff_hot)
-and, for rows with mismatch, over three fixed-seed samples a corner, read from
-the `signoff run` of a whole `.ci/run` on a clean clone. The full table is
+The table below gives the worst figure of each row over the corners (tt,
+ss_hot, ss_cold, ff_hot) and, for rows with mismatch, over three fixed-seed
+samples a corner, from the `signoff run` of a whole `.ci/run` on a clean clone.
+Every figure comes from the schematic: transistor-level SPICE of every block,
+estimated wire loads and the exponent RTL in Icarus through d_cosim. Stage 1 is
+drawn and passes its own DRC, LVS and coupling check (0.038 fF against 0.3 fF),
+but the whole-circuit runs do not simulate its extracted netlist yet
+(datasheet, section 6). The stability and noise rows come from `signoff sim`
+runs of those two benches at the four corners, made after the whole run, in
+which both benches had stopped on an old port list. The full table is
 [doc/results.md](doc/results.md).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_tt, wrong samples | 0 | 0 | tt | met |
-| function, wrong samples | 0 | 2 | ff_hot | missed |
-| gain_e0 to gain_e5, segment gain error | 0.8% | 0.29% where measured | tt sample 3 (gain 32) | not measured everywhere: pairs left their segment, one run stopped |
-| ramp_peak | 100% FS | 112.9% | ff_hot sample 3 | missed |
-| ramp_exponent | 1 step | 3 steps | ff_hot sample 1 | missed |
-| sine_peak | 100% FS | 108.7% | ff_hot sample 3 | missed, three runs stopped |
-| sine_exponent | 1 step | 2 steps | ff_hot sample 3 | missed, three runs stopped |
-| noise (estimate from .noise plus kT/C) | 180 uVrms | 173.1 uVrms | ff_hot | met |
-| ripple, input-referred | 100 uV peak | 93.4 uV peak | ff_hot sample 3 | met |
-| power | 1.6 mW | 0.948 mW | tt | met |
-| stability_dm | 60 deg | 57.8 deg | ff_hot | missed |
-| stability_cm | 45 deg | 59.0 deg | ss_cold | met |
-| startup | 5 us | 13.6 us | ff_hot | missed, the ss_cold run stopped |
+| function, wrong samples | 0 | 0 | every corner | met |
+| function_unresolved (the project's own row) | 0 strobes | 0 | every corner | met |
+| gain_e0 | 0.8% | 0.052% | ss_cold sample 2 | open: no run at ss_cold sample 3 (operating point failed) |
+| gain_e1 | 0.8% | 0.407% | ss_cold sample 2 | open: as gain_e0 |
+| gain_e2 | 0.8% | 0.304% | ff_hot sample 1 | open: as gain_e0, and the stage 2 path pair left its segment at ff_hot samples 2 and 3 |
+| gain_e3 | 0.8% | 0.116% | ss_hot sample 1 | open: as gain_e0 |
+| gain_e4 | 0.8% | 0.194% | ff_hot sample 2 | open: as gain_e0 |
+| gain_e5 | 0.8% | 0.418% | ff_hot sample 3 | open: as gain_e0, and a level left its segment at ff_hot sample 1 |
+| ramp_peak | 100% FS | 98.49% | ss_hot sample 3 | open: no run at ss_cold sample 2 (operating point failed) |
+| ramp_exponent | 1 step | 1 step | every run | open: as ramp_peak |
+| sine_peak | 100% FS | 97.95% | tt sample 3 | open: no run at ss_cold sample 3 and ss_hot sample 2 |
+| sine_exponent | 1 step | 1 step | every run | open: as sine_peak |
+| noise (estimate from .noise plus kT/C) | 180 uVrms | 165.0 uVrms | ff_hot | met |
+| ripple, input-referred | 100 uV peak | 5.81 uV peak | tt sample 3 | open: no run at ss_cold sample 3 and tt sample 2 |
+| power | 1.6 mW | 0.972 mW | tt | met |
+| stability_dm | 60 deg | 66.3 deg | ff_hot | met |
+| stability_cm | 45 deg | 63.2 deg | ss_cold | met |
+| startup | 5 us | 0.597 us | ff_hot | met |
+| window_margin (the project's own row) | 0 mV | 25.9 mV | ss_cold, ss_hot | met |
+| window_register (the project's own row) | 0 ns | 106.6 ns | ss_cold | met |
 | model_agreement, logic and flow rows | | | | not built yet |
-| window_margin (the project's own row) | 0 mV | -4.7 mV | every corner | the bench's bisection is at fault |
-| window_register (the project's own row) | 0 ns | 121.4 ns | ss_cold | met |
 
-The main curves of the tt runs are in doc/function_tt.png and doc/ramp_tt.png
-(schematic). The whole run took 62 minutes on 8 cores and 7.9 CPU hours.
+The main curves of the tt runs of the whole run are in doc/function_tt.png and
+doc/ramp_tt.png (schematic).
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The run of
 this revision ends with SIGNOFF OPEN: the rows and parts listed in
-`signoff/pending` are not met or not built yet, each with its reason.
+`signoff/pending` are not met or not built yet, each with its reason. The
+whole run took 100 minutes on 8 cores, over the 75 minutes that the
+project allows.
 
 ## 2. Set-up and use
 
