@@ -89,11 +89,9 @@ run does not exist yet, or still fails, the finding is open and its row stands i
      - medium
      - Points per cycle of the first whole-circuit run are recorded, tight
        tolerances only in the gain bench.
-     - Open. The tt runs cost 9 to 13 s of CPU a cycle (datasheet, section
-       5), three to four times the plan, and the gain bench could not keep
-       reltol 1e-4. Records were shortened (sine 50, ripple 20, window 48
-       cycles), and a whole ``signoff run`` still takes about 12 CPU hours
-       against 4.
+     - Open. The tt runs cost 22 to 26 s of CPU a cycle with eight runs in
+       parallel (datasheet, section 5), and the last whole ``.ci/run`` took
+       100 minutes on 8 cores (see W8).
    * - R10
      - A 24-cycle start-up bench read 4.27 us for a loop that settled at
        6.44 us.
@@ -187,7 +185,9 @@ form as above.
      - high
      - 125 fF units, 6 + 2 per side, in one 4 x 4 common-centroid array,
        shielded summing nodes.
-     - Open: stage 1 is not drawn yet.
+     - Row ``cross_coupling`` of signoff/stage1.toml: 0.038 fF extracted.
+       Open: the whole-circuit gain rows still run on the stage 1 schematic,
+       because the first-cut layout's wiring slows its comparators.
    * - W6
      - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.
      - medium
@@ -207,5 +207,8 @@ form as above.
        made the steps finer.
      - medium
      - Gain ripple at 500 kHz with each pair 8 cycles apart (18 cycles in
-       place of 74), a ramp of 48 levels in place of 87, gminsteps 0.
-     - The CPU table of the datasheet and the time of the whole run.
+       place of 74), a ramp of 49 cycles in place of 87, a sine of 24
+       samples, a ripple record of 17 cycles, gminsteps 0.
+     - The CPU table of the datasheet and the time of the whole run. Open:
+       the last whole .ci/run took 100 minutes against 75, because W1 needs
+       chgtol 1e-13.
