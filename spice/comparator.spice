@@ -77,16 +77,18 @@ xinp     dp       topp     tail     vdda  sg13_lv_pmos w=16u   l=0.35u as=5.44p 
 xinn     dn       topn     tail     vdda  sg13_lv_pmos w=16u   l=0.35u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u  $ 5.6 um2, offset
 
 * cross-coupled pairs
-* dp and dn have no reset of their own. They discharge through the PMOS pair
-* to one threshold above ground, the same way after either decision.
 xlpp     outp     outn     dp       vdda  sg13_lv_pmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ minimum length, regeneration
 xlpn     outn     outp     dn       vdda  sg13_lv_pmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ minimum length, regeneration
 xlnp     outp     outn     vssa     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ minimum length, regeneration
 xlnn     outn     outp     vssa     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ minimum length, regeneration
 
-* output reset
+* output reset and drain equalizer
+* dp and dn are shorted while the strobe is low. Left to discharge through the
+* PMOS pair alone they stopped about 40 mV apart, on the side of the last
+* decision, which moved the next trip point by about 20 mV.
 xrop     outp     strobeb  vssa     vssa  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ 120 ns available
 xron     outn     strobeb  vssa     vssa  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ 120 ns available
+xeqd     dp       strobeb  dn       vssa  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ minimum, 120 ns to equalize
 
 *==============================================================================
 * Output latch
