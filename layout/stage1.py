@@ -43,13 +43,13 @@ M3TEXT   = (30, 25)
 GATE_GAP   = 0.40      # strip centre to gate edge, room for an M2 line on each
 WIRE       = 0.22      # M2 and M4 lines
 TRACK      = 0.24      # M3 tracks
-TRACK_STEP = 0.50
+TRACK_STEP = 1.00      # about a third of the sidewall coupling at 0.50
 LOCAL_STEP = 0.50
 LOCAL_Y    = 1.20      # first local bar above a row
 LOCAL_BARS = 5
 CHANNEL_Y  = LOCAL_Y + LOCAL_STEP * LOCAL_BARS + 0.30
 GROUP_GAP  = 0.50
-MAX_FINGER = 10.0      # wider devices are folded into more fingers
+MAX_FINGER = 18.0      # wider devices are folded, taps lie below the fingers (LU.a, LU.b)
 TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
 WELL_GAP   = 3.00
 
@@ -283,6 +283,10 @@ ROW_PITCH = PLATE + ROW_GAP
 CLEARANCE = 0.7        # Metal5 space to a wide plate (M5.f)
 
 
+def array_width():
+    return 6 * COL_PITCH - COL_GAP + 6.0
+
+
 def draw_array(prefix, x0, y0):
     bottoms = {"sp": prefix + "bsp", "fp": prefix + "bfp", "sn": prefix + "bsn", "fn": prefix + "bfn"}
     left = x0 + 3.0
@@ -407,14 +411,14 @@ def draw_array(prefix, x0, y0):
 
 # Matched pairs are drawn as one group of interleaved fingers, ABBA, with the
 # common source on every other strip.
-PAIRS = [("xota_xpinp", "xota_xpinn", 5),
-         ("xota_xnskp", "xota_xnskn", 7),
+PAIRS = [("xota_xpinp", "xota_xpinn", 4),
+         ("xota_xnskp", "xota_xnskn", 2),
          ("xota_xptfp", "xota_xptfn", 1),
          ("xota_xptcp", "xota_xptcn", 1),
-         ("xota_xpdrp", "xota_xpdrn", 4),
-         ("xota_xnldp", "xota_xnldn", 24),
-         ("xcmph_xinp", "xcmph_xinn", 4),
-         ("xcmpl_xinp", "xcmpl_xinn", 4),
+         ("xota_xpdrp", "xota_xpdrn", 2),
+         ("xota_xnldp", "xota_xnldn", 2),
+         ("xcmph_xinp", "xcmph_xinn", 2),
+         ("xcmpl_xinp", "xcmpl_xinn", 2),
          ("xcmph_xlnp", "xcmph_xlnn", 1),
          ("xcmpl_xlnp", "xcmpl_xlnn", 1)]
 
@@ -462,8 +466,9 @@ def build_groups(devices):
             strips, gates = interleaved(*paired[name])
             width = width / paired[name][2]
         else:
-            fingers = int(params.get("ng", "1"))
-            fingers *= math.ceil(width / fingers / MAX_FINGER - 1e-9)
+            fingers = math.ceil(width / MAX_FINGER - 1e-9)
+            while abs(width / fingers / 0.005 - round(width / fingers / 0.005)) > 1e-6:
+                fingers += 1
             strips, gates = single(device, fingers)
             width = width / fingers
         groups.append({"name": name, "type": device["model"][-4], "w": round(width, 3),
@@ -505,73 +510,115 @@ def place_row(groups, resistors, x=0.0):
 
 
 def place_capacitors(capacitors, x0, y0):
-    x = draw_array("xcap_", x0, y0)
-    for device in capacitors:
-        if device["name"].startswith("xcap_"):
-            continue
-        x = draw_capacitor(device, x + 1.0, y0 + 2.0)
+    right = draw_array("xcap_", x0, y0)
+
+    # each cap as near as it can be to the devices on its two nets
+    def target(device):
+        xs = [x for net in device["nets"] for key in (net, net + "^")
+              for x, _, layer in drops.get(key, []) if layer == "m2"]
+        return sum(xs) / len(xs) if xs else right
+    others = sorted((d for d in capacitors if not d["name"].startswith("xcap_")), key=target)
+    x = right
+    for device in others:
+        width = microns(device["params"]["w"])
+        x = max(x + 1.0, target(device) - width / 2)
+        x = draw_capacitor(device, x, y0 + 2.0)
 
 # -----------------------------------------------------------------------------
 # Channel
 # -----------------------------------------------------------------------------
 
-# Each net owns one Metal3 track. Transistor terminals reach it on Metal2,
-# capacitor terminals come down on Metal4. Nets of the upper row have their
-# own tracks above those of the lower row (NET^), so that the Metal2 lines of
-# the two rows never meet, and a net on both is linked at the right end. vssa
-# guard tracks flank the summing tracks one empty track away and are joined to
-# vssa at the left edge.
-# The outputs get an empty track on each side, which takes about a third off
-# their wiring load.
-SPACED = {"outp", "outn"}
+# Transistor terminals reach their Metal3 track on Metal2, capacitor terminals
+# come down on Metal4. Nets of the upper row have tracks in an upper band
+# (NET^), so that the Metal2 lines of the two rows never meet, and a net on
+# both rows is linked by a Metal4 line between its two tracks. Nets whose spans
+# do not overlap share a track. vssa guard tracks flank the summing tracks one
+# empty track away and are joined to vssa at the left edge.
+SPACED  = {"outp", "outn", "outp^", "outn^"}
 GUARDED = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
+CLEAR   = 0.60         # track ends of two nets on one track
+LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
 
 
-def channel_order():
-    def start(net):
-        return min(x for x, y, layer in drops[net])
-    lower = sorted((net for net in drops if net not in GUARDED and not net.endswith("^")), key=start)
-    upper = sorted((net for net in drops if net.endswith("^")), key=start)
-    order = []
-    for net in GUARDED + lower + upper:
-        if net.rstrip("^") in SPACED:
-            order += [f"space:{len(order)}", net, f"space:{len(order) + 2}"]
-        else:
-            order.append(net)
-    return order
+def choose_links():
+    verticals = [x for points in drops.values() for x, _, layer in points if layer == "m4"]
+    links = {}
+    for net in sorted(n for n in drops if n.endswith("^") and n[:-1] in drops):
+        lower = [x for x, _, _ in drops[net[:-1]]]
+        upper = [x for x, _, _ in drops[net]]
+        low, high = max(min(lower), min(upper)), min(max(lower), max(upper))
+        centre = (low + high) / 2
+        for step in range(4000):
+            x = round(centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1) * (step > 0), 3)
+            if all(abs(x - other) >= LINK_GAP for other in verticals + list(links.values())):
+                break
+        links[net[:-1]] = x
+    return links
 
 
-def draw_channel(order, ports):
-    tracks = {net: CHANNEL_Y + TRACK_STEP * index for index, net in enumerate(order)}
+def pack(nets, spans, halo):
+    used = []
+    result = {}
+    for net in nets:
+        low, high = spans[net]
+        reach = 1 if net in halo else 0
+        index = 0
+        while True:
+            rows = range(max(0, index - reach), index + reach + 1)
+            while len(used) <= index + reach:
+                used.append([])
+            if all(high + CLEAR < a or low > b + CLEAR for row in rows for a, b in used[row]):
+                break
+            index += 1
+        for row in rows:
+            used[row].append((low, high))
+        result[net] = index
+    return result, len(used)
+
+
+def channel_tracks():
+    links = choose_links()
+    spans = {}
+    for net, points in drops.items():
+        xs = [x for x, _, _ in points]
+        if net.rstrip("^") in links:
+            xs.append(links[net.rstrip("^")])
+        if net == "vssa":
+            xs.append(-2.0)
+        spans[net] = (min(xs), max(xs))
+
+    def priority(net):
+        return (net not in SPACED, -len(drops[net]), spans[net][0])
+    lower = sorted((n for n in drops if n not in GUARDED and not n.endswith("^")), key=priority)
+    upper = sorted((n for n in drops if n.endswith("^")), key=priority)
+    lower_rows, lower_count = pack(lower, spans, SPACED)
+    upper_rows, upper_count = pack(upper, spans, SPACED)
+    count = len(GUARDED) + lower_count + upper_count
+    tracks = {net: CHANNEL_Y + TRACK_STEP * index for index, net in enumerate(GUARDED)}
+    for net, row in lower_rows.items():
+        tracks[net] = CHANNEL_Y + TRACK_STEP * (len(GUARDED) + row)
+    for net, row in upper_rows.items():
+        tracks[net] = CHANNEL_Y + TRACK_STEP * (count - 1 - row)
+    return tracks, spans, links, CHANNEL_Y + TRACK_STEP * count
+
+
+def draw_channel(tracks, spans, links, ports):
     summing = [x for net in ("sump", "sumn") for x, y, layer in drops[net]]
     edge = -2.0
-    link = max(x for points in drops.values() for x, y, layer in points) + 2.0
-    links = {}
-    for net in order:
-        if net.endswith("^") and net[:-1] in tracks:
-            links[net[:-1]] = link
-            link += TRACK_STEP
 
-    for net in order:
-        y = tracks[net]
+    for net, y in tracks.items():
         if net.startswith("space"):
             continue
         if net.startswith("vssa:"):
             box(METAL3, edge - 0.145, y - TRACK / 2, max(summing) + 1.0, y + TRACK / 2)
             continue
-        points = drops[net]
-        xs = [x for x, _, _ in points]
-        if net == "vssa":
-            xs.append(edge)
-        if net.rstrip("^") in links:
-            xs.append(links[net.rstrip("^")])
-        box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
-        for x, end, layer in points:
+        low, high = spans[net]
+        box(METAL3, low - 0.145, y - TRACK / 2, high + 0.145, y + TRACK / 2)
+        for x, end, layer in drops[net]:
             wire, via = (METAL2, VIA2) if layer == "m2" else (METAL4, VIA3)
             box(wire, x - WIRE / 2, min(end, y - 0.145), x + WIRE / 2, max(end, y + 0.145))
             square(via, x, y, 0.19)
         if net in ports or (net.endswith("^") and net[:-1] in ports and net[:-1] not in tracks):
-            low = min(xs)
             box(M3PIN, low - 0.145, y - TRACK / 2, low + 0.5, y + TRACK / 2)
             cell.add(gdstk.Label(net.rstrip("^"), (low + 0.2, y), layer=M3TEXT[0], texttype=M3TEXT[1]))
 
@@ -580,30 +627,28 @@ def draw_channel(order, ports):
     for net in ("vssa", "vssa:1", "vssa:2"):
         square(VIA2, edge, tracks[net], 0.19)
     for net, x in links.items():
-        box(METAL2, x - WIRE / 2, tracks[net] - 0.145, x + WIRE / 2, tracks[net + "^"] + 0.145)
-        square(VIA2, x, tracks[net], 0.19)
-        square(VIA2, x, tracks[net + "^"], 0.19)
-    return CHANNEL_Y + TRACK_STEP * len(order)
+        box(METAL4, x - WIRE / 2, tracks[net] - 0.145, x + WIRE / 2, tracks[net + "^"] + 0.145)
+        square(VIA3, x, tracks[net], 0.19)
+        square(VIA3, x, tracks[net + "^"], 0.19)
 
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
 
-def main():
+def upper(group):
+    name = group["name"]
+    return name.startswith(("xcmph_", "xcmpl_", "xdec_")) or (
+        name.startswith("xcap_") and not name.startswith("xcap_xnt"))
+
+
+def build(devices, ports, base):
     global cell, drops
-    circuits = read_subcircuits(["stage1", "ota1", "capnet1", "comparator", "decision"])
-    ports = circuits["stage1"]["ports"]
-    devices = []
-    flatten(circuits, "stage1", "", {port: port for port in ports}, devices)
+    cell, drops = gdstk.Cell("stage1"), defaultdict(list)
     transistors = [d for d in devices if d["model"].startswith("sg13_lv")]
     resistors = [d for d in devices if d["model"] == "rppd"]
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
     groups = build_groups(transistors)
-    def upper(group):
-        name = group["name"]
-        return name.startswith(("xcmph_", "xcmpl_", "xdec_")) or (
-            name.startswith("xcap_") and not name.startswith("xcap_xnt"))
 
     # lower row, the OTA and the summing switches
     place_row([g for g in groups if not upper(g)], resistors)
@@ -611,20 +656,22 @@ def main():
     # array centred over the OTA input pair, so that both summing tracks are short
     pair = [x for net in ("sump", "sumn") for x, _, _ in drops[net]]
     centre = (min(pair) + max(pair)) / 2
-    half = (6 * COL_PITCH - COL_GAP + 6.0) / 2
+    half = array_width() / 2
     shift = max(0.0, half + 6.0 - centre)
     for polygon in cell.polygons:
         polygon.translate(shift, 0)
     for net in drops:
         drops[net] = [(x + shift, y, layer) for x, y, layer in drops[net]]
 
-    # upper row, the other switches, the comparators and the decision, drawn
-    # apart and mirrored
+    # upper row: the other switches, then the decision and the comparators,
+    # each block in wells of its own, drawn apart and mirrored
     lower_cell, lower_drops = cell, drops
     cell, drops = gdstk.Cell("upper"), defaultdict(list)
     switches = [g for g in groups if upper(g) and g["name"].startswith("xcap_")]
     middle = place_row(switches, []) / 2
-    place_row([g for g in groups if upper(g) and g not in switches], [], 2 * middle)
+    x = 2 * middle
+    for prefix in ("xdec_", "xcmph_", "xcmpl_"):
+        x = place_row([g for g in groups if g["name"].startswith(prefix)], [], x)
     upper_cell, upper_drops = cell, drops
 
     # The bottom-plate switches sit between the two summing drops, so that
@@ -635,9 +682,6 @@ def main():
         upper_drops[net] = [(x + centre + shift - middle, y, layer) for x, y, layer in upper_drops[net]]
     cell, drops = lower_cell, lower_drops
 
-    cap_nets = {n for d in capacitors for n in d["nets"]}
-    tracks = len(GUARDED) + len(set(drops) | cap_nets) + len(upper_drops) + 4 * len(SPACED)
-    base = CHANNEL_Y + TRACK_STEP * tracks + CHANNEL_Y
     depth = -upper_cell.bounding_box()[0][1]
     for polygon in upper_cell.polygons:
         polygon.mirror((0, 0), (1, 0))
@@ -655,15 +699,27 @@ def main():
             if not drops[net]:
                 del drops[net]
 
-    order = channel_order()
-    top = draw_channel(order, ports)
-    assert top + 1.0 < base, "channel overlaps the upper row"
+    tracks, spans, links, top = channel_tracks()
+    draw_channel(tracks, spans, links, ports)
+    return top + CHANNEL_Y, len(set(tracks.values()))
+
+
+def main():
+    circuits = read_subcircuits(["stage1", "ota1", "capnet1", "comparator", "decision"])
+    ports = circuits["stage1"]["ports"]
+    devices = []
+    flatten(circuits, "stage1", "", {port: port for port in ports}, devices)
+
+    # Spans do not depend on the channel height, so a first pass sizes it.
+    base, _ = build(devices, ports, 1000.0)
+    needed, count = build(devices, ports, base)
+    assert abs(needed - base) < 1e-6, "channel height changed between passes"
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     library.write_gds(OUT)
-    print(f"{len(devices)} devices, {len(order)} tracks, {OUT}")
+    print(f"{len(devices)} devices, {count} tracks, {OUT}")
 
 
 if __name__ == "__main__":
