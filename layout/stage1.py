@@ -35,6 +35,8 @@ MIM      = (36, 0)
 VMIM     = (129, 0)
 TOPVIA1  = (125, 0)
 TOPMET1  = (126, 0)
+TOPVIA2  = (133, 0)
+TOPMET2  = (134, 0)
 EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
 M3PIN    = (30, 2)
@@ -269,41 +271,40 @@ def draw_capacitor(device, x0, y0):
 # Capacitor array of the flip-around network
 # -----------------------------------------------------------------------------
 
-# Rows of the 4 x 4 core, point symmetric about its centre for every group.
-PATTERN = [["sp", "sn", "sp", "sn"],
-           ["sn", "fp", "fn", "sp"],
-           ["sp", "fn", "fp", "sn"],
-           ["sn", "sp", "sn", "sp"]]
+# Rows of the 4 x 4 core. Each side takes two opposite quadrants, so that its
+# top plates join with short straps inside them, and every group is point
+# symmetric about the centre.
+PATTERN = [["sn", "fn", "fp", "sp"],
+           ["sn", "sn", "sp", "sp"],
+           ["sp", "sp", "sn", "sn"],
+           ["sp", "fp", "fn", "sn"]]
 UNIT      = 9.1
 PLATE     = UNIT + 1.2
-COL_GAP   = 4.0
-ROW_GAP   = 10.0
-COL_PITCH = PLATE + COL_GAP
-ROW_PITCH = PLATE + ROW_GAP
+GAP       = 4.0        # Metal5 plate to plate
+PITCH     = PLATE + GAP
 CLEARANCE = 0.7        # Metal5 space to a wide plate (M5.f)
+STRAP     = 1.64       # TopMetal1 straps between top plates
 
 
 def array_width():
-    return 6 * COL_PITCH - COL_GAP + 6.0
+    return 6 * PITCH - GAP + 6.0
 
 
 def draw_array(prefix, x0, y0):
     bottoms = {"sp": prefix + "bsp", "fp": prefix + "bfp", "sn": prefix + "bsn", "fn": prefix + "bfn"}
     left = x0 + 3.0
     base = y0 + 3.0
-    width = 6 * COL_PITCH - COL_GAP
-    height = 6 * ROW_PITCH - ROW_GAP
-    shield = gdstk.rectangle((x0, y0), (left + width + 3.0, base + height + 3.0))
+    width = 6 * PITCH - GAP
+    shield = gdstk.rectangle((x0, y0), (left + width + 3.0, base + width + 3.0))
     cutouts = []
 
     def corner(row, col):
-        return left + col * COL_PITCH + 0.6, base + (5 - row) * ROW_PITCH + 0.6
+        return left + col * PITCH + 0.6, base + (5 - row) * PITCH + 0.6
 
-    def gap_centre(gap):
-        return base + (5 - gap) * ROW_PITCH - ROW_GAP / 2
+    def core(row, col):
+        return corner(row + 1, col + 1)
 
     # units
-    tongues = defaultdict(list)
     for row in range(6):
         for col in range(6):
             ux, uy = corner(row, col)
@@ -314,7 +315,8 @@ def draw_array(prefix, x0, y0):
             margin = 0.6 + CLEARANCE
             cutouts.append(gdstk.rectangle((ux - margin, uy - margin), (ux + UNIT + margin, uy + UNIT + margin)))
             box(METAL5, ux - 0.6, uy - 0.6, ux + UNIT + 0.6, uy + UNIT + 0.6)
-            # bottom plate down on Metal3, under the grounded Metal4 of the gaps
+
+            # bottom plate down on Metal3, under the grounded Metal5 of the gaps
             x = ux + (0.5, 1.5, 7.6, 8.6)[["sp", "fp", "sn", "fn"].index(kind)]
             square(VIA4, x, uy - 0.3, 0.19)
             box(METAL4, x - 0.15, uy - 0.45, x + 0.15, uy + 0.45)
@@ -323,16 +325,6 @@ def draw_array(prefix, x0, y0):
             square(VIA3, x, y0 - 1.0, 0.19)
             box(METAL4, x - WIRE / 2, y0 - 1.145, x + WIRE / 2, y0 - 0.855)
             drops[bottoms[kind]].append((x, y0 - 0.855, "m4"))
-
-            # top plate tongue into the gap that carries its own summing node
-            side = "p" if kind in ("sp", "fp") else "n"
-            up = ((row - 1) % 2 == 0) == (side == "p")
-            cx = ux + UNIT / 2
-            if up:
-                box(TOPMET1, cx - 0.82, uy + UNIT - 0.5, cx + 0.82, uy + UNIT + ROW_GAP / 2 + 0.5)
-            else:
-                box(TOPMET1, cx - 0.82, uy - ROW_GAP / 2 - 0.5, cx + 0.82, uy + 0.5)
-            tongues[row - 1 if up else row].append(cx)
 
     # dummy top plates onto the grounded Metal5
     for row in range(6):
@@ -354,55 +346,66 @@ def draw_array(prefix, x0, y0):
                 box(TOPMET1, ux + UNIT - 0.5, cy - 0.82, ux + UNIT + 2.9, cy + 0.82)
                 square(TOPVIA1, ux + UNIT + 2.0, cy, 0.42)
 
-    # Summing lines in the row gaps, sump joined on the left and sumn on the
-    # right. Each stops at its last tongue, because every um of line adds about
-    # 0.14 fF to its summing node.
-    for gap in range(5):
-        gy = gap_centre(gap)
-        if gap % 2 == 0:
-            box(TOPMET1, x0 - 4.0, gy - 0.82, max(tongues[gap]) + 0.82, gy + 0.82)
-        else:
-            box(TOPMET1, min(tongues[gap]) - 0.82, gy - 0.82, left + width + 7.0, gy + 0.82)
-    box(TOPMET1, x0 - 5.64, gap_centre(4) - 0.82, x0 - 4.0, gap_centre(0) + 0.82)
-    box(TOPMET1, left + width + 7.0, gap_centre(3) - 0.82, left + width + 8.64, gap_centre(1) + 0.82)
+    # straps inside each quadrant: across the column gap in both rows, and
+    # across the row gap in the outer column
+    half = STRAP / 2
+    for top, first in ((0, 0), (0, 2), (2, 0), (2, 2)):
+        for row in (top, top + 1):
+            ux, uy = core(row, first)
+            nx, _ = core(row, first + 1)
+            box(TOPMET1, ux + UNIT - 0.5, uy + UNIT / 2 - half, nx + 0.5, uy + UNIT / 2 + half)
+        column = first if first == 0 else first + 1
+        ux, uy = core(top + 1, column)
+        _, ny = core(top, column)
+        box(TOPMET1, ux + UNIT / 2 - half, uy + UNIT - 0.5, ux + UNIT / 2 + half, ny + 0.5)
 
-    # grounded TopMetal1 between each summing line and the plates that do not
-    # reach into it, and down the column gaps, to keep the sides apart
-    for row in range(1, 5):
-        for col in range(1, 5):
-            ux, uy = corner(row, col)
-            kind = PATTERN[row - 1][col - 1]
-            side = "p" if kind in ("sp", "fp") else "n"
-            up = ((row - 1) % 2 == 0) == (side == "p")
-            gap, sign = (row, 1) if up else (row - 1, -1)
-            near, far = gap_centre(gap) + sign * 2.46, gap_centre(gap) + sign * 4.10
-            box(TOPMET1, ux - 0.6 - COL_GAP / 2, near, ux + UNIT + 0.6 + COL_GAP / 2, far)
-            square(TOPVIA1, ux + UNIT / 2, (near + far) / 2, 0.42)
-    for col in range(5):
-        cx = left + (col + 1) * COL_PITCH - COL_GAP / 2
-        for row in range(1, 5):
-            box(TOPMET1, cx - 0.82, gap_centre(row) + 2.46, cx + 0.82, gap_centre(row - 1) - 2.46)
-            square(TOPVIA1, cx, gap_centre(row) + ROW_PITCH / 2, 0.42)
+    # Centre crossing: the positive quadrants join on TopMetal1 through the
+    # row gap, the negative ones on TopMetal2 over it.
+    right_x, upper_y = core(1, 2)
+    left_x, _ = core(1, 1)
+    _, lower_y = core(2, 1)
+    cx = (left_x + UNIT + right_x) / 2
+    cy = (lower_y + UNIT + upper_y) / 2
+    edge = right_x + 0.14 - cx
+    box(TOPMET1, cx + edge, upper_y + 0.5, cx + edge + STRAP, cy - half)
+    box(TOPMET1, cx - edge - STRAP, cy - half, cx + edge + STRAP, cy + half)
+    box(TOPMET1, cx - edge - STRAP, cy + half, cx - edge, lower_y + UNIT - 0.5)
+    for sign in (1, -1):
+        pad = cy + sign * (edge + 0.95)
+        box(TOPMET1, cx - sign * (edge + 0.5), pad - 0.95, cx + sign * 0.95, pad + 0.95)
+        square(TOPVIA2, cx, pad, 0.9)
+    box(TOPMET2, cx - 1.0, cy - edge - 1.9, cx + 1.0, cy + edge + 1.9)
 
-    # grounded Metal5 around the plates, grounded Metal4 under the summing lines
-    for gap in range(5):
-        gy = gap_centre(gap)
-        cutouts.append(gdstk.rectangle((x0 - 1.0, gy - 1.5), (left + width + 4.0, gy + 1.5)))
-        box(METAL4, x0, gy - 2.6, left + width + 3.0, gy + 2.6)
-        for index in range(int((width + 4.0) / 5.0)):
-            for sign in (-1, 1):
-                square(VIA4, x0 + 1.0 + 5.0 * index, gy + sign * 2.1, 0.19)
-    for piece in gdstk.boolean(shield, cutouts, "not", layer=METAL5[0], datatype=METAL5[1]):
-        cell.add(piece)
-    bottom_plate_drop("vssa", x0 + 1.0, y0 + 0.5)
+    # grounded TopMetal1 in the gaps between the sides, clear of the crossing
+    low_x, high_y = core(0, 0)[0], core(0, 0)[1] + UNIT
+    high_x, low_y = core(3, 3)[0] + UNIT, core(3, 3)[1]
+    stop_y = edge + 1.9 + 1.64
+    stop_x = edge + STRAP + 1.64
+    for y0_, y1_ in ((cy + stop_y, high_y), (low_y, cy - stop_y)):
+        box(TOPMET1, cx - half, y0_, cx + half, y1_)
+        for index in range(int((y1_ - y0_ - 1.0) / 3.0) + 1):
+            square(TOPVIA1, cx, y0_ + 0.5 + 0.21 + index * 3.0, 0.42)
+    for x0_, x1_ in ((low_x, cx - stop_x), (cx + stop_x, high_x)):
+        box(TOPMET1, x0_, cy - half, x1_, cy + half)
+        for index in range(int((x1_ - x0_ - 1.0) / 3.0) + 1):
+            square(TOPVIA1, x0_ + 0.5 + 0.21 + index * 3.0, cy, 0.42)
 
-    # summing node drops below the array
-    for net, x, gap in (("sump", x0 - 4.82, 4), ("sumn", left + width + 7.82, 3)):
-        box(TOPMET1, x - 0.82, gap_centre(gap), x + 0.82, y0 - 3.6)
+    # Summing nodes leave through the outer gaps and the bottom dummy row, at
+    # least the side halo of the extraction away from the other side's risers.
+    for net, col, sign in (("sump", 0, -1), ("sumn", 3, 1)):
+        ux, uy = core(3, col)
+        x = ux + UNIT / 2 + sign * (UNIT + PITCH - PLATE + 1.2) / 2
+        box(TOPMET1, ux + UNIT / 2 + sign * (UNIT / 2 - 0.5), uy + UNIT / 2 - half, x - sign * half, uy + UNIT / 2 + half)
+        box(TOPMET1, x - half, uy + UNIT / 2 + half, x + half, y0 - 3.6)
         box(METAL5, x - 0.82, y0 - 3.6, x + 0.82, y0 - 1.9)
         square(TOPVIA1, x, y0 - 2.75, 0.42)
         square(VIA4, x, y0 - 2.75, 0.19)
         drops[net].append((x, y0 - 2.75 + 0.145, "m4"))
+
+    # grounded Metal5 around the plates
+    for piece in gdstk.boolean(shield, cutouts, "not", layer=METAL5[0], datatype=METAL5[1]):
+        cell.add(piece)
+    bottom_plate_drop("vssa", x0 + 1.0, y0 + 0.5)
     return left + width + 16.0
 
 # -----------------------------------------------------------------------------
