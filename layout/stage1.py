@@ -537,9 +537,10 @@ def place_capacitors(capacitors, x0, y0):
 # both rows is linked by a Metal4 line between its two tracks. Nets whose spans
 # do not overlap share a track. vssa guard tracks flank the summing tracks one
 # empty track away and are joined to vssa at the left edge.
-SPACED  = {"outp", "outn", "outp^", "outn^"}
-GUARDED = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
-CLEAR   = 0.60         # track ends of two nets on one track
+# The outputs keep the tracks on either side of their own empty.
+SPACED   = {"outp", "outn", "outp^", "outn^"}
+GUARDED  = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
+CLEAR    = 0.60        # track ends of two nets on one track
 LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
 
 
