@@ -284,6 +284,8 @@ GAP       = 4.0        # Metal5 plate to plate
 PITCH     = PLATE + GAP
 CLEARANCE = 0.7        # Metal5 space to a wide plate (M5.f)
 STRAP     = 1.64       # TopMetal1 straps between top plates
+DROP_REACH = 36.0      # summing drops either side of the array centre
+DROP_CLEAR = 3.0       # lower row kept clear past a summing drop
 
 
 def array_width():
@@ -392,15 +394,20 @@ def draw_array(prefix, x0, y0):
 
     # Summing nodes leave through the outer gaps and the bottom dummy row, at
     # least the side halo of the extraction away from the other side's risers.
+    # Below the array they run out to DROP_REACH either side of its centre, so
+    # that their Metal4 drops pass over no device of either row.
+    middle = left + width / 2
     for net, col, sign in (("sump", 0, -1), ("sumn", 3, 1)):
         ux, uy = core(3, col)
         x = ux + UNIT / 2 + sign * (UNIT + PITCH - PLATE + 1.2) / 2
+        drop = middle + sign * DROP_REACH
         box(TOPMET1, ux + UNIT / 2 + sign * (UNIT / 2 - 0.5), uy + UNIT / 2 - half, x - sign * half, uy + UNIT / 2 + half)
         box(TOPMET1, x - half, uy + UNIT / 2 + half, x + half, y0 - 3.6)
-        box(METAL5, x - 0.82, y0 - 3.6, x + 0.82, y0 - 1.9)
-        square(TOPVIA1, x, y0 - 2.75, 0.42)
-        square(VIA4, x, y0 - 2.75, 0.19)
-        drops[net].append((x, y0 - 2.75 + 0.145, "m4"))
+        box(TOPMET1, x - sign * half, y0 - 3.6, drop + sign * 0.82, y0 - 1.9)
+        box(METAL5, drop - 0.82, y0 - 3.6, drop + 0.82, y0 - 1.9)
+        square(TOPVIA1, drop, y0 - 2.75, 0.42)
+        square(VIA4, drop, y0 - 2.75, 0.19)
+        drops[net].append((drop, y0 - 2.75 + 0.145, "m4"))
 
     # grounded Metal5 around the plates
     for piece in gdstk.boolean(shield, cutouts, "not", layer=METAL5[0], datatype=METAL5[1]):
@@ -428,6 +435,10 @@ PAIRS = [("xota_xpinp", "xota_xpinn", 4),
 # Left to right: the OTA input pair next to the summing-node drops, then the
 # summing switches, so that the summing tracks stay short.
 ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
+
+# The positive summing switch is drawn mirrored, so that the two switches face
+# each other across their vsum strips and pe couples equally to both sides.
+MIRRORED = {"xcap_xntp"}
 
 
 def single(device, fingers):
@@ -473,6 +484,8 @@ def build_groups(devices):
             while abs(width / fingers / 0.005 - round(width / fingers / 0.005)) > 1e-6:
                 fingers += 1
             strips, gates = single(device, fingers)
+            if name in MIRRORED:
+                strips.reverse()
             width = width / fingers
         groups.append({"name": name, "type": device["model"][-4], "w": round(width, 3),
                        "l": microns(params["l"]), "bulk": device["nets"][3],
@@ -483,7 +496,7 @@ def build_groups(devices):
     return sorted(groups, key=lambda group: (rank(group), group["name"]))
 
 
-def place_row(groups, resistors, x=0.0):
+def place_row(groups, resistors, x=0.0, clear=None):
     regions = [("p", "xota_tail"), ("n", "vssa"), ("p", "vdda")]
     stray = [g["name"] for g in groups if (g["type"], g["bulk"]) not in regions]
     assert not stray, f"no well for {stray}"
@@ -500,6 +513,8 @@ def place_row(groups, resistors, x=0.0):
             draw_tap("n" if kind == "p" else "p", bulk, x - TAP_RISER, right, tap)
             lowest = min(lowest, tap - 0.5)
             x = right + GROUP_GAP
+            if clear is not None and group["name"] == "xcap_xntp":
+                x = max(x, clear)
         if kind == "p":
             box(NWELL, start - 0.4, lowest - 0.4, x - GROUP_GAP + 0.5, 1.0)
         if kind == "n":
@@ -542,6 +557,7 @@ SPACED   = {"outp", "outn", "outp^", "outn^"}
 GUARDED  = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
 CLEAR    = 0.60        # track ends of two nets on one track
 LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
+SUM_MARGIN = 1.00      # track overrun past a summing drop
 
 
 def choose_links():
@@ -591,6 +607,19 @@ def channel_tracks():
             xs.append(-2.0)
         spans[net] = (min(xs), max(xs))
 
+    # A track that passes one summing drop is drawn on past the other one too,
+    # so that every crossing onto sump has its twin onto sumn.
+    crossings = sorted(x for net in ("sump", "sumn") for x, _, layer in drops[net] if layer == "m4")
+    left, right = crossings[0] - SUM_MARGIN, crossings[-1] + SUM_MARGIN
+    for net, (low, high) in spans.items():
+        if net in ("sump", "sumn") or net == "vssa":
+            continue
+        covered = [low <= x <= high for x in crossings]
+        if any(covered) and not all(covered):
+            spans[net] = (min(low, left), max(high, right))
+    shared = (min(spans["sump"][0], spans["sumn"][0]), max(spans["sump"][1], spans["sumn"][1]))
+    spans["sump"] = spans["sumn"] = shared
+
     def priority(net):
         return (net not in SPACED, -len(drops[net]), spans[net][0])
     lower = sorted((n for n in drops if n not in GUARDED and not n.endswith("^")), key=priority)
@@ -608,6 +637,7 @@ def channel_tracks():
 
 def draw_channel(tracks, spans, links, ports):
     summing = [x for net in ("sump", "sumn") for x, y, layer in drops[net]]
+    summit = max(tracks["sump"], tracks["sumn"])
     edge = -2.0
 
     for net, y in tracks.items():
@@ -620,7 +650,10 @@ def draw_channel(tracks, spans, links, ports):
         box(METAL3, low - 0.145, y - TRACK / 2, high + 0.145, y + TRACK / 2)
         for x, end, layer in drops[net]:
             wire, via = (METAL2, VIA2) if layer == "m2" else (METAL4, VIA3)
-            box(wire, x - WIRE / 2, min(end, y - 0.145), x + WIRE / 2, max(end, y + 0.145))
+            reach = y + 0.145
+            if net in ("sump", "sumn") and layer == "m2":
+                reach = summit + 0.145
+            box(wire, x - WIRE / 2, min(end, y - 0.145), x + WIRE / 2, max(end, reach))
             square(via, x, y, 0.19)
         if net in ports or (net.endswith("^") and net[:-1] in ports and net[:-1] not in tracks):
             box(M3PIN, low - 0.145, y - TRACK / 2, low + 0.5, y + TRACK / 2)
@@ -654,12 +687,14 @@ def build(devices, ports, base):
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
     groups = build_groups(transistors)
 
-    # lower row, the OTA and the summing switches
-    place_row([g for g in groups if not upper(g)], resistors)
-
-    # array centred over the OTA input pair, so that both summing tracks are short
+    # Lower row, the OTA and the summing switches. A first pass finds the
+    # centre of the input pair, the second leaves room for the summing drop.
+    lower = [g for g in groups if not upper(g)]
+    place_row(lower, resistors)
     pair = [x for net in ("sump", "sumn") for x, _, _ in drops[net]]
     centre = (min(pair) + max(pair)) / 2
+    cell, drops = gdstk.Cell("stage1"), defaultdict(list)
+    place_row(lower, resistors, clear=centre + DROP_REACH + DROP_CLEAR)
     half = array_width() / 2
     shift = max(0.0, half + 6.0 - centre)
     for polygon in cell.polygons:
