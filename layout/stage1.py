@@ -35,6 +35,8 @@ MIM      = (36, 0)
 VMIM     = (129, 0)
 TOPVIA1  = (125, 0)
 TOPMET1  = (126, 0)
+TOPVIA2  = (133, 0)
+TOPMET2  = (134, 0)
 EXTBLOCK = (111, 0)
 POLYRES  = (128, 0)
 M3PIN    = (30, 2)
@@ -43,13 +45,13 @@ M3TEXT   = (30, 25)
 GATE_GAP   = 0.40      # strip centre to gate edge, room for an M2 line on each
 WIRE       = 0.22      # M2 and M4 lines
 TRACK      = 0.24      # M3 tracks
-TRACK_STEP = 0.50
+TRACK_STEP = 1.00      # about a third of the sidewall coupling at 0.50
 LOCAL_STEP = 0.50
 LOCAL_Y    = 1.20      # first local bar above a row
 LOCAL_BARS = 5
 CHANNEL_Y  = LOCAL_Y + LOCAL_STEP * LOCAL_BARS + 0.30
 GROUP_GAP  = 0.50
-MAX_FINGER = 10.0      # wider devices are folded into more fingers
+MAX_FINGER = 18.0      # wider devices are folded, taps lie below the fingers (LU.a, LU.b)
 TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
 WELL_GAP   = 3.00
 
@@ -269,37 +271,42 @@ def draw_capacitor(device, x0, y0):
 # Capacitor array of the flip-around network
 # -----------------------------------------------------------------------------
 
-# Rows of the 4 x 4 core, point symmetric about its centre for every group.
-PATTERN = [["sp", "sn", "sp", "sn"],
-           ["sn", "fp", "fn", "sp"],
-           ["sp", "fn", "fp", "sn"],
-           ["sn", "sp", "sn", "sp"]]
+# Rows of the 4 x 4 core. Each side takes two opposite quadrants, so that its
+# top plates join with short straps inside them, and every group is point
+# symmetric about the centre.
+PATTERN = [["sn", "fn", "fp", "sp"],
+           ["sn", "sn", "sp", "sp"],
+           ["sp", "sp", "sn", "sn"],
+           ["sp", "fp", "fn", "sn"]]
 UNIT      = 9.1
 PLATE     = UNIT + 1.2
-COL_GAP   = 4.0
-ROW_GAP   = 10.0
-COL_PITCH = PLATE + COL_GAP
-ROW_PITCH = PLATE + ROW_GAP
+GAP       = 4.0        # Metal5 plate to plate
+PITCH     = PLATE + GAP
 CLEARANCE = 0.7        # Metal5 space to a wide plate (M5.f)
+STRAP     = 1.64       # TopMetal1 straps between top plates
+DROP_REACH = 36.0      # summing drops either side of the array centre
+DROP_CLEAR = 3.0       # lower row kept clear past a summing drop
+
+
+def array_width():
+    return 6 * PITCH - GAP + 6.0
 
 
 def draw_array(prefix, x0, y0):
     bottoms = {"sp": prefix + "bsp", "fp": prefix + "bfp", "sn": prefix + "bsn", "fn": prefix + "bfn"}
     left = x0 + 3.0
     base = y0 + 3.0
-    width = 6 * COL_PITCH - COL_GAP
-    height = 6 * ROW_PITCH - ROW_GAP
-    shield = gdstk.rectangle((x0, y0), (left + width + 3.0, base + height + 3.0))
+    width = 6 * PITCH - GAP
+    shield = gdstk.rectangle((x0, y0), (left + width + 3.0, base + width + 3.0))
     cutouts = []
 
     def corner(row, col):
-        return left + col * COL_PITCH + 0.6, base + (5 - row) * ROW_PITCH + 0.6
+        return left + col * PITCH + 0.6, base + (5 - row) * PITCH + 0.6
 
-    def gap_centre(gap):
-        return base + (5 - gap) * ROW_PITCH - ROW_GAP / 2
+    def core(row, col):
+        return corner(row + 1, col + 1)
 
     # units
-    tongues = defaultdict(list)
     for row in range(6):
         for col in range(6):
             ux, uy = corner(row, col)
@@ -310,7 +317,8 @@ def draw_array(prefix, x0, y0):
             margin = 0.6 + CLEARANCE
             cutouts.append(gdstk.rectangle((ux - margin, uy - margin), (ux + UNIT + margin, uy + UNIT + margin)))
             box(METAL5, ux - 0.6, uy - 0.6, ux + UNIT + 0.6, uy + UNIT + 0.6)
-            # bottom plate down on Metal3, under the grounded Metal4 of the gaps
+
+            # bottom plate down on Metal3, under the grounded Metal5 of the gaps
             x = ux + (0.5, 1.5, 7.6, 8.6)[["sp", "fp", "sn", "fn"].index(kind)]
             square(VIA4, x, uy - 0.3, 0.19)
             box(METAL4, x - 0.15, uy - 0.45, x + 0.15, uy + 0.45)
@@ -319,16 +327,6 @@ def draw_array(prefix, x0, y0):
             square(VIA3, x, y0 - 1.0, 0.19)
             box(METAL4, x - WIRE / 2, y0 - 1.145, x + WIRE / 2, y0 - 0.855)
             drops[bottoms[kind]].append((x, y0 - 0.855, "m4"))
-
-            # top plate tongue into the gap that carries its own summing node
-            side = "p" if kind in ("sp", "fp") else "n"
-            up = ((row - 1) % 2 == 0) == (side == "p")
-            cx = ux + UNIT / 2
-            if up:
-                box(TOPMET1, cx - 0.82, uy + UNIT - 0.5, cx + 0.82, uy + UNIT + ROW_GAP / 2 + 0.5)
-            else:
-                box(TOPMET1, cx - 0.82, uy - ROW_GAP / 2 - 0.5, cx + 0.82, uy + 0.5)
-            tongues[row - 1 if up else row].append(cx)
 
     # dummy top plates onto the grounded Metal5
     for row in range(6):
@@ -350,55 +348,71 @@ def draw_array(prefix, x0, y0):
                 box(TOPMET1, ux + UNIT - 0.5, cy - 0.82, ux + UNIT + 2.9, cy + 0.82)
                 square(TOPVIA1, ux + UNIT + 2.0, cy, 0.42)
 
-    # Summing lines in the row gaps, sump joined on the left and sumn on the
-    # right. Each stops at its last tongue, because every um of line adds about
-    # 0.14 fF to its summing node.
-    for gap in range(5):
-        gy = gap_centre(gap)
-        if gap % 2 == 0:
-            box(TOPMET1, x0 - 4.0, gy - 0.82, max(tongues[gap]) + 0.82, gy + 0.82)
-        else:
-            box(TOPMET1, min(tongues[gap]) - 0.82, gy - 0.82, left + width + 7.0, gy + 0.82)
-    box(TOPMET1, x0 - 5.64, gap_centre(4) - 0.82, x0 - 4.0, gap_centre(0) + 0.82)
-    box(TOPMET1, left + width + 7.0, gap_centre(3) - 0.82, left + width + 8.64, gap_centre(1) + 0.82)
+    # straps inside each quadrant: across the column gap in both rows, and
+    # across the row gap in the outer column
+    half = STRAP / 2
+    for top, first in ((0, 0), (0, 2), (2, 0), (2, 2)):
+        for row in (top, top + 1):
+            ux, uy = core(row, first)
+            nx, _ = core(row, first + 1)
+            box(TOPMET1, ux + UNIT - 0.5, uy + UNIT / 2 - half, nx + 0.5, uy + UNIT / 2 + half)
+        column = first if first == 0 else first + 1
+        ux, uy = core(top + 1, column)
+        _, ny = core(top, column)
+        box(TOPMET1, ux + UNIT / 2 - half, uy + UNIT - 0.5, ux + UNIT / 2 + half, ny + 0.5)
 
-    # grounded TopMetal1 between each summing line and the plates that do not
-    # reach into it, and down the column gaps, to keep the sides apart
-    for row in range(1, 5):
-        for col in range(1, 5):
-            ux, uy = corner(row, col)
-            kind = PATTERN[row - 1][col - 1]
-            side = "p" if kind in ("sp", "fp") else "n"
-            up = ((row - 1) % 2 == 0) == (side == "p")
-            gap, sign = (row, 1) if up else (row - 1, -1)
-            near, far = gap_centre(gap) + sign * 2.46, gap_centre(gap) + sign * 4.10
-            box(TOPMET1, ux - 0.6 - COL_GAP / 2, near, ux + UNIT + 0.6 + COL_GAP / 2, far)
-            square(TOPVIA1, ux + UNIT / 2, (near + far) / 2, 0.42)
-    for col in range(5):
-        cx = left + (col + 1) * COL_PITCH - COL_GAP / 2
-        for row in range(1, 5):
-            box(TOPMET1, cx - 0.82, gap_centre(row) + 2.46, cx + 0.82, gap_centre(row - 1) - 2.46)
-            square(TOPVIA1, cx, gap_centre(row) + ROW_PITCH / 2, 0.42)
+    # Centre crossing: the positive quadrants join on TopMetal1 through the
+    # row gap, the negative ones on TopMetal2 over it.
+    right_x, upper_y = core(1, 2)
+    left_x, _ = core(1, 1)
+    _, lower_y = core(2, 1)
+    cx = (left_x + UNIT + right_x) / 2
+    cy = (lower_y + UNIT + upper_y) / 2
+    edge = right_x + 0.14 - cx
+    box(TOPMET1, cx + edge, upper_y + 0.5, cx + edge + STRAP, cy - half)
+    box(TOPMET1, cx - edge - STRAP, cy - half, cx + edge + STRAP, cy + half)
+    box(TOPMET1, cx - edge - STRAP, cy + half, cx - edge, lower_y + UNIT - 0.5)
+    for sign in (1, -1):
+        pad = cy + sign * (edge + 0.95)
+        box(TOPMET1, cx - sign * (edge + 0.5), pad - 0.95, cx + sign * 0.95, pad + 0.95)
+        square(TOPVIA2, cx, pad, 0.9)
+    box(TOPMET2, cx - 1.0, cy - edge - 1.9, cx + 1.0, cy + edge + 1.9)
 
-    # grounded Metal5 around the plates, grounded Metal4 under the summing lines
-    for gap in range(5):
-        gy = gap_centre(gap)
-        cutouts.append(gdstk.rectangle((x0 - 1.0, gy - 1.5), (left + width + 4.0, gy + 1.5)))
-        box(METAL4, x0, gy - 2.6, left + width + 3.0, gy + 2.6)
-        for index in range(int((width + 4.0) / 5.0)):
-            for sign in (-1, 1):
-                square(VIA4, x0 + 1.0 + 5.0 * index, gy + sign * 2.1, 0.19)
+    # grounded TopMetal1 in the gaps between the sides, clear of the crossing
+    low_x, high_y = core(0, 0)[0], core(0, 0)[1] + UNIT
+    high_x, low_y = core(3, 3)[0] + UNIT, core(3, 3)[1]
+    stop_y = edge + 1.9 + 1.64
+    stop_x = edge + STRAP + 1.64
+    for y0_, y1_ in ((cy + stop_y, high_y), (low_y, cy - stop_y)):
+        box(TOPMET1, cx - half, y0_, cx + half, y1_)
+        for index in range(int((y1_ - y0_ - 1.0) / 3.0) + 1):
+            square(TOPVIA1, cx, y0_ + 0.5 + 0.21 + index * 3.0, 0.42)
+    for x0_, x1_ in ((low_x, cx - stop_x), (cx + stop_x, high_x)):
+        box(TOPMET1, x0_, cy - half, x1_, cy + half)
+        for index in range(int((x1_ - x0_ - 1.0) / 3.0) + 1):
+            square(TOPVIA1, x0_ + 0.5 + 0.21 + index * 3.0, cy, 0.42)
+
+    # Summing nodes leave through the outer gaps and the bottom dummy row, at
+    # least the side halo of the extraction away from the other side's risers.
+    # Below the array they run out to DROP_REACH either side of its centre, so
+    # that their Metal4 drops pass over no device of either row.
+    middle = left + width / 2
+    for net, col, sign in (("sump", 0, -1), ("sumn", 3, 1)):
+        ux, uy = core(3, col)
+        x = ux + UNIT / 2 + sign * (UNIT + PITCH - PLATE + 1.2) / 2
+        drop = middle + sign * DROP_REACH
+        box(TOPMET1, ux + UNIT / 2 + sign * (UNIT / 2 - 0.5), uy + UNIT / 2 - half, x - sign * half, uy + UNIT / 2 + half)
+        box(TOPMET1, x - half, uy + UNIT / 2 + half, x + half, y0 - 3.6)
+        box(TOPMET1, x - sign * half, y0 - 3.6, drop + sign * 0.82, y0 - 1.9)
+        box(METAL5, drop - 0.82, y0 - 3.6, drop + 0.82, y0 - 1.9)
+        square(TOPVIA1, drop, y0 - 2.75, 0.42)
+        square(VIA4, drop, y0 - 2.75, 0.19)
+        drops[net].append((drop, y0 - 2.75 + 0.145, "m4"))
+
+    # grounded Metal5 around the plates
     for piece in gdstk.boolean(shield, cutouts, "not", layer=METAL5[0], datatype=METAL5[1]):
         cell.add(piece)
     bottom_plate_drop("vssa", x0 + 1.0, y0 + 0.5)
-
-    # summing node drops below the array
-    for net, x, gap in (("sump", x0 - 4.82, 4), ("sumn", left + width + 7.82, 3)):
-        box(TOPMET1, x - 0.82, gap_centre(gap), x + 0.82, y0 - 3.6)
-        box(METAL5, x - 0.82, y0 - 3.6, x + 0.82, y0 - 1.9)
-        square(TOPVIA1, x, y0 - 2.75, 0.42)
-        square(VIA4, x, y0 - 2.75, 0.19)
-        drops[net].append((x, y0 - 2.75 + 0.145, "m4"))
     return left + width + 16.0
 
 # -----------------------------------------------------------------------------
@@ -407,20 +421,24 @@ def draw_array(prefix, x0, y0):
 
 # Matched pairs are drawn as one group of interleaved fingers, ABBA, with the
 # common source on every other strip.
-PAIRS = [("xota_xpinp", "xota_xpinn", 5),
-         ("xota_xnskp", "xota_xnskn", 7),
+PAIRS = [("xota_xpinp", "xota_xpinn", 4),
+         ("xota_xnskp", "xota_xnskn", 2),
          ("xota_xptfp", "xota_xptfn", 1),
          ("xota_xptcp", "xota_xptcn", 1),
-         ("xota_xpdrp", "xota_xpdrn", 4),
-         ("xota_xnldp", "xota_xnldn", 24),
-         ("xcmph_xinp", "xcmph_xinn", 4),
-         ("xcmpl_xinp", "xcmpl_xinn", 4),
+         ("xota_xpdrp", "xota_xpdrn", 2),
+         ("xota_xnldp", "xota_xnldn", 2),
+         ("xcmph_xinp", "xcmph_xinn", 2),
+         ("xcmpl_xinp", "xcmpl_xinn", 2),
          ("xcmph_xlnp", "xcmph_xlnn", 1),
          ("xcmpl_xlnp", "xcmpl_xlnn", 1)]
 
 # Left to right: the OTA input pair next to the summing-node drops, then the
 # summing switches, so that the summing tracks stay short.
 ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
+
+# The positive summing switch is drawn mirrored, so that the two switches face
+# each other across their vsum strips and pe couples equally to both sides.
+MIRRORED = {"xcap_xntp"}
 
 
 def single(device, fingers):
@@ -462,9 +480,12 @@ def build_groups(devices):
             strips, gates = interleaved(*paired[name])
             width = width / paired[name][2]
         else:
-            fingers = int(params.get("ng", "1"))
-            fingers *= math.ceil(width / fingers / MAX_FINGER - 1e-9)
+            fingers = math.ceil(width / MAX_FINGER - 1e-9)
+            while abs(width / fingers / 0.005 - round(width / fingers / 0.005)) > 1e-6:
+                fingers += 1
             strips, gates = single(device, fingers)
+            if name in MIRRORED:
+                strips.reverse()
             width = width / fingers
         groups.append({"name": name, "type": device["model"][-4], "w": round(width, 3),
                        "l": microns(params["l"]), "bulk": device["nets"][3],
@@ -475,7 +496,7 @@ def build_groups(devices):
     return sorted(groups, key=lambda group: (rank(group), group["name"]))
 
 
-def place_row(groups, resistors, x=0.0):
+def place_row(groups, resistors, x=0.0, clear=None):
     regions = [("p", "xota_tail"), ("n", "vssa"), ("p", "vdda")]
     stray = [g["name"] for g in groups if (g["type"], g["bulk"]) not in regions]
     assert not stray, f"no well for {stray}"
@@ -492,6 +513,8 @@ def place_row(groups, resistors, x=0.0):
             draw_tap("n" if kind == "p" else "p", bulk, x - TAP_RISER, right, tap)
             lowest = min(lowest, tap - 0.5)
             x = right + GROUP_GAP
+            if clear is not None and group["name"] == "xcap_xntp":
+                x = max(x, clear)
         if kind == "p":
             box(NWELL, start - 0.4, lowest - 0.4, x - GROUP_GAP + 0.5, 1.0)
         if kind == "n":
@@ -505,73 +528,134 @@ def place_row(groups, resistors, x=0.0):
 
 
 def place_capacitors(capacitors, x0, y0):
-    x = draw_array("xcap_", x0, y0)
-    for device in capacitors:
-        if device["name"].startswith("xcap_"):
-            continue
-        x = draw_capacitor(device, x + 1.0, y0 + 2.0)
+    right = draw_array("xcap_", x0, y0)
+
+    # each cap as near as it can be to the devices on its two nets
+    def target(device):
+        xs = [x for net in device["nets"] for key in (net, net + "^")
+              for x, _, layer in drops.get(key, []) if layer == "m2"]
+        return sum(xs) / len(xs) if xs else right
+    others = sorted((d for d in capacitors if not d["name"].startswith("xcap_")), key=target)
+    x = right
+    for device in others:
+        width = microns(device["params"]["w"])
+        x = max(x + 1.0, target(device) - width / 2)
+        x = draw_capacitor(device, x, y0 + 2.0)
 
 # -----------------------------------------------------------------------------
 # Channel
 # -----------------------------------------------------------------------------
 
-# Each net owns one Metal3 track. Transistor terminals reach it on Metal2,
-# capacitor terminals come down on Metal4. Nets of the upper row have their
-# own tracks above those of the lower row (NET^), so that the Metal2 lines of
-# the two rows never meet, and a net on both is linked at the right end. vssa
-# guard tracks flank the summing tracks one empty track away and are joined to
-# vssa at the left edge.
-# The outputs get an empty track on each side, which takes about a third off
-# their wiring load.
-SPACED = {"outp", "outn"}
-GUARDED = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
+# Transistor terminals reach their Metal3 track on Metal2, capacitor terminals
+# come down on Metal4. Nets of the upper row have tracks in an upper band
+# (NET^), so that the Metal2 lines of the two rows never meet, and a net on
+# both rows is linked by a Metal4 line between its two tracks. Nets whose spans
+# do not overlap share a track. vssa guard tracks flank the summing tracks one
+# empty track away and are joined to vssa at the left edge.
+# The outputs keep the tracks on either side of their own empty.
+SPACED   = {"outp", "outn", "outp^", "outn^"}
+GUARDED  = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
+CLEAR    = 0.60        # track ends of two nets on one track
+LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
+SUM_MARGIN = 1.00      # track overrun past a summing drop
 
 
-def channel_order():
-    def start(net):
-        return min(x for x, y, layer in drops[net])
-    lower = sorted((net for net in drops if net not in GUARDED and not net.endswith("^")), key=start)
-    upper = sorted((net for net in drops if net.endswith("^")), key=start)
-    order = []
-    for net in GUARDED + lower + upper:
-        if net.rstrip("^") in SPACED:
-            order += [f"space:{len(order)}", net, f"space:{len(order) + 2}"]
-        else:
-            order.append(net)
-    return order
-
-
-def draw_channel(order, ports):
-    tracks = {net: CHANNEL_Y + TRACK_STEP * index for index, net in enumerate(order)}
-    summing = [x for net in ("sump", "sumn") for x, y, layer in drops[net]]
-    edge = -2.0
-    link = max(x for points in drops.values() for x, y, layer in points) + 2.0
+def choose_links():
+    verticals = [x for points in drops.values() for x, _, layer in points if layer == "m4"]
     links = {}
-    for net in order:
-        if net.endswith("^") and net[:-1] in tracks:
-            links[net[:-1]] = link
-            link += TRACK_STEP
+    for net in sorted(n for n in drops if n.endswith("^") and n[:-1] in drops):
+        lower = [x for x, _, _ in drops[net[:-1]]]
+        upper = [x for x, _, _ in drops[net]]
+        low, high = max(min(lower), min(upper)), min(max(lower), max(upper))
+        centre = (low + high) / 2
+        for step in range(4000):
+            x = round(centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1) * (step > 0), 3)
+            if all(abs(x - other) >= LINK_GAP for other in verticals + list(links.values())):
+                break
+        links[net[:-1]] = x
+    return links
 
-    for net in order:
-        y = tracks[net]
+
+def pack(nets, spans, halo):
+    used = []
+    result = {}
+    for net in nets:
+        low, high = spans[net]
+        reach = 1 if net in halo else 0
+        index = 0
+        while True:
+            rows = range(max(0, index - reach), index + reach + 1)
+            while len(used) <= index + reach:
+                used.append([])
+            if all(high + CLEAR < a or low > b + CLEAR for row in rows for a, b in used[row]):
+                break
+            index += 1
+        for row in rows:
+            used[row].append((low, high))
+        result[net] = index
+    return result, len(used)
+
+
+def channel_tracks():
+    links = choose_links()
+    spans = {}
+    for net, points in drops.items():
+        xs = [x for x, _, _ in points]
+        if net.rstrip("^") in links:
+            xs.append(links[net.rstrip("^")])
+        if net == "vssa":
+            xs.append(-2.0)
+        spans[net] = (min(xs), max(xs))
+
+    # A track that passes one summing drop is drawn on past the other one too,
+    # so that every crossing onto sump has its twin onto sumn.
+    crossings = sorted(x for net in ("sump", "sumn") for x, _, layer in drops[net] if layer == "m4")
+    left, right = crossings[0] - SUM_MARGIN, crossings[-1] + SUM_MARGIN
+    for net, (low, high) in spans.items():
+        if net in ("sump", "sumn") or net == "vssa":
+            continue
+        covered = [low <= x <= high for x in crossings]
+        if any(covered) and not all(covered):
+            spans[net] = (min(low, left), max(high, right))
+    shared = (min(spans["sump"][0], spans["sumn"][0]), max(spans["sump"][1], spans["sumn"][1]))
+    spans["sump"] = spans["sumn"] = shared
+
+    def priority(net):
+        return (net not in SPACED, -len(drops[net]), spans[net][0])
+    lower = sorted((n for n in drops if n not in GUARDED and not n.endswith("^")), key=priority)
+    upper = sorted((n for n in drops if n.endswith("^")), key=priority)
+    lower_rows, lower_count = pack(lower, spans, SPACED)
+    upper_rows, upper_count = pack(upper, spans, SPACED)
+    count = len(GUARDED) + lower_count + upper_count
+    tracks = {net: CHANNEL_Y + TRACK_STEP * index for index, net in enumerate(GUARDED)}
+    for net, row in lower_rows.items():
+        tracks[net] = CHANNEL_Y + TRACK_STEP * (len(GUARDED) + row)
+    for net, row in upper_rows.items():
+        tracks[net] = CHANNEL_Y + TRACK_STEP * (count - 1 - row)
+    return tracks, spans, links, CHANNEL_Y + TRACK_STEP * count
+
+
+def draw_channel(tracks, spans, links, ports):
+    summing = [x for net in ("sump", "sumn") for x, y, layer in drops[net]]
+    summit = max(tracks["sump"], tracks["sumn"])
+    edge = -2.0
+
+    for net, y in tracks.items():
         if net.startswith("space"):
             continue
         if net.startswith("vssa:"):
             box(METAL3, edge - 0.145, y - TRACK / 2, max(summing) + 1.0, y + TRACK / 2)
             continue
-        points = drops[net]
-        xs = [x for x, _, _ in points]
-        if net == "vssa":
-            xs.append(edge)
-        if net.rstrip("^") in links:
-            xs.append(links[net.rstrip("^")])
-        box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
-        for x, end, layer in points:
+        low, high = spans[net]
+        box(METAL3, low - 0.145, y - TRACK / 2, high + 0.145, y + TRACK / 2)
+        for x, end, layer in drops[net]:
             wire, via = (METAL2, VIA2) if layer == "m2" else (METAL4, VIA3)
-            box(wire, x - WIRE / 2, min(end, y - 0.145), x + WIRE / 2, max(end, y + 0.145))
+            reach = y + 0.145
+            if net in ("sump", "sumn") and layer == "m2":
+                reach = summit + 0.145
+            box(wire, x - WIRE / 2, min(end, y - 0.145), x + WIRE / 2, max(end, reach))
             square(via, x, y, 0.19)
         if net in ports or (net.endswith("^") and net[:-1] in ports and net[:-1] not in tracks):
-            low = min(xs)
             box(M3PIN, low - 0.145, y - TRACK / 2, low + 0.5, y + TRACK / 2)
             cell.add(gdstk.Label(net.rstrip("^"), (low + 0.2, y), layer=M3TEXT[0], texttype=M3TEXT[1]))
 
@@ -580,51 +664,53 @@ def draw_channel(order, ports):
     for net in ("vssa", "vssa:1", "vssa:2"):
         square(VIA2, edge, tracks[net], 0.19)
     for net, x in links.items():
-        box(METAL2, x - WIRE / 2, tracks[net] - 0.145, x + WIRE / 2, tracks[net + "^"] + 0.145)
-        square(VIA2, x, tracks[net], 0.19)
-        square(VIA2, x, tracks[net + "^"], 0.19)
-    return CHANNEL_Y + TRACK_STEP * len(order)
+        box(METAL4, x - WIRE / 2, tracks[net] - 0.145, x + WIRE / 2, tracks[net + "^"] + 0.145)
+        square(VIA3, x, tracks[net], 0.19)
+        square(VIA3, x, tracks[net + "^"], 0.19)
 
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
 
-def main():
+def upper(group):
+    name = group["name"]
+    return name.startswith(("xcmph_", "xcmpl_", "xdec_")) or (
+        name.startswith("xcap_") and not name.startswith("xcap_xnt"))
+
+
+def build(devices, ports, base):
     global cell, drops
-    circuits = read_subcircuits(["stage1", "ota1", "capnet1", "comparator", "decision"])
-    ports = circuits["stage1"]["ports"]
-    devices = []
-    flatten(circuits, "stage1", "", {port: port for port in ports}, devices)
+    cell, drops = gdstk.Cell("stage1"), defaultdict(list)
     transistors = [d for d in devices if d["model"].startswith("sg13_lv")]
     resistors = [d for d in devices if d["model"] == "rppd"]
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
     groups = build_groups(transistors)
-    def upper(group):
-        name = group["name"]
-        return name.startswith(("xcmph_", "xcmpl_", "xdec_")) or (
-            name.startswith("xcap_") and not name.startswith("xcap_xnt"))
 
-    # lower row, the OTA and the summing switches
-    place_row([g for g in groups if not upper(g)], resistors)
-
-    # array centred over the OTA input pair, so that both summing tracks are short
+    # Lower row, the OTA and the summing switches. A first pass finds the
+    # centre of the input pair, the second leaves room for the summing drop.
+    lower = [g for g in groups if not upper(g)]
+    place_row(lower, resistors)
     pair = [x for net in ("sump", "sumn") for x, _, _ in drops[net]]
     centre = (min(pair) + max(pair)) / 2
-    half = (6 * COL_PITCH - COL_GAP + 6.0) / 2
+    cell, drops = gdstk.Cell("stage1"), defaultdict(list)
+    place_row(lower, resistors, clear=centre + DROP_REACH + DROP_CLEAR)
+    half = array_width() / 2
     shift = max(0.0, half + 6.0 - centre)
     for polygon in cell.polygons:
         polygon.translate(shift, 0)
     for net in drops:
         drops[net] = [(x + shift, y, layer) for x, y, layer in drops[net]]
 
-    # upper row, the other switches, the comparators and the decision, drawn
-    # apart and mirrored
+    # upper row: the other switches, then the decision and the comparators,
+    # each block in wells of its own, drawn apart and mirrored
     lower_cell, lower_drops = cell, drops
     cell, drops = gdstk.Cell("upper"), defaultdict(list)
     switches = [g for g in groups if upper(g) and g["name"].startswith("xcap_")]
     middle = place_row(switches, []) / 2
-    place_row([g for g in groups if upper(g) and g not in switches], [], 2 * middle)
+    x = 2 * middle
+    for prefix in ("xdec_", "xcmph_", "xcmpl_"):
+        x = place_row([g for g in groups if g["name"].startswith(prefix)], [], x)
     upper_cell, upper_drops = cell, drops
 
     # The bottom-plate switches sit between the two summing drops, so that
@@ -635,9 +721,6 @@ def main():
         upper_drops[net] = [(x + centre + shift - middle, y, layer) for x, y, layer in upper_drops[net]]
     cell, drops = lower_cell, lower_drops
 
-    cap_nets = {n for d in capacitors for n in d["nets"]}
-    tracks = len(GUARDED) + len(set(drops) | cap_nets) + len(upper_drops) + 4 * len(SPACED)
-    base = CHANNEL_Y + TRACK_STEP * tracks + CHANNEL_Y
     depth = -upper_cell.bounding_box()[0][1]
     for polygon in upper_cell.polygons:
         polygon.mirror((0, 0), (1, 0))
@@ -655,15 +738,27 @@ def main():
             if not drops[net]:
                 del drops[net]
 
-    order = channel_order()
-    top = draw_channel(order, ports)
-    assert top + 1.0 < base, "channel overlaps the upper row"
+    tracks, spans, links, top = channel_tracks()
+    draw_channel(tracks, spans, links, ports)
+    return top + CHANNEL_Y, len(set(tracks.values()))
+
+
+def main():
+    circuits = read_subcircuits(["stage1", "ota1", "capnet1", "comparator", "decision"])
+    ports = circuits["stage1"]["ports"]
+    devices = []
+    flatten(circuits, "stage1", "", {port: port for port in ports}, devices)
+
+    # Spans do not depend on the channel height, so a first pass sizes it.
+    base, _ = build(devices, ports, 1000.0)
+    needed, count = build(devices, ports, base)
+    assert abs(needed - base) < 1e-6, "channel height changed between passes"
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     library.write_gds(OUT)
-    print(f"{len(devices)} devices, {len(order)} tracks, {OUT}")
+    print(f"{len(devices)} devices, {count} tracks, {OUT}")
 
 
 if __name__ == "__main__":
