@@ -440,6 +440,10 @@ ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
 # each other across their vsum strips and pe couples equally to both sides.
 MIRRORED = {"xcap_xntp"}
 
+# The drain equalizer is the last device of its NMOS well, so that it sits
+# across the well gap from the input pair whose drains it shorts.
+EQUALIZERS = {"xcmph_xeqd", "xcmpl_xeqd"}
+
 
 def single(device, fingers):
     drain, gate, source, bulk = device["nets"]
@@ -493,7 +497,7 @@ def build_groups(devices):
 
     def rank(group):
         return next(i for i, key in enumerate(ORDER) if group["name"].startswith(key))
-    return sorted(groups, key=lambda group: (rank(group), group["name"]))
+    return sorted(groups, key=lambda group: (rank(group), group["name"] in EQUALIZERS, group["name"]))
 
 
 def place_row(groups, resistors, x=0.0, clear=None):
@@ -559,6 +563,13 @@ CLEAR    = 0.60        # track ends of two nets on one track
 LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
 SUM_MARGIN = 1.00      # track overrun past a summing drop
 
+# The input-pair drains of each comparator take adjacent tracks. Their leftmost
+# drops are the equalizer's, and both are drawn alike: each Metal2 line reaches
+# the farther of the two tracks, and each track runs the same length from the
+# equalizer to the input pair. Otherwise the equalizer would load one drain
+# more than the other and add offset.
+MATCHED = [("xcmph_dp^", "xcmph_dn^"), ("xcmpl_dp^", "xcmpl_dn^")]
+
 
 def choose_links():
     verticals = [x for points in drops.values() for x, _, layer in points if layer == "m4"]
@@ -576,23 +587,37 @@ def choose_links():
     return links
 
 
+def partner(net):
+    return next((b if net == a else a for a, b in MATCHED if net in (a, b)), None)
+
+
 def pack(nets, spans, halo):
     used = []
     result = {}
     for net in nets:
-        low, high = spans[net]
-        reach = 1 if net in halo else 0
+        if net in result:
+            continue
+        group = [net] + ([partner(net)] if partner(net) in nets else [])
+
+        def rows(index, offset, member):
+            reach = 1 if member in halo else 0
+            return range(max(0, index + offset - reach), index + offset + reach + 1)
+
         index = 0
         while True:
-            rows = range(max(0, index - reach), index + reach + 1)
-            while len(used) <= index + reach:
+            while len(used) <= index + len(group):
                 used.append([])
-            if all(high + CLEAR < a or low > b + CLEAR for row in rows for a, b in used[row]):
+            if all(spans[member][1] + CLEAR < a or spans[member][0] > b + CLEAR
+                   for offset, member in enumerate(group)
+                   for row in rows(index, offset, member) for a, b in used[row]):
                 break
             index += 1
-        for row in rows:
-            used[row].append((low, high))
-        result[net] = index
+        for offset, member in enumerate(group):
+            for row in rows(index, offset, member):
+                used[row].append(spans[member])
+            result[member] = index + offset
+    while used and not used[-1]:
+        used.pop()
     return result, len(used)
 
 
@@ -619,6 +644,13 @@ def channel_tracks():
             spans[net] = (min(low, left), max(high, right))
     shared = (min(spans["sump"][0], spans["sumn"][0]), max(spans["sump"][1], spans["sumn"][1]))
     spans["sump"] = spans["sumn"] = shared
+
+    # equal track runs from the equalizer to the input pair
+    for pair in MATCHED:
+        firsts = [sorted(x for x, _, _ in drops[net])[:2] for net in pair]
+        run = max(second - first for first, second in firsts)
+        for net, (_, second) in zip(pair, firsts):
+            spans[net] = (second - run, spans[net][1])
 
     def priority(net):
         return (net not in SPACED, -len(drops[net]), spans[net][0])
@@ -650,10 +682,13 @@ def draw_channel(tracks, spans, links, ports):
         box(METAL3, low - 0.145, y - TRACK / 2, high + 0.145, y + TRACK / 2)
         for x, end, layer in drops[net]:
             wire, via = (METAL2, VIA2) if layer == "m2" else (METAL4, VIA3)
-            reach = y + 0.145
+            bottom, top = y - 0.145, y + 0.145
             if net in ("sump", "sumn") and layer == "m2":
-                reach = summit + 0.145
-            box(wire, x - WIRE / 2, min(end, y - 0.145), x + WIRE / 2, max(end, reach))
+                top = summit + 0.145
+            if partner(net) and x == min(other for other, _, _ in drops[net]):
+                far = max((y, tracks[partner(net)]), key=lambda track: abs(track - end))
+                bottom, top = far - 0.145, far + 0.145
+            box(wire, x - WIRE / 2, min(end, bottom), x + WIRE / 2, max(end, top))
             square(via, x, y, 0.19)
         if net in ports or (net.endswith("^") and net[:-1] in ports and net[:-1] not in tracks):
             box(M3PIN, low - 0.145, y - TRACK / 2, low + 0.5, y + TRACK / 2)
