@@ -9,7 +9,7 @@
 vstim vd 0 sin(0 0.25 312.5k)
 vsup  vdda 0 dc {vdd}
 
-.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 gminsteps=0 rshunt=1e12 num_threads=1
+.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
 .tran 1n 3u 0 10n
 .save i(vsup) v(voutp) v(voutn)
 

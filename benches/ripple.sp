@@ -10,7 +10,7 @@
 vstim vd 0 dc 0
 vsup  vdda 0 dc {vdd} sin({vdd} 10m 312.5k)
 
-.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 gminsteps=0 rshunt=1e12 num_threads=1
+.options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
 .tran 1n 4.53u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 

@@ -46,12 +46,12 @@ RAMP_FILL = [0.49]
 REFERENCE_SPAN = 0.964
 
 # startup: alternating e = 3 levels, so that both gain settings of stages 1 and 3 act
-STARTUP_CYCLES = 60
+STARTUP_CYCLES = 32
 STARTUP_LEVEL = 0.625 * FULL_SCALE / 2**3
 
 # sine: 0.98 FS near 1.8 MHz
 SINE_AMPLITUDE = 0.98 * FULL_SCALE
-SINE_SAMPLES = 24
+SINE_SAMPLES = 16
 SINE_WINDOW = 8e-3
 SINE_DELAY = 1e-9     # expected lag of the sampling instant behind phi1 falling
 

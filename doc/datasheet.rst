@@ -109,6 +109,35 @@ The plot above shows the ramp at tt, mismatch sample 1 (schematic, whole run).
 Every exponent lies at its ideal value or one below it, and the output over
 2^e follows the input.
 
+4.1 Crossed corners
+~~~~~~~~~~~~~~~~~~~
+
+The shortest bench of each block was run once, outside CI, at four corners
+that cross the specification's ranges (``make crossed``, configuration
+``signoff/crossed/cavrange_crossed.toml``). Fast and hot at 1.08 V
+(ff_hot_low) and fast and cold at 1.08 V (ff_cold_low) take the fast passives,
+while ss_cold_bcs and ff_hot_wcs set the passives against the transistors. The
+following table gives the figures of that run (schematic, nominal devices,
+``signoff sim`` of the function, stability and noise benches on the present
+circuits and step control, made before the whole run of this revision). An
+earlier run at commit ea6b44b, before the comparator's drain equalizer and with
+the 0.1 ns comb, gave the same figures to the digits of the table, except
+0.49% for the worst output error at ss_cold_bcs.
+
+=====================  ===========  ===========  ===========  ===========  ======
+figure                 ff_hot_low   ff_cold_low  ss_cold_bcs  ff_hot_wcs   limit
+=====================  ===========  ===========  ===========  ===========  ======
+function, wrong        0 of 13      0 of 13      0 of 13      0 of 13      0
+worst output error     0.97%        0.69%        0.50%        0.64%        2%
+unresolved strobes     0            0            0            0            0
+stability_dm (deg)     67.3         72.7         69.7         74.9         60
+stability_cm (deg)     66.4         65.1         57.0         71.9         45
+noise (uVrms)          166.5        153.7        166.6        150.5        180
+=====================  ===========  ===========  ===========  ===========  ======
+
+No block stopped working and no row was missed at these corners, so none was
+added as a row.
+
 5. Simulation cost
 ------------------
 
@@ -141,30 +170,35 @@ Stage 1 (ota1, capnet1, both comparators and the decision block) is drawn by
 ``layout/stage1.py`` in gdstk, from the kit's device shapes, and checked by
 ``signoff run signoff/stage1.toml``: KLayout DRC, netgen LVS against the stage 1
 netlists and Magic capacitance extraction. The 16 capacitor units of both sides
-form one common-centroid array inside a ring of dummies, and the summing lines
-run on TopMetal1 between grounded shields. The extracted coupling from one
-side's bottom plates to the other side's summing node is 0.038 fF against a
-limit of 0.3 fF (row ``cross_coupling``).
+form one common-centroid array inside a ring of dummies, each side in two
+opposite quadrants, and the summing lines run on TopMetal1 between grounded
+shields. The summing switches, the summing tracks and the comparators' drain
+equalizers are drawn mirror-symmetric, so that every clock net (pe, ps, psb,
+pa, pab) couples onto sump and sumn within 0.01 fF of each other, and the
+gain-switch drives within 0.13 fF. The extracted
+coupling from one side's bottom plates to the other side's summing node is
+0.120 fF against a limit of 0.3 fF (row ``cross_coupling``). The core measures
+71155 um2 and extracts to 206 transistors (172 in the schematic, because wide
+devices are drawn as several fingers).
 
 .. image:: stage1_layout.png
 
-This first cut places the transistors in two rows on either side of one
-routing channel, and its wiring is heavy, as the following table shows
-(extracted, against the wire loads first estimated for the schematic).
+The following table gives the extracted wiring of the main nets, every
+capacitance on the net summed, in fF.
 
-==============  =========  ========
-net             extracted  estimate
-==============  =========  ========
-sump, sumn      105, 96    10
-outp, outn      204, 210   60
-hi, lo          127, 144   15
-comparator top  55 to 65   none
-==============  =========  ========
+==============  =========
+net             extracted
+==============  =========
+sump, sumn      56.3, 57.8
+outp, outn      93.8, 77.9
+hi, hib         42.4, 57.8
+lo, lob         37.9, 56.4
+comparator top  31.4 to 32.9
+==============  =========
 
-All figures are in fF. With the extracted stage 1 in the function bench at tt
-the stage 1 comparators took 1.2 to 2.7 ns to resolve and three samples went
-wrong, so the whole-circuit benches still simulate the stage 1 schematic. Its
-internal wire-load estimates were taken out so that it matches the layout, and
-its output estimate (60 fF a side) was moved onto nets o1p and o1n of the top
-level.
-
+Every whole-circuit bench simulates this extracted stage 1 in place of its
+schematic. At tt the stage 1 comparators resolve 0.3 to 0.5 ns later than on
+the schematic (function bench at tt, one core, outside the whole run). The first
+cut of the layout put about 100 fF on each summing node and 200 fF on each
+output, and a compacted second cut coupled the clock lines unevenly onto the
+summing nodes, which gave 3 and 7 wrong samples at tt (doc/failures.rst).

@@ -139,15 +139,18 @@ form as above.
        10 ps regeneration of the stage 2 lower comparator, ahead of the
        breakpoint comb, and took exponent 1 for -78.1 mV.
      - high
-     - Breakpoints every 0.1 ns from 122.4 to 127.2 ns into each half period,
-       which covers both sampling instants and every strobe from ff_hot to
-       ss_hot, chgtol 1e-13 in every transient bench, and a row on strobes
-       still unresolved 2 ns after they fire. A staircase around a stage 2
-       trip point showed that chgtol 1e-12 with the comb moves the trip by
-       about 20 mV, where 1e-13 and 1e-14 agree.
-     - Row ``function_unresolved`` at every corner, the option trials and
-       the staircase (doc/failures.rst). Open: the held outputs differ from
-       the reference by more than the 0.02% asked.
+     - Breakpoints every 0.2 ns from 123.4 to 127.2 ns into each half period,
+       which covers every strobe from ff_hot (123.6 ns) to ss_hot (124.8 ns)
+       and every regeneration after it, chgtol 1e-13 in every transient
+       bench, and a row on strobes still unresolved 2 ns after they fire. A
+       staircase around a stage 2 trip point, and the window bench at tt,
+       showed that chgtol 1e-12 moves trip points by one to several mV, where
+       1e-13 and 1e-14 agree.
+     - Row ``function_unresolved`` at every corner, the option trials, the
+       staircase and the window comparison (doc/failures.rst). Against a
+       reference at reltol 1e-4 and chgtol 1e-14 the exponents agree at
+       ff_hot and ss_cold. Open: the held outputs differ from the reference
+       by 0.055% at ss_cold, more than the 0.02% asked.
    * - W2
      - Stage 2 lower comparator, -78.1 mV against T2 = 97.5 mV at ff_hot: 16.8
        mV on the top plates at the strobe, about 6 mV at the latch gates
@@ -159,8 +162,11 @@ form as above.
        stage deck the stage 2 trip points lie within 0.43 mV of the ladder's
        T2 at tt, ff_hot, ss_cold and ss_hot. The window bench's loop compared
        with ``>``, which redirects output in ngspice, and now uses ``gt``.
-     - Row ``window_margin`` at every corner. Open: the comparator's offset
-       sigma is 5.0 mV against the 2.5 mV of the window budget.
+     - Row ``window_margin`` at every corner. A block testbench that
+       alternates between both comparators found the input-pair drains
+       holding the last decision (+/-23.7 mV of trip shift), now shorted
+       while the strobe is low. Open: the comparator's offset sigma is
+       6.7 mV (16 seeds, tt) against the 2.5 mV of the window budget.
    * - W3
      - The stability and noise benches left the summing nodes floating, so
        ota1's input sat at 0.40 to 0.78 V in place of 0.30 V.
@@ -185,9 +191,11 @@ form as above.
      - high
      - 125 fF units, 6 + 2 per side, in one 4 x 4 common-centroid array,
        shielded summing nodes.
-     - Row ``cross_coupling`` of signoff/stage1.toml: 0.038 fF extracted.
-       Open: the whole-circuit gain rows still run on the stage 1 schematic,
-       because the first-cut layout's wiring slows its comparators.
+     - Row ``cross_coupling`` of signoff/stage1.toml: 0.120 fF extracted,
+       and a planted layout fault (a C_F unit drawn on the sampling side)
+       that LVS catches. Open: the whole-circuit rows still run on the
+       stage 1 schematic, because the extracted comparator wiring slows the
+       stage 1 decisions past 2 ns at ss_cold.
    * - W6
      - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.
      - medium
@@ -207,8 +215,8 @@ form as above.
        made the steps finer.
      - medium
      - Gain ripple at 500 kHz with each pair 8 cycles apart (18 cycles in
-       place of 74), a ramp of 49 cycles in place of 87, a sine of 24
-       samples, a ripple record of 17 cycles, gminsteps 0.
-     - The CPU table of the datasheet and the time of the whole run. Open:
-       the last whole .ci/run took 100 minutes against 75, because W1 needs
-       chgtol 1e-13.
+       place of 74), a ramp of 49 cycles in place of 87, a sine of 16
+       samples, a ripple record of 17 cycles, a startup record of 32 cycles,
+       five bisection rounds in the window bench, and a comb of 0.2 ns over
+       the strobes alone (15% fewer Newton iterations than the 0.1 ns comb).
+     - The CPU table of the datasheet and the time of the whole run.

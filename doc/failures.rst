@@ -113,10 +113,13 @@ No option that a whole run can afford keeps the held outputs within 0.02% of
 the reference at ss_cold, and chgtol 1e-14 alone costs 2.3 to 2.7 times the
 points, which would put a whole run near 2 hours. The comb with chgtol 1e-12
 was chosen first, until a staircase of fixed levels showed that it moves a
-trip point by about 20 mV (next failure). Every transient bench now uses the
+trip point by about 20 mV (the window entry below). The benches then took the
 comb of 0.1 ns from 122.4 to 127.2 ns, which covers both sampling instants and
 every strobe from ff_hot to ss_hot, with gear, reltol 1e-3, abstol 0.1 nA,
-vntol 10 uV, chgtol 1e-13, gminsteps 0 and rshunt 1e12. The function bench
+vntol 10 uV, chgtol 1e-13, gminsteps 0 and rshunt 1e12. The comb and gminsteps
+were changed later (next two entries), and every transient bench now runs
+with gear, reltol 1e-3, abstol 0.1 nA, vntol 10 uV, chgtol 1e-13, rshunt 1e12
+and the 0.2 ns comb from 123.4 to 127.2 ns. The function bench
 prints the count of strobes after which a StrongARM is still unresolved 2 ns
 later (row ``function_unresolved``), leaving out the warm-up cycles, in which
 the first strobe at ss_hot took 4.5 ns because the pipeline held no input yet.
@@ -126,6 +129,45 @@ outputs up to 0.045% apart at ff_hot (12654 points against 39041) and 0.083% at
 ss_cold (11736 against 40448), leaving out the first sample at ss_cold, which
 had not settled in either run (next failure). The held-output agreement stays
 open in ``signoff/pending``.
+
+**Breakpoint comb too costly.** The whole run with the 0.1 ns comb from 122.4
+to 127.2 ns took 100 minutes. The function bench was run at ff_hot and ss_cold
+with cheaper step controls, each at chgtol 1e-13 and without gminsteps 0, and
+compared with a reference at reltol 1e-4, vntol 1 uV and chgtol 1e-14 (41336
+points at ff_hot, 42903 at ss_cold). The following table gives the points of
+each run (16 cycles after the operating point) and the largest difference of a
+valid held output from the reference, relative to its own size.
+
+=====================================  ======  =======  ======  =======
+step control                           points           held output
+-------------------------------------  ---------------  ---------------
+                                       ff_hot  ss_cold  ff_hot  ss_cold
+=====================================  ======  =======  ======  =======
+comb 0.1 ns, 122.4 to 127.2 ns         13356   12458    0.040%  0.054%
+comb 0.2 ns, 122.4 to 127.0 ns         10342   9726     0.033%  0.075%
+comb 0.2 ns, 123.4 to 126.4 ns         9630    9040     0.025%  0.047%
+comb 0.2 ns, 123.4 to 127.2 ns         10055   9409     0.009%  0.055%
+no comb                                8155    stopped
+=====================================  ======  =======  ======  =======
+
+Every run that finished gave the reference's exponents. Without a comb the
+ss_cold run stopped at 263 ns on a time step of 1e-20 s. Every latch
+regeneration, taken from the strobe to 90% of the supply on |outp - outn|,
+held at least five time points with a 0.2 ns comb over the strobes, against
+eight with the 0.1 ns comb, and at ss_hot and tt the exponents were again the
+same as with the 0.1 ns comb. The Newton iterations fell by 13 to 15%, less
+than the points (25 to 28%), because the points that the comb adds in quiet
+stretches converge in few iterations. The strobes fire from 123.6 ns (ff_hot)
+to 124.8 ns (ss_hot) into the half period, and the slowest latch (ss_cold)
+reached 90% of the supply 1.4 ns after its strobe. Every transient bench now
+takes the 0.2 ns comb from 123.4 to 127.2 ns. In the window bench at tt it
+found the same six trip points as the 0.1 ns comb, with 12% fewer iterations.
+
+Two cheaper settings were refused. With chgtol 1e-12 the window bench at tt
+needed 37% fewer iterations, but its stage 1 and stage 2 trip points moved by
+1.9 and 2.3 mV. With reltol 2e-3 the function bench needed 12 to 16% fewer
+iterations, but its held outputs moved by up to 3.2 mV at gain 32 (1%) at
+ff_hot.
 
 **First samples wrong at ss_cold.** With the present comparator and OTAs the
 function bench at ss_cold put the first valid sample (312.5 mV, two cycles
@@ -137,15 +179,19 @@ exponent 3), and in both runs the next sample was right. Reset is now released
 after three warm-up cycles in the function, gain, ramp, sine and ripple
 benches. Settling from the supply ramp itself is the startup row's.
 
-**Operating point lost at ss_cold (open).** In the whole run five mismatch
-runs found no operating point at ss_cold (gain sample 3, ramp sample 2, sine
-sample 3, ripple sample 3) and one at tt (ripple sample 2), and one sine run
-stopped at 2.25 us at ss_hot with a time step of 1e-20 s. All of them ran with
-gminsteps 0, which goes straight to source stepping, and signoff noted that in
-runs of every transient bench the operating point converged only through
-ngspice's transient fallback. Dropping
-gminsteps 0, so that ngspice tries gmin stepping first, is the next trial; it
-changes every run, so it waits for the next whole run.
+**Operating point lost at ss_cold.** In a whole run five mismatch runs found
+no operating point at ss_cold (gain sample 3, ramp sample 2, sine sample 3,
+ripple sample 3) and one at tt (ripple sample 2), and one sine run stopped at
+2.25 us at ss_hot with a time step of 1e-20 s. All of them ran with gminsteps
+0, which goes straight to source stepping, and signoff noted that in runs of
+every transient bench the operating point converged only through ngspice's
+transient fallback. Without gminsteps 0, ngspice tries dynamic gmin stepping
+first. Run with ``signoff sim`` for 0.3 us, the gain, ramp, sine and ripple
+benches found an operating point in every one of their three samples at
+ss_cold and tt, by gmin stepping or, in four tt runs, by source stepping after
+it, and none through the transient fallback. The sine bench at ss_hot, samples
+1 and 2, ran through 2.6 us without a stop. Every transient bench now leaves
+gminsteps at its default.
 
 **Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
 bench stopped at 8.03 us with a time step of 1e-20 s and no cause named. The
@@ -178,6 +224,23 @@ decision. In the same stage deck its stage 2 trip points lie within 0.43 mV of
 the ladder's T2 at tt, ff_hot, ss_cold and ss_hot, and the function bench gave
 no wrong sample at those corners. The ladder's own T2 is 3.6% below nominal
 because of the 100 Ohm reference pins.
+
+**Comparator trip set by the previous decision.** The input-pair drains dp
+and dn of the StrongARM had no reset of their own and were left to discharge
+through the PMOS pair. In a block testbench that bisected the trip points of
+both comparators on the T2 taps, alternating between them with ideal phase
+sources, dp and dn stopped about 40 mV apart before the next strobe, on the
+side of the last decision, and the trip points moved by +/-23.7 mV with no
+mismatch at all. A bench that holds its input near one trip point does not
+show it. A minimum NMOS now shorts dp to dn while the strobe is low, and the
+trip error with no mismatch fell below 0.08 mV (one bisection step) at tt,
+ss_cold and ff_hot. In the same bench with mismatch (16 seeds at tt, both
+comparators) the offset is 6.7 mV sigma, against 2.5 mV in the budget. With
+mismatch on one group of devices at a time, the input pair gave 4.5 mV and
+the cross-coupled pairs 5.5 mV. Larger devices alone would need about 7 times
+the input-pair area and 14 times the latch area, which lowers the 0.45
+capacitive gain and misses the 2 ns decision at ss_cold (1.92 ns now at
+0.5 mV of overdrive), so the offset stays open.
 
 **Window decisions set by chgtol.** A staircase of fixed levels around the
 stage 2 lower trip point at tt (stage 1 at gain 4, the first comparator) found
@@ -245,3 +308,23 @@ them. Wider gaps, grounded TopMetal1 strips between the lines and grounded
 metal under them brought it to 0.04 fF. An early trial had cut the grounded
 Metal5 into pieces that were no longer connected, so the drop in summing-node
 capacitance that it showed went onto floating metal and was not real.
+
+**Stage 1 layout too heavily wired.** With the first cut of the layout in the
+function bench at tt, the channel wiring (about 100 fF on each summing node,
+200 fF on each output, 55 to 65 fF on each comparator gate) slowed the stage 1
+comparators by 1.2 to 2.7 ns and three samples went wrong. A compacted layout
+with fewer, wider fingers, shared channel tracks at twice the pitch and the
+small capacitors placed over their devices halved those loads, but gave 7
+wrong samples at tt: every exponent was right, and the held outputs carried an
+offset of -1.6 mV referred to the input (-52 mV at gain 32). One pe gate line
+ran under both summing tracks and the other under sumn's alone (0.83 fF
+apart), and sumn's drop from the array crossed a ps gate line (0.38 fF), about
+1.3 fC in all on each 1 pF side. The same extracted netlist with every
+capacitance on sump set equal to its mirror on sumn gave no wrong sample,
+which confirmed the cause. The summing switches are now drawn mirrored, both
+summing drops run clear of both device rows, and any track that crosses one
+drop is drawn past the other. Every clock net now couples onto sump and sumn
+within 0.01 fF of each other (the gain-switch drives within 0.13 fF), the
+output offset is within
+0.25 mV at every exponent but one (-0.74 mV at exponent 1), and the function
+bench at tt has no wrong sample.
