@@ -189,7 +189,7 @@ def draw_group(group, x0):
     return x1
 
 
-def draw_tap(kind, net, x0, x1, y):
+def draw_tap(kind, net, x0, x1, y, riser="left"):
     box(ACTIV, x0, y - 0.5, x1, y)
     if kind == "p":
         box(PSD, x0 - 0.03, y - 0.53, x1 + 0.03, y + 0.03)
@@ -197,10 +197,13 @@ def draw_tap(kind, net, x0, x1, y):
     for index in range(count):
         square(CONT, x0 + 0.23 + index * 0.36, y - 0.25, 0.16)
     box(METAL1, x0 + 0.07, y - 0.42, x1 - 0.07, y - 0.08)
-    box(METAL1, x0 + 0.07, y - 0.42, x0 + 0.45, 0.0)
-    square(VIA1, x0 + 0.26, -0.235, 0.19)
-    box(METAL1, x0 + 0.07, -0.38, x0 + 0.45, -0.09)
-    drops[net].append((x0 + 0.26, -0.38, "m2"))
+    if riser is None:
+        return
+    x = x0 + 0.26 if riser == "left" else x1 - 0.26
+    box(METAL1, x - 0.19, y - 0.42, x + 0.19, 0.0)
+    square(VIA1, x, -0.235, 0.19)
+    box(METAL1, x - 0.19, -0.38, x + 0.19, -0.09)
+    drops[net].append((x, -0.38, "m2"))
 
 
 def draw_resistor(device, x0):
@@ -438,7 +441,13 @@ ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
 
 # The positive summing switch is drawn mirrored, so that the two switches face
 # each other across their vsum strips and pe couples equally to both sides.
-MIRRORED = {"xcap_xntp"}
+MIRRORED = {"xcap_xntp", "xcmph_xlpn", "xcmpl_xlpn"}
+
+# Each comparator's latch PMOS are drawn mirror-symmetric about the centre tail
+# strip of its input pair (xlpp, xinp, xinn, xlpn), so that dp and dn see the
+# same wiring. The pair is drawn AABB with one drain strip per side and no bar.
+LATCH = ["xlpp", "xinp", "xlpn"]
+SPLIT_PAIRS = {"xcmph_xinp", "xcmpl_xinp"}
 
 # The drain equalizer is the last device of its NMOS well, so that it sits
 # across the well gap from the input pair whose drains it shorts.
@@ -464,6 +473,14 @@ def interleaved(first, second, fingers):
     return strips, [gates[which] for which in sequence]
 
 
+def split(first, second, fingers):
+    source = first["nets"][2]
+    strips = [source]
+    for device in (first, second):
+        strips += [device["nets"][0], source] * (fingers // 2)
+    return strips, [first["nets"][1]] * fingers + [second["nets"][1]] * fingers
+
+
 def build_groups(devices):
     named = {device["name"]: device for device in devices}
     paired = {}
@@ -480,7 +497,10 @@ def build_groups(devices):
             continue
         params = device["params"]
         width = microns(params["w"])
-        if name in paired:
+        if name in SPLIT_PAIRS:
+            strips, gates = split(*paired[name])
+            width = width / paired[name][2]
+        elif name in paired:
             strips, gates = interleaved(*paired[name])
             width = width / paired[name][2]
         else:
@@ -497,7 +517,12 @@ def build_groups(devices):
 
     def rank(group):
         return next(i for i, key in enumerate(ORDER) if group["name"].startswith(key))
-    return sorted(groups, key=lambda group: (rank(group), group["name"] in EQUALIZERS, group["name"]))
+
+    def latch(group):
+        suffix = group["name"].split("_")[-1]
+        return LATCH.index(suffix) if group["name"].startswith("xcmp") and suffix in LATCH else len(LATCH)
+    return sorted(groups, key=lambda group: (rank(group), group["name"] in EQUALIZERS, latch(group),
+                                             group["name"]))
 
 
 def place_row(groups, resistors, x=0.0, clear=None):
@@ -514,7 +539,17 @@ def place_row(groups, resistors, x=0.0, clear=None):
             x += TAP_RISER
             right = draw_group(group, x)
             tap = -group["w"] - 0.8
-            draw_tap("n" if kind == "p" else "p", bulk, x - TAP_RISER, right, tap)
+            well = "n" if kind == "p" else "p"
+
+            # The pair's well is tied by its latch PMOS, whose risers are
+            # drawn on the outer sides, to keep vdda equally far from dp and dn.
+            if group["name"] in SPLIT_PAIRS:
+                draw_tap(well, bulk, x, right, tap, None)
+            elif group["name"] in MIRRORED and group["name"].startswith("xcmp"):
+                draw_tap(well, bulk, x, right + TAP_RISER, tap, "right")
+                right += TAP_RISER
+            else:
+                draw_tap(well, bulk, x - TAP_RISER, right, tap)
             lowest = min(lowest, tap - 0.5)
             x = right + GROUP_GAP
             if clear is not None and group["name"] == "xcap_xntp":
@@ -651,6 +686,9 @@ def channel_tracks():
         run = max(second - first for first, second in firsts)
         for net, (_, second) in zip(pair, firsts):
             spans[net] = (second - run, spans[net][1])
+        length = max(spans[net][1] - spans[net][0] for net in pair)
+        for net in pair:
+            spans[net] = (spans[net][0], spans[net][0] + length)
 
     def priority(net):
         return (net not in SPACED, -len(drops[net]), spans[net][0])
