@@ -199,11 +199,12 @@ def draw_tap(kind, net, x0, x1, y, riser="left"):
     box(METAL1, x0 + 0.07, y - 0.42, x1 - 0.07, y - 0.08)
     if riser is None:
         return
-    x = x0 + 0.26 if riser == "left" else x1 - 0.26
-    box(METAL1, x - 0.19, y - 0.42, x + 0.19, 0.0)
-    square(VIA1, x, -0.235, 0.19)
-    box(METAL1, x - 0.19, -0.38, x + 0.19, -0.09)
-    drops[net].append((x, -0.38, "m2"))
+    sides = {"left": [x0 + 0.26], "right": [x1 - 0.26], "both": [x0 + 0.26, x1 - 0.26]}
+    for x in sides[riser]:
+        box(METAL1, x - 0.19, y - 0.42, x + 0.19, 0.0)
+        square(VIA1, x, -0.235, 0.19)
+        box(METAL1, x - 0.19, -0.38, x + 0.19, -0.09)
+        drops[net].append((x, -0.38, "m2"))
 
 
 def draw_resistor(device, x0):
@@ -547,6 +548,11 @@ def place_row(groups, resistors, x=0.0, clear=None):
                 draw_tap(well, bulk, x, right, tap, None)
             elif group["name"] in MIRRORED and group["name"].startswith("xcmp"):
                 draw_tap(well, bulk, x, right + TAP_RISER, tap, "right")
+                right += TAP_RISER
+            # The equalizer's tap rises on both sides, because a single vssa
+            # riser beside its dp strip loaded dp by about 1 fF more than dn.
+            elif group["name"] in EQUALIZERS:
+                draw_tap(well, bulk, x - TAP_RISER, right + TAP_RISER, tap, "both")
                 right += TAP_RISER
             else:
                 draw_tap(well, bulk, x - TAP_RISER, right, tap)
