@@ -606,10 +606,12 @@ SUM_MARGIN = 1.00      # track overrun past a summing drop
 
 # The input-pair drains of each comparator take adjacent tracks. Their leftmost
 # drops are the equalizer's, and both are drawn alike: each Metal2 line reaches
-# the farther of the two tracks, and each track runs the same length from the
-# equalizer to the input pair. Otherwise the equalizer would load one drain
-# more than the other and add offset.
-MATCHED = [("xcmph_dp^", "xcmph_dn^"), ("xcmpl_dp^", "xcmpl_dn^")]
+# the farther of the two tracks, and both tracks run the same length from the
+# equalizer. Otherwise the equalizer would load one drain
+# more than the other and add offset. The first net of each pair takes the
+# track nearer the row. In xcmpl that is dn, so that dp does not run beside
+# the setb track, which alone added about 0.7 fF to dp.
+MATCHED = [("xcmph_dp^", "xcmph_dn^"), ("xcmpl_dn^", "xcmpl_dp^")]
 
 
 def choose_links():
@@ -639,6 +641,7 @@ def pack(nets, spans, halo):
         if net in result:
             continue
         group = [net] + ([partner(net)] if partner(net) in nets else [])
+        group = next((list(pair) for pair in MATCHED if net in pair and set(pair) <= set(nets)), group)
 
         def rows(index, offset, member):
             reach = 1 if member in halo else 0
@@ -686,12 +689,8 @@ def channel_tracks():
     shared = (min(spans["sump"][0], spans["sumn"][0]), max(spans["sump"][1], spans["sumn"][1]))
     spans["sump"] = spans["sumn"] = shared
 
-    # equal track runs from the equalizer to the input pair
+    # equal track runs from the equalizer
     for pair in MATCHED:
-        firsts = [sorted(x for x, _, _ in drops[net])[:2] for net in pair]
-        run = max(second - first for first, second in firsts)
-        for net, (_, second) in zip(pair, firsts):
-            spans[net] = (second - run, spans[net][1])
         length = max(spans[net][1] - spans[net][0] for net in pair)
         for net in pair:
             spans[net] = (spans[net][0], spans[net][0] + length)
