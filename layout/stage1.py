@@ -542,15 +542,15 @@ def place_row(groups, resistors, x=0.0, clear=None):
             tap = -group["w"] - 0.8
             well = "n" if kind == "p" else "p"
 
-            # The pair's well is tied by its latch PMOS, whose risers are
-            # drawn on the outer sides, to keep vdda equally far from dp and dn.
+            # Keep tap risers equally far from dp and dn. The input pair's
+            # well is tied by the latch PMOS, whose risers are on the outer
+            # sides. The equalizer's tap rises on both sides, because a single
+            # vssa riser beside its dp strip added about 1 fF to dp.
             if group["name"] in SPLIT_PAIRS:
                 draw_tap(well, bulk, x, right, tap, None)
             elif group["name"] in MIRRORED and group["name"].startswith("xcmp"):
                 draw_tap(well, bulk, x, right + TAP_RISER, tap, "right")
                 right += TAP_RISER
-            # The equalizer's tap rises on both sides, because a single vssa
-            # riser beside its dp strip loaded dp by about 1 fF more than dn.
             elif group["name"] in EQUALIZERS:
                 draw_tap(well, bulk, x - TAP_RISER, right + TAP_RISER, tap, "both")
                 right += TAP_RISER
@@ -607,10 +607,9 @@ SUM_MARGIN = 1.00      # track overrun past a summing drop
 # The input-pair drains of each comparator take adjacent tracks. Their leftmost
 # drops are the equalizer's, and both are drawn alike: each Metal2 line reaches
 # the farther of the two tracks, and both tracks run the same length from the
-# equalizer. Otherwise the equalizer would load one drain
-# more than the other and add offset. The first net of each pair takes the
-# track nearer the row. In xcmpl that is dn, so that dp does not run beside
-# the setb track, which alone added about 0.7 fF to dp.
+# equalizer. Otherwise the equalizer would load one drain more than the other
+# and add offset. The first net of each pair takes the track nearer the row.
+# In xcmpl that is dn, because dp beside the setb track gained about 0.7 fF.
 MATCHED = [("xcmph_dp^", "xcmph_dn^"), ("xcmpl_dn^", "xcmpl_dp^")]
 
 
@@ -640,8 +639,7 @@ def pack(nets, spans, halo):
     for net in nets:
         if net in result:
             continue
-        group = [net] + ([partner(net)] if partner(net) in nets else [])
-        group = next((list(pair) for pair in MATCHED if net in pair and set(pair) <= set(nets)), group)
+        group = next((list(pair) for pair in MATCHED if net in pair and set(pair) <= set(nets)), [net])
 
         def rows(index, offset, member):
             reach = 1 if member in halo else 0
