@@ -50,6 +50,8 @@ LOCAL_STEP = 0.50
 LOCAL_Y    = 1.20      # first local bar above a row
 LOCAL_BARS = 5
 CHANNEL_Y  = LOCAL_Y + LOCAL_STEP * LOCAL_BARS + 0.30
+LATCH_BARS = {"outp": 3.70, "dp": 4.50, "dn": 5.30, "outn": 6.10}
+UPPER_GAP  = 7.40      # upper row to its nearest track, room for the latch bars
 GROUP_GAP  = 0.50
 MAX_FINGER = 18.0      # wider devices are folded, taps lie below the fingers (LU.a, LU.b)
 TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
@@ -115,6 +117,7 @@ def microns(text):
 
 cell = gdstk.Cell("stage1")
 drops = defaultdict(list)        # net -> [(x, y, layer)] where a line must reach its track
+locals_ = defaultdict(list)      # latch net -> [(x, y)] terminals joined on its own bar
 
 
 def box(layer, x0, y0, x1, y1):
@@ -132,6 +135,24 @@ def contacts_along(x, y0, y1):
     start = (y0 + y1 - span) / 2
     for index in range(count):
         square(CONT, x, start + 0.08 + index * 0.34, 0.16)
+
+def latch_net(net):
+    prefix, _, name = net.partition("_")
+    return prefix in ("xcmph", "xcmpl") and name in LATCH_BARS
+
+
+def draw_latch_bars(prefix):
+    # The two nets of each pair get the same bar length and the same number of
+    # bars between them and the devices' edges, so that the wiring stays
+    # balanced. The risers of outn and dn cross the lower bars.
+    for first, second in (("outp", "outn"), ("dp", "dn")):
+        xs = [x for net in (first, second) for x, _ in locals_[prefix + net]]
+        for net in (first, second):
+            y = LATCH_BARS[net]
+            box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
+            for x, start in locals_.pop(prefix + net):
+                box(METAL2, x - WIRE / 2, start, x + WIRE / 2, y + 0.145)
+                square(VIA2, x, y, 0.19)
 
 # -----------------------------------------------------------------------------
 # Transistor groups
@@ -169,6 +190,11 @@ def draw_group(group, x0):
         box(METAL1, centre - 0.155, 0.325, centre + 0.155, 0.635)
         square(VIA1, centre, 0.48, 0.19)
         terminals.append((centre, 0.335, net))
+
+    for x, start, net in terminals:
+        if latch_net(net):
+            locals_[net].append((x, start))
+    terminals = [terminal for terminal in terminals if not latch_net(terminal[2])]
 
     # terminals of one net joined on a local Metal3 bar, one line on to the channel
     shared = [net for net in dict.fromkeys(net for _, _, net in terminals)
@@ -444,14 +470,17 @@ ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
 # each other across their vsum strips and pe couples equally to both sides.
 MIRRORED = {"xcap_xntp", "xcmph_xlpn", "xcmpl_xlpn"}
 
-# Each comparator's latch PMOS are drawn mirror-symmetric about the centre tail
-# strip of its input pair (xlpp, xinp, xinn, xlpn), so that dp and dn see the
-# same wiring. The pair is drawn AABB with one drain strip per side and no bar.
-LATCH = ["xlpp", "xinp", "xlpn"]
+# Each comparator's latch sits on both sides of the well gap, its NMOS last in
+# the NMOS well and its PMOS first in the n-well, so that outp, outn, dp and dn
+# close on bars of their own above the devices and never enter the channel.
+# The latch PMOS are mirror-symmetric about the centre tail strip of the input
+# pair, drawn AABB with one drain strip per side.
+LATCH_NMOS = ["xsetbn", "xrop", "xlnp", "xron", "xrstbn", "xeqd"]
+LATCH_PMOS = ["xsetbp", "xrstbp", "xlpp", "xinp", "xlpn"]
 SPLIT_PAIRS = {"xcmph_xinp", "xcmpl_xinp"}
 
-# The drain equalizer is the last device of its NMOS well, so that it sits
-# across the well gap from the input pair whose drains it shorts.
+# The drain equalizer is the last device of its NMOS well, nearest the input
+# pair whose drains it shorts.
 EQUALIZERS = {"xcmph_xeqd", "xcmpl_xeqd"}
 
 
@@ -521,9 +550,14 @@ def build_groups(devices):
 
     def latch(group):
         suffix = group["name"].split("_")[-1]
-        return LATCH.index(suffix) if group["name"].startswith("xcmp") and suffix in LATCH else len(LATCH)
-    return sorted(groups, key=lambda group: (rank(group), group["name"] in EQUALIZERS, latch(group),
-                                             group["name"]))
+        if not group["name"].startswith("xcmp"):
+            return 0
+        if suffix in LATCH_PMOS:
+            return LATCH_PMOS.index(suffix) - len(LATCH_PMOS)
+        if suffix in LATCH_NMOS:
+            return LATCH_NMOS.index(suffix) + 1
+        return 0
+    return sorted(groups, key=lambda group: (rank(group), latch(group), group["name"]))
 
 
 def place_row(groups, resistors, x=0.0, clear=None):
@@ -604,14 +638,6 @@ CLEAR    = 0.60        # track ends of two nets on one track
 LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
 SUM_MARGIN = 1.00      # track overrun past a summing drop
 
-# The input-pair drains of each comparator take adjacent tracks. Their leftmost
-# drops are the equalizer's, and both are drawn alike: each Metal2 line reaches
-# the farther of the two tracks, and both tracks run the same length from the
-# equalizer. Otherwise the equalizer would load one drain more than the other
-# and add offset. The first net of each pair takes the track nearer the row.
-# In xcmpl that is dn, because dp beside the setb track gained about 0.7 fF.
-MATCHED = [("xcmph_dp^", "xcmph_dn^"), ("xcmpl_dn^", "xcmpl_dp^")]
-
 
 def choose_links():
     verticals = [x for points in drops.values() for x, _, layer in points if layer == "m4"]
@@ -629,35 +655,23 @@ def choose_links():
     return links
 
 
-def partner(net):
-    return next((b if net == a else a for a, b in MATCHED if net in (a, b)), None)
-
-
 def pack(nets, spans, halo):
     used = []
     result = {}
     for net in nets:
-        if net in result:
-            continue
-        group = next((list(pair) for pair in MATCHED if net in pair and set(pair) <= set(nets)), [net])
-
-        def rows(index, offset, member):
-            reach = 1 if member in halo else 0
-            return range(max(0, index + offset - reach), index + offset + reach + 1)
-
+        reach = 1 if net in halo else 0
+        low, high = spans[net]
         index = 0
         while True:
-            while len(used) <= index + len(group):
+            while len(used) <= index + reach:
                 used.append([])
-            if all(spans[member][1] + CLEAR < a or spans[member][0] > b + CLEAR
-                   for offset, member in enumerate(group)
-                   for row in rows(index, offset, member) for a, b in used[row]):
+            rows = range(max(0, index - reach), index + reach + 1)
+            if all(high + CLEAR < a or low > b + CLEAR for row in rows for a, b in used[row]):
                 break
             index += 1
-        for offset, member in enumerate(group):
-            for row in rows(index, offset, member):
-                used[row].append(spans[member])
-            result[member] = index + offset
+        for row in rows:
+            used[row].append(spans[net])
+        result[net] = index
     while used and not used[-1]:
         used.pop()
     return result, len(used)
@@ -686,12 +700,6 @@ def channel_tracks():
             spans[net] = (min(low, left), max(high, right))
     shared = (min(spans["sump"][0], spans["sumn"][0]), max(spans["sump"][1], spans["sumn"][1]))
     spans["sump"] = spans["sumn"] = shared
-
-    # equal track runs from the equalizer
-    for pair in MATCHED:
-        length = max(spans[net][1] - spans[net][0] for net in pair)
-        for net in pair:
-            spans[net] = (spans[net][0], spans[net][0] + length)
 
     def priority(net):
         return (net not in SPACED, -len(drops[net]), spans[net][0])
@@ -726,9 +734,6 @@ def draw_channel(tracks, spans, links, ports):
             bottom, top = y - 0.145, y + 0.145
             if net in ("sump", "sumn") and layer == "m2":
                 top = summit + 0.145
-            if partner(net) and x == min(other for other, _, _ in drops[net]):
-                far = max((y, tracks[partner(net)]), key=lambda track: abs(track - end))
-                bottom, top = far - 0.145, far + 0.145
             box(wire, x - WIRE / 2, min(end, bottom), x + WIRE / 2, max(end, top))
             square(via, x, y, 0.19)
         if net in ports or (net.endswith("^") and net[:-1] in ports and net[:-1] not in tracks):
@@ -756,8 +761,8 @@ def upper(group):
 
 
 def build(devices, ports, base):
-    global cell, drops
-    cell, drops = gdstk.Cell("stage1"), defaultdict(list)
+    global cell, drops, locals_
+    cell, drops, locals_ = gdstk.Cell("stage1"), defaultdict(list), defaultdict(list)
     transistors = [d for d in devices if d["model"].startswith("sg13_lv")]
     resistors = [d for d in devices if d["model"] == "rppd"]
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
@@ -787,6 +792,8 @@ def build(devices, ports, base):
     x = 2 * middle
     for prefix in ("xdec_", "xcmph_", "xcmpl_"):
         x = place_row([g for g in groups if g["name"].startswith(prefix)], [], x)
+        if prefix != "xdec_":
+            draw_latch_bars(prefix)
     upper_cell, upper_drops = cell, drops
 
     # The bottom-plate switches sit between the two summing drops, so that
@@ -816,7 +823,7 @@ def build(devices, ports, base):
 
     tracks, spans, links, top = channel_tracks()
     draw_channel(tracks, spans, links, ports)
-    return top + CHANNEL_Y, len(set(tracks.values()))
+    return top + UPPER_GAP, len(set(tracks.values()))
 
 
 def main():
