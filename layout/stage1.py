@@ -50,8 +50,8 @@ LOCAL_STEP = 0.50
 LOCAL_Y    = 1.20      # first local bar above a row
 LOCAL_BARS = 5
 CHANNEL_Y  = LOCAL_Y + LOCAL_STEP * LOCAL_BARS + 0.30
-LATCH_BARS = {"outp": 3.70, "dp": 4.50, "dn": 5.30, "outn": 6.10}
-UPPER_GAP  = 7.40      # upper row to its nearest track, room for the latch bars
+LATCH_BARS = {"outp": 1.20, "outn": 2.00, "dp": 2.80, "dn": 3.60}
+SHIELD_Y   = 4.40      # vssa bar between the latch bars and the channel
 GROUP_GAP  = 0.50
 MAX_FINGER = 18.0      # wider devices are folded, taps lie below the fingers (LU.a, LU.b)
 TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
@@ -142,17 +142,28 @@ def latch_net(net):
 
 
 def draw_latch_bars(prefix):
-    # The two nets of each pair get the same bar length and the same number of
-    # bars between them and the devices' edges, so that the wiring stays
-    # balanced. The risers of outn and dn cross the lower bars.
+    # Both bars of a pair have the same length, and every riser of the pair
+    # runs up to the outer bar, so that each net crosses the other's bar as
+    # often as it is crossed. Risers that stopped at their own bar left outn
+    # about 4 fF above outp.
+    left = min(x for net in LATCH_BARS for x, _ in locals_[prefix + net])
+    right = max(x for net in LATCH_BARS for x, _ in locals_[prefix + net])
     for first, second in (("outp", "outn"), ("dp", "dn")):
         xs = [x for net in (first, second) for x, _ in locals_[prefix + net]]
+        top = max(LATCH_BARS[first], LATCH_BARS[second]) + 0.145
         for net in (first, second):
             y = LATCH_BARS[net]
             box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
             for x, start in locals_.pop(prefix + net):
-                box(METAL2, x - WIRE / 2, start, x + WIRE / 2, y + 0.145)
+                box(METAL2, x - WIRE / 2, start, x + WIRE / 2, top)
                 square(VIA2, x, y, 0.19)
+
+    # The shield gives dn a quiet neighbour like dp's outn, in place of a clock
+    # track. It is tied to every vssa line that rises through it.
+    box(METAL3, left - 0.145, SHIELD_Y - TRACK / 2, right + 0.145, SHIELD_Y + TRACK / 2)
+    for x, _, layer in drops["vssa"]:
+        if layer == "m2" and left - 0.145 <= x <= right + 0.145:
+            square(VIA2, x, SHIELD_Y, 0.19)
 
 # -----------------------------------------------------------------------------
 # Transistor groups
@@ -194,11 +205,14 @@ def draw_group(group, x0):
     for x, start, net in terminals:
         if latch_net(net):
             locals_[net].append((x, start))
+    latch = any(latch_net(net) for _, _, net in terminals)
     terminals = [terminal for terminal in terminals if not latch_net(terminal[2])]
 
-    # terminals of one net joined on a local Metal3 bar, one line on to the channel
+    # Terminals of one net are joined on a local Metal3 bar, with one line on to
+    # the channel. Latch devices have no such bars, because the latch bars
+    # take their place.
     shared = [net for net in dict.fromkeys(net for _, _, net in terminals)
-              if sum(1 for _, _, other in terminals if other == net) > 1]
+              if sum(1 for _, _, other in terminals if other == net) > 1 and not latch]
     assert len(shared) <= LOCAL_BARS, f"{group['name']} needs more local bars"
     for x, start, net in terminals:
         if net not in shared:
@@ -823,7 +837,7 @@ def build(devices, ports, base):
 
     tracks, spans, links, top = channel_tracks()
     draw_channel(tracks, spans, links, ports)
-    return top + UPPER_GAP, len(set(tracks.values()))
+    return top + CHANNEL_Y, len(set(tracks.values()))
 
 
 def main():
