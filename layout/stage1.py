@@ -117,7 +117,7 @@ def microns(text):
 
 cell = gdstk.Cell("stage1")
 drops = defaultdict(list)        # net -> [(x, y, layer)] where a line must reach its track
-locals_ = defaultdict(list)      # latch net -> [(x, y)] terminals joined on its own bar
+latch_points = defaultdict(list) # latch net -> [(x, y)] terminals joined on its own bar
 
 
 def box(layer, x0, y0, x1, y1):
@@ -136,6 +136,7 @@ def contacts_along(x, y0, y1):
     for index in range(count):
         square(CONT, x, start + 0.08 + index * 0.34, 0.16)
 
+
 def latch_net(net):
     prefix, _, name = net.partition("_")
     return prefix in ("xcmph", "xcmpl") and name in LATCH_BARS
@@ -146,15 +147,15 @@ def draw_latch_bars(prefix):
     # runs up to the outer bar, so that each net crosses the other's bar as
     # often as it is crossed. Risers that stopped at their own bar left outn
     # about 4 fF above outp.
-    left = min(x for net in LATCH_BARS for x, _ in locals_[prefix + net])
-    right = max(x for net in LATCH_BARS for x, _ in locals_[prefix + net])
+    left = min(x for net in LATCH_BARS for x, _ in latch_points[prefix + net])
+    right = max(x for net in LATCH_BARS for x, _ in latch_points[prefix + net])
     for first, second in (("outp", "outn"), ("dp", "dn")):
-        xs = [x for net in (first, second) for x, _ in locals_[prefix + net]]
+        xs = [x for net in (first, second) for x, _ in latch_points[prefix + net]]
         top = max(LATCH_BARS[first], LATCH_BARS[second]) + 0.145
         for net in (first, second):
             y = LATCH_BARS[net]
             box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
-            for x, start in locals_.pop(prefix + net):
+            for x, start in latch_points.pop(prefix + net):
                 box(METAL2, x - WIRE / 2, start, x + WIRE / 2, top)
                 square(VIA2, x, y, 0.19)
 
@@ -204,7 +205,7 @@ def draw_group(group, x0):
 
     for x, start, net in terminals:
         if latch_net(net):
-            locals_[net].append((x, start))
+            latch_points[net].append((x, start))
     latch = any(latch_net(net) for _, _, net in terminals)
     terminals = [terminal for terminal in terminals if not latch_net(terminal[2])]
 
@@ -775,8 +776,8 @@ def upper(group):
 
 
 def build(devices, ports, base):
-    global cell, drops, locals_
-    cell, drops, locals_ = gdstk.Cell("stage1"), defaultdict(list), defaultdict(list)
+    global cell, drops, latch_points
+    cell, drops, latch_points = gdstk.Cell("stage1"), defaultdict(list), defaultdict(list)
     transistors = [d for d in devices if d["model"].startswith("sg13_lv")]
     resistors = [d for d in devices if d["model"] == "rppd"]
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
