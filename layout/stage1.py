@@ -50,6 +50,8 @@ LOCAL_STEP = 0.50
 LOCAL_Y    = 1.20      # first local bar above a row
 LOCAL_BARS = 5
 CHANNEL_Y  = LOCAL_Y + LOCAL_STEP * LOCAL_BARS + 0.30
+LATCH_BARS = {"outp": 1.20, "outn": 2.00, "dp": 2.80, "dn": 3.60}
+SHIELD_Y   = 4.40      # vssa bar between the latch bars and the channel
 GROUP_GAP  = 0.50
 MAX_FINGER = 18.0      # wider devices are folded, taps lie below the fingers (LU.a, LU.b)
 TAP_RISER  = 0.65      # tap riser beside each group, left of its first strip
@@ -115,6 +117,7 @@ def microns(text):
 
 cell = gdstk.Cell("stage1")
 drops = defaultdict(list)        # net -> [(x, y, layer)] where a line must reach its track
+latch_points = defaultdict(list) # latch net -> [(x, y)] terminals joined on its own bar
 
 
 def box(layer, x0, y0, x1, y1):
@@ -132,6 +135,36 @@ def contacts_along(x, y0, y1):
     start = (y0 + y1 - span) / 2
     for index in range(count):
         square(CONT, x, start + 0.08 + index * 0.34, 0.16)
+
+
+def latch_net(net):
+    prefix, _, name = net.partition("_")
+    return prefix in ("xcmph", "xcmpl") and name in LATCH_BARS
+
+
+def draw_latch_bars(prefix):
+    # Both bars of a pair have the same length, and every riser of the pair
+    # runs up to the outer bar, so that each net crosses the other's bar as
+    # often as it is crossed. Risers that stopped at their own bar left outn
+    # about 4 fF above outp.
+    left = min(x for net in LATCH_BARS for x, _ in latch_points[prefix + net])
+    right = max(x for net in LATCH_BARS for x, _ in latch_points[prefix + net])
+    for first, second in (("outp", "outn"), ("dp", "dn")):
+        xs = [x for net in (first, second) for x, _ in latch_points[prefix + net]]
+        top = max(LATCH_BARS[first], LATCH_BARS[second]) + 0.145
+        for net in (first, second):
+            y = LATCH_BARS[net]
+            box(METAL3, min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
+            for x, start in latch_points.pop(prefix + net):
+                box(METAL2, x - WIRE / 2, start, x + WIRE / 2, top)
+                square(VIA2, x, y, 0.19)
+
+    # The shield gives dn a quiet neighbour like dp's outn, in place of a clock
+    # track. It is tied to every vssa line that rises through it.
+    box(METAL3, left - 0.145, SHIELD_Y - TRACK / 2, right + 0.145, SHIELD_Y + TRACK / 2)
+    for x, _, layer in drops["vssa"]:
+        if layer == "m2" and left - 0.145 <= x <= right + 0.145:
+            square(VIA2, x, SHIELD_Y, 0.19)
 
 # -----------------------------------------------------------------------------
 # Transistor groups
@@ -170,9 +203,17 @@ def draw_group(group, x0):
         square(VIA1, centre, 0.48, 0.19)
         terminals.append((centre, 0.335, net))
 
-    # terminals of one net joined on a local Metal3 bar, one line on to the channel
+    for x, start, net in terminals:
+        if latch_net(net):
+            latch_points[net].append((x, start))
+    latch = any(latch_net(net) for _, _, net in terminals)
+    terminals = [terminal for terminal in terminals if not latch_net(terminal[2])]
+
+    # Terminals of one net are joined on a local Metal3 bar, with one line on to
+    # the channel. Latch devices have no such bars, because the latch bars
+    # take their place.
     shared = [net for net in dict.fromkeys(net for _, _, net in terminals)
-              if sum(1 for _, _, other in terminals if other == net) > 1]
+              if sum(1 for _, _, other in terminals if other == net) > 1 and not latch]
     assert len(shared) <= LOCAL_BARS, f"{group['name']} needs more local bars"
     for x, start, net in terminals:
         if net not in shared:
@@ -189,7 +230,7 @@ def draw_group(group, x0):
     return x1
 
 
-def draw_tap(kind, net, x0, x1, y):
+def draw_tap(kind, net, x0, x1, y, riser="left"):
     box(ACTIV, x0, y - 0.5, x1, y)
     if kind == "p":
         box(PSD, x0 - 0.03, y - 0.53, x1 + 0.03, y + 0.03)
@@ -197,10 +238,14 @@ def draw_tap(kind, net, x0, x1, y):
     for index in range(count):
         square(CONT, x0 + 0.23 + index * 0.36, y - 0.25, 0.16)
     box(METAL1, x0 + 0.07, y - 0.42, x1 - 0.07, y - 0.08)
-    box(METAL1, x0 + 0.07, y - 0.42, x0 + 0.45, 0.0)
-    square(VIA1, x0 + 0.26, -0.235, 0.19)
-    box(METAL1, x0 + 0.07, -0.38, x0 + 0.45, -0.09)
-    drops[net].append((x0 + 0.26, -0.38, "m2"))
+    if riser is None:
+        return
+    sides = {"left": [x0 + 0.26], "right": [x1 - 0.26], "both": [x0 + 0.26, x1 - 0.26]}
+    for x in sides[riser]:
+        box(METAL1, x - 0.19, y - 0.42, x + 0.19, 0.0)
+        square(VIA1, x, -0.235, 0.19)
+        box(METAL1, x - 0.19, -0.38, x + 0.19, -0.09)
+        drops[net].append((x, -0.38, "m2"))
 
 
 def draw_resistor(device, x0):
@@ -438,10 +483,19 @@ ORDER = ["xota_xpin", "xcap_xnt", "xota", "xcmph", "xcmpl", "xdec", "xcap"]
 
 # The positive summing switch is drawn mirrored, so that the two switches face
 # each other across their vsum strips and pe couples equally to both sides.
-MIRRORED = {"xcap_xntp"}
+MIRRORED = {"xcap_xntp", "xcmph_xlpn", "xcmpl_xlpn"}
 
-# The drain equalizer is the last device of its NMOS well, so that it sits
-# across the well gap from the input pair whose drains it shorts.
+# Each comparator's latch sits on both sides of the well gap, its NMOS last in
+# the NMOS well and its PMOS first in the n-well, so that outp, outn, dp and dn
+# close on bars of their own above the devices and never enter the channel.
+# The latch PMOS are mirror-symmetric about the centre tail strip of the input
+# pair, drawn AABB with one drain strip per side.
+LATCH_NMOS = ["xsetbn", "xrop", "xlnp", "xron", "xrstbn", "xeqd"]
+LATCH_PMOS = ["xsetbp", "xrstbp", "xlpp", "xinp", "xlpn"]
+SPLIT_PAIRS = {"xcmph_xinp", "xcmpl_xinp"}
+
+# The drain equalizer is the last device of its NMOS well, nearest the input
+# pair whose drains it shorts.
 EQUALIZERS = {"xcmph_xeqd", "xcmpl_xeqd"}
 
 
@@ -464,6 +518,14 @@ def interleaved(first, second, fingers):
     return strips, [gates[which] for which in sequence]
 
 
+def split(first, second, fingers):
+    source = first["nets"][2]
+    strips = [source]
+    for device in (first, second):
+        strips += [device["nets"][0], source] * (fingers // 2)
+    return strips, [first["nets"][1]] * fingers + [second["nets"][1]] * fingers
+
+
 def build_groups(devices):
     named = {device["name"]: device for device in devices}
     paired = {}
@@ -480,7 +542,10 @@ def build_groups(devices):
             continue
         params = device["params"]
         width = microns(params["w"])
-        if name in paired:
+        if name in SPLIT_PAIRS:
+            strips, gates = split(*paired[name])
+            width = width / paired[name][2]
+        elif name in paired:
             strips, gates = interleaved(*paired[name])
             width = width / paired[name][2]
         else:
@@ -497,7 +562,17 @@ def build_groups(devices):
 
     def rank(group):
         return next(i for i, key in enumerate(ORDER) if group["name"].startswith(key))
-    return sorted(groups, key=lambda group: (rank(group), group["name"] in EQUALIZERS, group["name"]))
+
+    def latch(group):
+        suffix = group["name"].split("_")[-1]
+        if not group["name"].startswith("xcmp"):
+            return 0
+        if suffix in LATCH_PMOS:
+            return LATCH_PMOS.index(suffix) - len(LATCH_PMOS)
+        if suffix in LATCH_NMOS:
+            return LATCH_NMOS.index(suffix) + 1
+        return 0
+    return sorted(groups, key=lambda group: (rank(group), latch(group), group["name"]))
 
 
 def place_row(groups, resistors, x=0.0, clear=None):
@@ -514,7 +589,22 @@ def place_row(groups, resistors, x=0.0, clear=None):
             x += TAP_RISER
             right = draw_group(group, x)
             tap = -group["w"] - 0.8
-            draw_tap("n" if kind == "p" else "p", bulk, x - TAP_RISER, right, tap)
+            well = "n" if kind == "p" else "p"
+
+            # Keep tap risers equally far from dp and dn. The input pair's
+            # well is tied by the latch PMOS, whose risers are on the outer
+            # sides. The equalizer's tap rises on both sides, because a single
+            # vssa riser beside its dp strip added about 1 fF to dp.
+            if group["name"] in SPLIT_PAIRS:
+                draw_tap(well, bulk, x, right, tap, None)
+            elif group["name"] in MIRRORED and group["name"].startswith("xcmp"):
+                draw_tap(well, bulk, x, right + TAP_RISER, tap, "right")
+                right += TAP_RISER
+            elif group["name"] in EQUALIZERS:
+                draw_tap(well, bulk, x - TAP_RISER, right + TAP_RISER, tap, "both")
+                right += TAP_RISER
+            else:
+                draw_tap(well, bulk, x - TAP_RISER, right, tap)
             lowest = min(lowest, tap - 0.5)
             x = right + GROUP_GAP
             if clear is not None and group["name"] == "xcap_xntp":
@@ -563,13 +653,6 @@ CLEAR    = 0.60        # track ends of two nets on one track
 LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
 SUM_MARGIN = 1.00      # track overrun past a summing drop
 
-# The input-pair drains of each comparator take adjacent tracks. Their leftmost
-# drops are the equalizer's, and both are drawn alike: each Metal2 line reaches
-# the farther of the two tracks, and each track runs the same length from the
-# equalizer to the input pair. Otherwise the equalizer would load one drain
-# more than the other and add offset.
-MATCHED = [("xcmph_dp^", "xcmph_dn^"), ("xcmpl_dp^", "xcmpl_dn^")]
-
 
 def choose_links():
     verticals = [x for points in drops.values() for x, _, layer in points if layer == "m4"]
@@ -587,35 +670,23 @@ def choose_links():
     return links
 
 
-def partner(net):
-    return next((b if net == a else a for a, b in MATCHED if net in (a, b)), None)
-
-
 def pack(nets, spans, halo):
     used = []
     result = {}
     for net in nets:
-        if net in result:
-            continue
-        group = [net] + ([partner(net)] if partner(net) in nets else [])
-
-        def rows(index, offset, member):
-            reach = 1 if member in halo else 0
-            return range(max(0, index + offset - reach), index + offset + reach + 1)
-
+        reach = 1 if net in halo else 0
+        low, high = spans[net]
         index = 0
         while True:
-            while len(used) <= index + len(group):
+            while len(used) <= index + reach:
                 used.append([])
-            if all(spans[member][1] + CLEAR < a or spans[member][0] > b + CLEAR
-                   for offset, member in enumerate(group)
-                   for row in rows(index, offset, member) for a, b in used[row]):
+            rows = range(max(0, index - reach), index + reach + 1)
+            if all(high + CLEAR < a or low > b + CLEAR for row in rows for a, b in used[row]):
                 break
             index += 1
-        for offset, member in enumerate(group):
-            for row in rows(index, offset, member):
-                used[row].append(spans[member])
-            result[member] = index + offset
+        for row in rows:
+            used[row].append(spans[net])
+        result[net] = index
     while used and not used[-1]:
         used.pop()
     return result, len(used)
@@ -644,13 +715,6 @@ def channel_tracks():
             spans[net] = (min(low, left), max(high, right))
     shared = (min(spans["sump"][0], spans["sumn"][0]), max(spans["sump"][1], spans["sumn"][1]))
     spans["sump"] = spans["sumn"] = shared
-
-    # equal track runs from the equalizer to the input pair
-    for pair in MATCHED:
-        firsts = [sorted(x for x, _, _ in drops[net])[:2] for net in pair]
-        run = max(second - first for first, second in firsts)
-        for net, (_, second) in zip(pair, firsts):
-            spans[net] = (second - run, spans[net][1])
 
     def priority(net):
         return (net not in SPACED, -len(drops[net]), spans[net][0])
@@ -685,9 +749,6 @@ def draw_channel(tracks, spans, links, ports):
             bottom, top = y - 0.145, y + 0.145
             if net in ("sump", "sumn") and layer == "m2":
                 top = summit + 0.145
-            if partner(net) and x == min(other for other, _, _ in drops[net]):
-                far = max((y, tracks[partner(net)]), key=lambda track: abs(track - end))
-                bottom, top = far - 0.145, far + 0.145
             box(wire, x - WIRE / 2, min(end, bottom), x + WIRE / 2, max(end, top))
             square(via, x, y, 0.19)
         if net in ports or (net.endswith("^") and net[:-1] in ports and net[:-1] not in tracks):
@@ -715,8 +776,8 @@ def upper(group):
 
 
 def build(devices, ports, base):
-    global cell, drops
-    cell, drops = gdstk.Cell("stage1"), defaultdict(list)
+    global cell, drops, latch_points
+    cell, drops, latch_points = gdstk.Cell("stage1"), defaultdict(list), defaultdict(list)
     transistors = [d for d in devices if d["model"].startswith("sg13_lv")]
     resistors = [d for d in devices if d["model"] == "rppd"]
     capacitors = [d for d in devices if d["model"] == "cap_cmim"]
@@ -746,6 +807,8 @@ def build(devices, ports, base):
     x = 2 * middle
     for prefix in ("xdec_", "xcmph_", "xcmpl_"):
         x = place_row([g for g in groups if g["name"].startswith(prefix)], [], x)
+        if prefix != "xdec_":
+            draw_latch_bars(prefix)
     upper_cell, upper_drops = cell, drops
 
     # The bottom-plate switches sit between the two summing drops, so that
