@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMRUN  := build/signoff/cavrange.sim.function
 
-.PHONY: all deps rtl layout stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
+.PHONY: all deps rtl layout picture stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
 
 all: rtl layout
 
@@ -28,6 +28,11 @@ layout: build/layout/stage1.gds
 
 build/layout/stage1.gds: layout/stage1.py spice/stage1.spice spice/ota1.spice spice/capnet1.spice spice/comparator.spice spice/decision.spice
 	$(PYTHON) layout/stage1.py
+
+# datasheet picture of the drawn stage 1, with the kit's layer colours
+PYTHON_EXE ?= $(PYTHON)
+picture: build/layout/stage1.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/stage1.gds doc/stage1_layout.png
 
 stimulus:
 	$(PYTHON) -m cavrange.stimulus benches/stimulus

@@ -172,33 +172,41 @@ Stage 1 (ota1, capnet1, both comparators and the decision block) is drawn by
 netlists and Magic capacitance extraction. The 16 capacitor units of both sides
 form one common-centroid array inside a ring of dummies, each side in two
 opposite quadrants, and the summing lines run on TopMetal1 between grounded
-shields. The summing switches, the summing tracks and the comparators' drain
-equalizers are drawn mirror-symmetric, so that every clock net (pe, ps, psb,
-pa, pab) couples onto sump and sumn within 0.01 fF of each other, and the
-gain-switch drives within 0.13 fF. The extracted
-coupling from one side's bottom plates to the other side's summing node is
-0.120 fF against a limit of 0.3 fF (row ``cross_coupling``). The core measures
-71155 um2 and extracts to 206 transistors (172 in the schematic, because wide
-devices are drawn as several fingers).
+shields. The summing switches and summing tracks are drawn mirror-symmetric,
+so that every clock net (pe, ps, psb, pa, pab) couples onto sump and sumn
+within 0.01 fF of each other, and the gain-switch drives within 0.13 fF. Each
+comparator's latch is a local cell on both sides of its well gap, whose
+internal nodes (outp, outn, dp, dn) run on short bars of equal length and never
+enter the routing channel. The extracted coupling from one side's bottom plates
+to the other side's summing node is 0.120 fF against a limit of 0.3 fF (row
+``cross_coupling``). The core measures 71681 um2 and extracts to 206
+transistors (174 in the schematic, because wide devices are drawn as several
+fingers). A planted slip in the script, one C_F unit drawn on the sampling
+side, is caught by LVS.
 
 .. image:: stage1_layout.png
 
-The following table gives the extracted wiring of the main nets, every
+The picture above is drawn by ``make picture`` from the layout. The following
+table gives the extracted wiring of the main nets, every
 capacitance on the net summed, in fF.
 
-==============  =========
-net             extracted
-==============  =========
-sump, sumn      56.3, 57.8
-outp, outn      93.8, 77.9
-hi, hib         42.4, 57.8
-lo, lob         37.9, 56.4
-comparator top  31.4 to 32.9
-==============  =========
+========================  =========
+net                       extracted
+========================  =========
+sump, sumn                56.3, 57.8
+outp, outn                93.9, 77.9
+hi, hib                   42.3, 57.8
+lo, lob                   37.9, 56.4
+comparator gates          25.1 to 30.9
+latch outp, outn          12.2, 12.6
+latch dp, dn              8.3, 8.3
+========================  =========
 
-Every whole-circuit bench simulates this extracted stage 1 in place of its
-schematic. At tt the stage 1 comparators resolve 0.3 to 0.5 ns later than on
-the schematic (function bench at tt, one core, outside the whole run). The first
-cut of the layout put about 100 fF on each summing node and 200 fF on each
-output, and a compacted second cut coupled the clock lines unevenly onto the
-summing nodes, which gave 3 and 7 wrong samples at tt (doc/failures.rst).
+The whole-circuit benches still simulate the stage 1 schematic. With the
+extracted stage 1 in the function bench (one core each, outside the whole
+run) every sample was right at tt and ff_hot, and its comparators resolved
+within 0.63 ns at tt and 1.45 ns at ss_cold. At ss_cold, though, the inputs of
+312 and 156 mV came out at exponent 3 with held outputs of a few mV, five
+samples in all, while the schematic gives none wrong there. The stage 1
+decisions had the same signs as at tt, so the fault lies elsewhere in the
+extracted stage 1, and it is open (doc/failures.rst).

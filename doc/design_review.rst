@@ -194,8 +194,8 @@ form as above.
      - Row ``cross_coupling`` of signoff/stage1.toml: 0.120 fF extracted,
        and a planted layout fault (a C_F unit drawn on the sampling side)
        that LVS catches. Open: the whole-circuit rows still run on the
-       stage 1 schematic, because the extracted comparator wiring slows the
-       stage 1 decisions past 2 ns at ss_cold.
+       stage 1 schematic, because with the extracted stage 1 the function
+       bench gives 5 wrong samples at ss_cold (cause not found).
    * - W6
      - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.
      - medium

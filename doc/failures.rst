@@ -328,3 +328,20 @@ within 0.01 fF of each other (the gain-switch drives within 0.13 fF), the
 output offset is within
 0.25 mV at every exponent but one (-0.74 mV at exponent 1), and the function
 bench at tt has no wrong sample.
+
+**Extracted stage 1 too slow and wrong at ss_cold (open).** With the drain
+equalizer added, the extracted stage 1 in the function bench gave 5 wrong
+samples at ss_cold and 1 at ff_hot (2.3% off at gain 32), and its comparators
+took 0.9 to 2.1 ns to resolve at ss_cold against 0.6 to 0.9 ns for the
+schematic comparators of stage 3. Their internal nodes ran through the
+routing channel (44 fF on outp and outn of one comparator, 30 fF on the
+other, up to 18 fF on dp and dn). Each latch is now a local cell with its
+internal nodes on short bars (12.2 and 12.6 fF on outp and outn, 8.3 fF on dp
+and dn), which cut the slowest decision to 0.63 ns at tt and 1.45 ns at
+ss_cold, and left tt and ff_hot with no wrong sample. At ss_cold the inputs of
+312 and 156 mV still came out at exponent 3 with held outputs of a few mV,
+five samples, although every stage 1 decision had the sign it had at tt. The
+small outputs and the high gains of stages 2 and 3 point at stage 1's output
+collapsing on large inputs at ss_cold, which the schematic does not do. The
+cause has not been found, so the whole-circuit runs still simulate the stage 1
+schematic.

@@ -82,6 +82,7 @@ with its d_cosim and Icarus shim, Icarus Verilog, the IHP SG13G2 kit under
 | `make tables` | writes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos to `build/tables` |
 | `make stimulus` | writes the generated input sequences in `benches/stimulus` |
 | `make layout` | draws the stage 1 core into `build/layout/stage1.gds` |
+| `make picture` | draws `doc/stage1_layout.png` from that layout with the kit's layer colours (needs the klayout module, as in `$PYTHON_EXE`) |
 | `make montecarlo` | runs the ripple and gain benches with 30 fixed seeds at their worst corner and writes `doc/montecarlo.rst` (outside CI) |
 | `make crossed` | runs the function, stability and noise benches at corners that cross the specification's ranges (outside CI) |
 
