@@ -59,8 +59,11 @@ def table(values):
         sigma = f"{np.std(finite, ddof=1):.3g}" if len(finite) > 1 else "none"
         worst = f"{np.max(finite):.4g}" if len(finite) else "none"
         lines.append(f"{row:<9s}  {','.join(corner):<10s}  {len(numbers):>7d}  {mean:>7s}  {sigma:>7s}  {worst:>7s}  {failures:>8d}")
-    lines += ["=========  ==========  =======  =======  =======  =======  ========", "",
-              "Every sample's figure follows.", ""]
+    lines += ["=========  ==========  =======  =======  =======  =======  ========", ""]
+    missing = [row for row in ROWS if row not in values]
+    if missing:
+        lines += [f"No run of {', '.join(missing)} is recorded here.", ""]
+    lines += ["Every sample's figure follows.", ""]
     for row in ROWS:
         if row in values:
             figures = ", ".join(f"{where} {value:.4g}" for where, value in sorted(values[row].items()))

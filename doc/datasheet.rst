@@ -76,10 +76,11 @@ ota1..3     folded-cascode first stage, PMOS input, Miller    A0 worst 74.4 dB (
             second stage with rppd zero, SC CMFB; ota1 has    output at +/-0.25 V); ota1 0.344
             a 50 uA tail and an 800 fF Miller capacitor       mW, offset sigma 0.69 mV (20 seeds)
 capnet1..3  flip-around C_S and C_F, transmission gates       sized for about 3 ns at ss_cold
-comparator  two capacitor pairs on each gate, shorted after     stage 2 trips within 0.43 mV of
-            the gates float; PMOS StrongARM, NAND latch       the ladder's T2; g2 within 0.84 ns
-                                                              (tt), 1.96 ns (ss_cold, 0.5 mV);
-                                                              offset sigma 5.0 mV (16 seeds)
+comparator  two capacitor pairs on each gate, shorted after     stage 2 trips within 0.55 mV of
+            the gates float; PMOS StrongARM with its drains   the ladder's T2 at four corners;
+            shorted between strobes, NAND latch               g within 0.94 ns (tt), 1.92 ns
+                                                              (ss_cold, 0.5 mV); offset sigma
+                                                              6.7 mV (16 seeds, both instances)
 decision    window AND, gated drivers of the gain switches
 thresholds  128 rppd units of about 41 Ohm, vcm tap 5.4 pF    taps 78.1, 101.6, 195.3 mV
 bias        NMOS mirrors from ibias, vsum from 30 kOhm rppd   vsum 0.32 V
@@ -92,16 +93,20 @@ clockgen    early and main phases, strobes, main complements  see section 2
 The figures of every row, worst over the four corners and three fixed-seed
 mismatch samples a corner, are in the README's table and in
 ``doc/results.md``, from the ``signoff run`` of a whole ``.ci/run`` on a clean
-clone, with every figure from the schematic. The function rows hold at every
-corner with no strobe left unresolved. Where a run gave a figure, every
-segment gain error lay within 0.42% (gain 32, ff_hot, sample 3), every ramp and
-sine sample within 98.5% of full scale with an exponent at most one below the
-ideal, and the ripple within 5.8 uV peak input-referred. Five mismatch runs
-found no operating point at ss_cold (one each of gain, ramp and sine, two of
-ripple), and one sine run stopped on a time step at ss_hot, so those rows stay
-open in ``signoff/pending``. At ff_hot two gain pairs left their segment,
-because the comparator offset (sigma 5.0 mV) and the OTA offsets ahead of
-stages 2 and 3 use up their window margins.
+clone of commit a106f45, with every figure from the schematic. The function
+rows hold at every corner with no strobe left unresolved. Every ramp and sine
+sample lay within 98.8% of full scale with an exponent at most one below the
+ideal, in all 12 runs of each. Where a gain run gave a figure, the segment gain
+errors lay within 0.59%, except the gain-4 pair that stage 2 amplifies
+(86.5 mV), which was 1.07% off at tt and ff_hot in sample 3. At ff_hot, samples
+1 and 3, one level of the gain-4 or gain-16 pair left its segment, because the
+comparator offset (sigma 6.7 mV) and the OTA offsets ahead of stages 2 and 3
+use up the window margins. The gain bench at ss_hot, sample 3, found no
+operating point, and the ripple bench at ss_cold, sample 1, stopped at 1.88 us
+on a time step of 1e-20 s, so the gain and ripple rows stay open in
+``signoff/pending``. Where the ripple bench ran, the ripple was at most
+8.6 uV peak referred to the input. The ripple half of ``make montecarlo`` (30
+seeds at ff_hot, outside CI) gave at most 6.6 uV (``doc/montecarlo.rst``).
 
 .. image:: ramp_tt.png
 
@@ -143,25 +148,28 @@ added as a row.
 
 Each whole-circuit bench was timed in the whole run at tt (first mismatch sample
 where the row has samples), from ngspice's own counters, with eight runs
-sharing the eight cores. The following table gives the points and CPU seconds
-for each clock cycle.
+sharing the eight cores. The following table gives the points, Newton
+iterations and CPU seconds for each clock cycle.
 
-========  ======  ===============  =============
-bench     cycles  points a cycle   CPU s a cycle
-========  ======  ===============  =============
-function  17      777              21.8
-gain      18      796              21.9
-ramp      49      760              22.4
-sine      27      803              26.3
-ripple    17      782              23.2
-startup   60      740              23.9
-window    47      774              25.5
-========  ======  ===============  =============
+========  ======  ======  ==========  =====
+bench     cycles  points  iterations  CPU s
+========  ======  ======  ==========  =====
+function  17      582     2184        24.5
+gain      19      580     2178        24.4
+ramp      50      568     2125        19.0
+sine      20      596     2272        19.1
+ripple    18      557     2073        21.4
+startup   32      547     2045        20.4
+window    35      584     2183        23.0
+========  ======  ======  ==========  =====
 
-Every transient bench uses gear, reltol 1e-3, abstol 0.1 nA, vntol 10 uV,
-chgtol 1e-13, gminsteps 0, rshunt 1e12 and a comb of breakpoints every 0.1 ns
-over each strobe window (doc/failures.rst). The whole ``.ci/run`` took
-100 minutes on 8 cores, over the 75 minutes allowed.
+The power bench (12 cycles) prints no counters. Every transient bench uses
+gear, reltol 1e-3, abstol 0.1 nA, vntol 10 uV, chgtol 1e-13, rshunt 1e12 and a
+comb of breakpoints every 0.2 ns over each strobe window (doc/failures.rst).
+The simulations of that run took 4975 s (83 minutes) and the whole
+``.ci/run`` 90 minutes (5413 s) on 8 cores, over the 75 minutes allowed. The CPU
+time a Newton iteration was about 11 ms in that run against about 9.5 ms in runs
+of four at a time, so eight runs on eight cores do not scale fully.
 
 6. Stage 1 layout
 -----------------

@@ -201,7 +201,8 @@ form as above.
      - medium
      - ``make montecarlo``, 30 seeds of the ripple and gain benches at the
        worst corner, recorded in doc/montecarlo.rst.
-     - Open: the target exists and has not been run yet.
+     - The ripple half: 30 seeds at ff_hot, mean 2.1 uV, worst 6.6 uV peak,
+       no failure. Open: the gain half has not been run.
    * - W7
      - The kT/C term left out the OTA input-pair gate capacitance, about 1.10
        in noise power at ota1.
@@ -219,4 +220,6 @@ form as above.
        samples, a ripple record of 17 cycles, a startup record of 32 cycles,
        five bisection rounds in the window bench, and a comb of 0.2 ns over
        the strobes alone (15% fewer Newton iterations than the 0.1 ns comb).
-     - The CPU table of the datasheet and the time of the whole run.
+     - The CPU table of the datasheet and the time of the whole run. Open:
+       the last whole .ci/run on a clean clone took 90 minutes against 75
+       (simulations 83 minutes, the planted circuit fault 7 minutes).

@@ -169,6 +169,15 @@ needed 37% fewer iterations, but its stage 1 and stage 2 trip points moved by
 iterations, but its held outputs moved by up to 3.2 mV at gain 32 (1%) at
 ff_hot.
 
+With the 0.2 ns comb, gmin stepping, a startup record of 32 cycles, five
+bisection rounds in the window bench and a sine of 16 samples, the next whole
+``.ci/run`` on a clean clone took 90 minutes (5413 s), of which 83 minutes
+were the simulations of the specification's rows and 7 minutes the planted
+circuit fault. Each Newton iteration took about 11 ms of CPU in that run
+against about 9.5 ms with four runs at a time, so the cut in iterations
+(15% from the comb, 13% fewer cycles) was partly lost. The run stays over the
+75 minutes allowed.
+
 **First samples wrong at ss_cold.** With the present comparator and OTAs the
 function bench at ss_cold put the first valid sample (312.5 mV, two cycles
 after the operating point) out at 138 mV with exponent 3, and every later
@@ -191,7 +200,14 @@ benches found an operating point in every one of their three samples at
 ss_cold and tt, by gmin stepping or, in four tt runs, by source stepping after
 it, and none through the transient fallback. The sine bench at ss_hot, samples
 1 and 2, ran through 2.6 us without a stop. Every transient bench now leaves
-gminsteps at its default.
+gminsteps at its default. In the next whole run, though, the gain bench at
+ss_hot, sample 3, found no operating point: dynamic gmin stepping, true gmin
+stepping, source stepping and the transient fallback all failed. The same
+deck failed again with 100 classic gmin steps and 100 source steps, and with
+itl1 = 1000 and itl6 = 200. This was the third attempt on the operating point
+(after rshunt and gminsteps 0), and it stays open. Starting those runs from a
+supply ramp (as the startup bench does) in place of an operating point is the
+remaining way, at the cost of longer warm-up.
 
 **Sine bench stopped at a mismatch sample.** At tt, mismatch sample 2, the sine
 bench stopped at 8.03 us with a time step of 1e-20 s and no cause named. The

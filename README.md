@@ -23,14 +23,13 @@ exponent assembly is SystemVerilog.
 
 The table below gives the worst figure of each row over the corners (tt,
 ss_hot, ss_cold, ff_hot) and, for rows with mismatch, over three fixed-seed
-samples a corner, from the `signoff run` of a whole `.ci/run` on a clean clone.
-Every figure comes from the schematic: transistor-level SPICE of every block,
-estimated wire loads and the exponent RTL in Icarus through d_cosim. Stage 1 is
-drawn and passes its own DRC, LVS and coupling check (0.038 fF against 0.3 fF),
-but the whole-circuit runs do not simulate its extracted netlist yet
-(datasheet, section 6). The stability and noise rows come from `signoff sim`
-runs of those two benches at the four corners, made after the whole run, in
-which both benches had stopped on an old port list. The full table is
+samples a corner, from the `signoff run` of a whole `.ci/run` on a clean clone
+of commit a106f45. Every figure comes from the schematic: transistor-level
+SPICE of every block, estimated wire loads and the exponent RTL in Icarus
+through d_cosim. Stage 1 is drawn and passes its own DRC, LVS, coupling check
+(0.120 fF against 0.3 fF) and planted layout fault, but the whole-circuit runs
+do not simulate its extracted netlist, which fails the function bench at
+ss_cold (datasheet, section 6). The full table is
 [doc/results.md](doc/results.md).
 
 | row | limit | worst | where | status |
@@ -38,24 +37,25 @@ which both benches had stopped on an old port list. The full table is
 | function_tt, wrong samples | 0 | 0 | tt | met |
 | function, wrong samples | 0 | 0 | every corner | met |
 | function_unresolved (the project's own row) | 0 strobes | 0 | every corner | met |
-| gain_e0 | 0.8% | 0.052% | ss_cold sample 2 | open: no run at ss_cold sample 3 (operating point failed) |
-| gain_e1 | 0.8% | 0.407% | ss_cold sample 2 | open: as gain_e0 |
-| gain_e2 | 0.8% | 0.304% | ff_hot sample 1 | open: as gain_e0, and the stage 2 path pair left its segment at ff_hot samples 2 and 3 |
-| gain_e3 | 0.8% | 0.116% | ss_hot sample 1 | open: as gain_e0 |
-| gain_e4 | 0.8% | 0.194% | ff_hot sample 2 | open: as gain_e0 |
-| gain_e5 | 0.8% | 0.418% | ff_hot sample 3 | open: as gain_e0, and a level left its segment at ff_hot sample 1 |
-| ramp_peak | 100% FS | 98.49% | ss_hot sample 3 | open: no run at ss_cold sample 2 (operating point failed) |
-| ramp_exponent | 1 step | 1 step | every run | open: as ramp_peak |
-| sine_peak | 100% FS | 97.95% | tt sample 3 | open: no run at ss_cold sample 3 and ss_hot sample 2 |
-| sine_exponent | 1 step | 1 step | every run | open: as sine_peak |
+| gain_e0 | 0.8% | 0.057% | ss_cold sample 2 | open: no run at ss_hot sample 3 (no operating point) |
+| gain_e1 | 0.8% | 0.59% | ss_cold sample 3 | open: as gain_e0 |
+| gain_e2 | 0.8% | 1.07% | tt sample 3, ff_hot sample 3 | open: as gain_e0, over the limit on the pair that stage 2 amplifies, and that pair left its segment at ff_hot sample 1 |
+| gain_e3 | 0.8% | 0.24% | ff_hot sample 3 | open: as gain_e0 |
+| gain_e4 | 0.8% | 0.34% | ss_hot sample 1 | open: as gain_e0, and a level left its segment at ff_hot samples 1 and 3 |
+| gain_e5 | 0.8% | 0.54% | tt sample 3 | open: as gain_e0 |
+| ramp_peak | 100% FS | 98.80% | tt sample 3 | met |
+| ramp_exponent | 1 step | 1 step | every run | met |
+| sine_peak | 100% FS | 98.28% | tt sample 3 | met |
+| sine_exponent | 1 step | 1 step | every run | met |
 | noise (estimate from .noise plus kT/C) | 180 uVrms | 165.0 uVrms | ff_hot | met |
-| ripple, input-referred | 100 uV peak | 5.81 uV peak | tt sample 3 | open: no run at ss_cold sample 3 and tt sample 2 |
+| ripple, input-referred | 100 uV peak | 8.63 uV peak | ss_cold sample 3 | open: ss_cold sample 1 stopped on a time step of 1e-20 s |
 | power | 1.6 mW | 0.972 mW | tt | met |
 | stability_dm | 60 deg | 66.3 deg | ff_hot | met |
 | stability_cm | 45 deg | 63.2 deg | ss_cold | met |
-| startup | 5 us | 0.597 us | ff_hot | met |
-| window_margin (the project's own row) | 0 mV | 25.9 mV | ss_cold, ss_hot | met |
-| window_register (the project's own row) | 0 ns | 106.6 ns | ss_cold | met |
+| startup | 5 us | 0.596 us | tt | met |
+| window_margin (the project's own row) | 0 mV | 25.6 mV | ss_hot | met |
+| window_register (the project's own row) | 0 ns | 110.8 ns | ss_cold | met |
+| cross_coupling of the drawn stage 1 (signoff/stage1.toml) | 0.3 fF | 0.120 fF | extracted | met |
 | model_agreement, logic and flow rows | | | | not built yet |
 
 The main curves of the tt runs of the whole run are in doc/function_tt.png and
@@ -64,7 +64,7 @@ doc/ramp_tt.png (schematic).
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The run of
 this revision ends with SIGNOFF OPEN: the rows and parts listed in
 `signoff/pending` are not met or not built yet, each with its reason. The
-whole run took 100 minutes on 8 cores, over the 75 minutes that the
+whole run took 90 minutes (5413 s) on 8 cores, over the 75 minutes that the
 project allows.
 
 ## 2. Set-up and use
@@ -108,7 +108,7 @@ The top cell `cavrange` (spice/cavrange.spice) has the ports below.
 |---|---|
 | spice/ | one subcircuit a block, and the parent levels stage1 to stage3 and cavrange |
 | rtl/ | exponent assembly |
-| layout/ | gdstk script of the drawn stage 1 core |
+| layout/ | gdstk script of the drawn stage 1 core, and the script that draws its picture |
 | benches/ | ngspice decks of the sign-off benches and their generated stimulus |
 | cavrange/ | budget, gm/ID tables, stimulus generator and the measurement code the benches call |
 | signoff/ | sign-off configurations (cavrange and the drawn stage 1), the copy of the locked limits, the crossed-corner configuration and the pending list |

@@ -13,17 +13,17 @@ Every figure comes from the schematic (transistor level). The drawn stage 1 is c
 | segment gain 8 | at most 0.8 |  | % |  |  |  | not measured |
 | segment gain 16 | at most 0.8 |  | % |  |  |  | not measured |
 | segment gain 32 | at most 0.8 |  | % |  |  |  | not measured |
-| largest held output sample on a slow ramp over the input range | at most 100 |  | % of FS |  |  |  | not measured |
-| largest ideal exponent less chosen exponent on the slow ramp | at most 1 |  | steps |  |  |  | not measured |
-| largest held output sample on a sine | at most 100 |  | % of FS |  |  |  | not measured |
-| largest ideal exponent less chosen exponent on the sine | at most 1 |  | steps |  |  |  | not measured |
-| estimate from .noise plus kT/C, input-referred at gain 32; ngspice has no periodic noise analysis | at most 180 |  | uVrms |  |  |  | not measured |
+| largest held output sample on a slow ramp over the input range | at most 100 | 98.795 | % of FS | tt sample 3 | 98.312 | 98.795 | met on the schematic |
+| largest ideal exponent less chosen exponent on the slow ramp | at most 1 | 1 | steps | tt sample 1 | 1 | 1 | met on the schematic |
+| largest held output sample on a sine | at most 100 | 98.277 | % of FS | tt sample 3 | 97.596 | 98.277 | met on the schematic |
+| largest ideal exponent less chosen exponent on the sine | at most 1 | 1 | steps | tt sample 1 | 1 | 1 | met on the schematic |
+| estimate from .noise plus kT/C, input-referred at gain 32; ngspice has no periodic noise analysis | at most 180 | 164.98 | uVrms | ff_hot | 150.39 | 164.98 | met on the schematic |
 | 10 mV peak at 312.5 kHz on the analog supply, input-referred at gain 32 | at most 100 |  | uV peak |  |  |  | not measured |
-| stretch goal for the same figure | at most 30 | 1.9487e-05 | uV peak | ss_hot | 7.2682e-06 | 1.9487e-05 | met on the schematic (stretch) |
-| analog supply power at 4 MS/s, average over whole clock cycles | at most 1.6 | 0.97206 | mW | tt | 0.97206 | 0.97206 | met on the schematic |
-| worst differential loop phase margin over the three OTAs in both gain settings with their real loads | at least 60 |  | deg |  |  |  | not measured |
-| worst common-mode feedback loop phase margin over the three OTAs | at least 45 |  | deg |  |  |  | not measured |
-| time from the supply reaching 90% until every stage output common mode is within 20 mV of its final value and the held output is correct | at most 5 | 0.59685 | us | ff_hot | 0.47101 | 0.59685 | met on the schematic |
+| stretch goal for the same figure | at most 30 | 1.0851e-05 | uV peak | ss_hot | 6.4187e-06 | 1.0851e-05 | met on the schematic (stretch) |
+| analog supply power at 4 MS/s, average over whole clock cycles | at most 1.6 | 0.97208 | mW | tt | 0.97208 | 0.97208 | met on the schematic |
+| worst differential loop phase margin over the three OTAs in both gain settings with their real loads | at least 60 | 66.328 | deg | ff_hot | 66.328 | 80.822 | met on the schematic |
+| worst common-mode feedback loop phase margin over the three OTAs | at least 45 | 63.193 | deg | ss_cold | 63.193 | 71.189 | met on the schematic |
+| time from the supply reaching 90% until every stage output common mode is within 20 mV of its final value and the held output is correct | at most 5 | 0.59584 | us | tt | 0.46889 | 0.59584 | met on the schematic |
 | model against transistors on the gain-32 segment error, parameters from block simulations at the same corner | at most 0.1 |  | pp |  |  |  | not measured |
 | model, full-scale sine over gain-32 noise with an ideal 8-bit mantissa | at least 66 |  | dB |  |  |  | not measured (stretch) |
 | self-checking bench of the exponent assembly against its reference model | at most 0 |  | mismatches |  |  |  | not measured |
@@ -35,5 +35,5 @@ Every figure comes from the schematic (transistor level). The drawn stage 1 is c
 | worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | strobes after which some StrongARM's \|outp - outn\| is still below vdda/2 2 ns later, function bench | at most 0 | 0 | strobes | tt | 0 | 0 | met on the schematic |
-| smallest margin of a comparator's trip point, found by bisection inside its stage, to its window edge | at least 0 | 25.869 | mV | ss_hot | 25.869 | 27.568 | met on the schematic |
-| time from the last decision change to the edge that registers it, over the window bench | at least 0 | 106.65 | ns | ss_cold | 106.65 | 123.23 | met on the schematic |
+| smallest margin of a comparator's trip point, found by bisection inside its stage, to its window edge | at least 0 | 25.586 | mV | ss_hot | 25.586 | 27.852 | met on the schematic |
+| time from the last decision change to the edge that registers it, over the window bench | at least 0 | 110.78 | ns | ss_cold | 110.78 | 123.37 | met on the schematic |
