@@ -62,7 +62,7 @@ results:
 	  cat $(RUNDIR)/table.md ) > doc/results.md
 
 # 30 fixed seeds of the ripple and gain benches at the worst corner of each,
-# outside CI (the ripple half took 36 minutes on six cores)
+# outside CI (ripple 36 minutes on six cores, gain 29 minutes on eight)
 MC_SAMPLES       ?= 30
 MC_RIPPLE_CORNER ?= ff_hot
 MC_GAIN_CORNER   ?= ff_hot

@@ -62,7 +62,8 @@ def table(values):
     lines += ["=========  ==========  =======  =======  =======  =======  ========", ""]
     missing = [row for row in ROWS if row not in values]
     if missing:
-        lines += [f"No run of {', '.join(missing)} is recorded here.", ""]
+        lines += [f"The values files hold no figure of {', '.join(missing)}. Either the row was not run, or "
+                  "some of its samples gave no value, in which case signoff writes none of them.", ""]
     lines += ["Every sample's figure follows.", ""]
     for row in ROWS:
         if row in values:

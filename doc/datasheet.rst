@@ -105,8 +105,11 @@ use up the window margins. The gain bench at ss_hot, sample 3, found no
 operating point, and the ripple bench at ss_cold, sample 1, stopped at 1.88 us
 on a time step of 1e-20 s, so the gain and ripple rows stay open in
 ``signoff/pending``. Where the ripple bench ran, the ripple was at most
-8.6 uV peak referred to the input. The ripple half of ``make montecarlo`` (30
-seeds at ff_hot, outside CI) gave at most 6.6 uV (``doc/montecarlo.rst``).
+8.6 uV peak referred to the input. ``make montecarlo`` (30 seeds at ff_hot,
+outside CI, ``doc/montecarlo.rst``) gave at most 6.6 uV of ripple and gain 1
+and 2 errors within 0.2%, but in 13 of the 30 samples a level of the gain-4
+pairs left its segment, and likewise in 1, 8 and 7 samples at gains 8, 16 and
+32, so the window margins at ff_hot do not hold with mismatch.
 
 .. image:: ramp_tt.png
 

@@ -201,8 +201,11 @@ form as above.
      - medium
      - ``make montecarlo``, 30 seeds of the ripple and gain benches at the
        worst corner, recorded in doc/montecarlo.rst.
-     - The ripple half: 30 seeds at ff_hot, mean 2.1 uV, worst 6.6 uV peak,
-       no failure. Open: the gain half has not been run.
+     - ``make montecarlo`` at ff_hot, 30 seeds: ripple mean 2.1 uV, worst
+       6.6 uV peak, no failure; gain 1 and 2 within 0.2%. Open: a level of a
+       gain pair left its segment in 13 samples at gain 4, 1 at gain 8, 8 at
+       gain 16 and 7 at gain 32 (window margins against comparator and OTA
+       offsets).
    * - W7
      - The kT/C term left out the OTA input-pair gate capacitance, about 1.10
        in noise power at ota1.
