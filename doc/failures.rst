@@ -150,7 +150,9 @@ comb 0.2 ns, 123.4 to 127.2 ns         10055   9409     0.009%  0.055%
 no comb                                8155    stopped
 =====================================  ======  =======  ======  =======
 
-Every run that finished gave the reference's exponents. Without a comb the
+Every run that finished gave the reference's exponents. These runs and their
+reference were made before the comparator's drain equalizer was added, and
+no reference has been run since. Without a comb the
 ss_cold run stopped at 263 ns on a time step of 1e-20 s. Every latch
 regeneration, taken from the strobe to 90% of the supply on |outp - outn|,
 held at least five time points with a 0.2 ns comb over the strobes, against
@@ -248,7 +250,10 @@ both comparators on the T2 taps, alternating between them with ideal phase
 sources, dp and dn stopped about 40 mV apart before the next strobe, on the
 side of the last decision, and the trip points moved by +/-23.7 mV with no
 mismatch at all. A bench that holds its input near one trip point does not
-show it. A minimum NMOS now shorts dp to dn while the strobe is low, and the
+show it. In the whole circuit the window bench at tt, whose input changes
+sign every cycle, found the same six trip points with and without the fix, so
+the effect there is below its 1 to 2 mV bisection step. A minimum NMOS now
+shorts dp to dn while the strobe is low, and the
 trip error with no mismatch fell below 0.08 mV (one bisection step) at tt,
 ss_cold and ff_hot. In the same bench with mismatch (16 seeds at tt, both
 comparators) the offset is 6.7 mV sigma, against 2.5 mV in the budget. With

@@ -85,7 +85,8 @@ xlnn     outn     outp     vssa     vssa  sg13_lv_nmos w=2u    l=0.13u as=0.68p 
 * output reset and drain equalizer
 * dp and dn are shorted while the strobe is low. Left to discharge through the
 * PMOS pair alone they stopped about 40 mV apart, on the side of the last
-* decision, which moved the next trip point by about 20 mV.
+* decision, which moved the next trip point by about 20 mV in a block
+* testbench with ideal phase sources.
 xrop     outp     strobeb  vssa     vssa  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ 120 ns available
 xron     outn     strobeb  vssa     vssa  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ 120 ns available
 xeqd     dp       strobeb  dn       vssa  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ minimum, 120 ns to equalize
