@@ -25,6 +25,9 @@ vsup vdda 0 dc {vdd}
 
 .control
 set rshunt=1e12 num_threads=1
+* Where gmin and source stepping both fail, the operating point comes from a
+* transient in which every source ramps up from zero over 1 us.
+optran 1 1 1 10n 2u 1u
 set wr_singlescale
 set wr_vecnames
 run

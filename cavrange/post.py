@@ -28,6 +28,11 @@ LATCH_COLUMNS = [f"v(xdut.{strobe})" for strobe in LATCHES] + [
 COLUMNS = ["v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(exp2)", "v(exp1)", "v(exp0)",
            "v(valid)", "v(vddd)", "v(vdda)", "v(xdut.p1e)"]
 
+# each stage's gain decision, read while it is held: (column, cycles after the
+# sampling cycle, time into that cycle)
+DECISIONS = [("v(xdut.g1)", 0, 240e-9), ("v(xdut.g2)", 1, 115e-9), ("v(xdut.g3)", 1, 240e-9)]
+DECISION_COLUMNS = [column for column, _, _ in DECISIONS]
+
 
 @dataclass
 class Samples:
@@ -103,22 +108,38 @@ def function(record):
             "unresolved_strobes": unresolved, "strobes_judged": fired}
 
 
+def decisions(record, cycle):
+    """Gain decisions (g1, g2, g3) that stages 1, 2 and 3 took for the sample of one cycle."""
+    logic = float(np.median(record["v(vdda)"])) / 2
+    return tuple(bool(records.at(record, column, np.array([(cycle + later) * PERIOD + moment]))[0] > logic)
+                 for column, later, moment in DECISIONS)
+
+
 def gain(record):
     """Segment errors from each pair of opposite levels.
 
-    A pair whose samples did not both take their segment's exponent gives no
-    slope for that segment, and its error is printed as nan."""
+    A pair whose samples did not both take their segment's exponent, or took it
+    through different stage decisions, gives no slope for that segment, and its
+    error is printed as nan. The two gain-4 paths hold different offsets, so a
+    slope across them is no gain."""
     samples = valid_only(held_samples(record))
     by_cycle = dict(zip(samples.cycle.tolist(), range(len(samples.cycle))))
     _, first = stimulus.gain_levels()
     errors, figures = {}, {}
     for label, exponent, _ in stimulus.GAIN_PLAN:
-        pair = [by_cycle.get(first[label]), by_cycle.get(first[label] + stimulus.GAIN_PAIR_SPACING)]
+        cycles = [first[label], first[label] + stimulus.GAIN_PAIR_SPACING]
+        pair = [by_cycle.get(cycle) for cycle in cycles]
         if None in pair:
             raise records.RecordError(f"the gain record lacks the samples of segment {label}")
         chosen = [int(samples.exponent[index]) for index in pair]
+        paths = [decisions(record, cycle) for cycle in cycles]
+        for path, taken in zip(paths, chosen):
+            if 2 * path[0] + 2 * path[1] + path[2] != taken:
+                raise records.RecordError(f"the stage decisions of segment {label} do not add up to its exponent")
         figures[f"exponents_{label}"] = 10 * chosen[0] + chosen[1]
-        if chosen != [exponent, exponent]:
+        codes = [100 * g1 + 10 * g2 + g3 for g1, g2, g3 in paths]
+        figures[f"decisions_{label}"] = 1000 * codes[0] + codes[1]
+        if chosen != [exponent, exponent] or paths[0] != paths[1]:
             errors[label] = float("nan")
             continue
         errors[label] = measure.segment_gain_error_pct(*((samples.level[index], samples.output[index]) for index in pair), exponent)
@@ -221,7 +242,8 @@ def main(argv):
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     extra = {"function": LATCH_COLUMNS,
              "startup": STARTUP_COLUMNS,
-             "window": ["v(xdut.g1)", "v(xdut.g2)", "v(xdut.g3)", "v(xdut.s1)", "v(xdut.s2)"]}
+             "gain": DECISION_COLUMNS,
+             "window": DECISION_COLUMNS + ["v(xdut.s1)", "v(xdut.s2)"]}
     wanted = COLUMNS + extra.get(bench, [])
     record = records.read(folder / f"{bench}.txt", wanted)
     if bench == "startup":

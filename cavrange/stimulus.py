@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from . import FULL_SCALE, PERIOD, SAMPLE_EDGE
-from .budget import nominal_units, tap_mv
+from .budget import edge_needs, nominal_units, tap_mv
 
 EDGE = 1e-9
 WARMUP_CYCLES = 3
@@ -25,17 +25,7 @@ FUNCTION_LEVELS = [sign * 0.625 * FULL_SCALE / 2**e for e in range(6) for sign i
 # through stage 2 (between T1 and T2)
 GAIN_RIPPLE_FREQUENCY = 500e3
 GAIN_PAIR_SPACING = 8
-# The segment 2 levels sit midway between the loaded ladder's thresholds
-# (T1 75.3 mV, T2 97.9 mV), and 10 mV below T1 for the stage 1 path.
-GAIN_PLAN = [
-    ("e0",        0, 0.3125),
-    ("e1",        1, 0.15625),
-    ("e2_stage1", 2, 0.065),
-    ("e2_stage2", 2, 0.0865),
-    ("e3",        3, 0.0390625),
-    ("e4",        4, 0.01953125),
-    ("e5",        5, 0.009765625),
-]
+GAIN_E0_LEVEL = 0.625 * FULL_SCALE
 
 # ramp: a point 0.5 mV either side of every segment edge, and 3 mV either side
 # of every threshold as the stage 1 input sees it, both signs
@@ -56,6 +46,60 @@ SINE_WINDOW = 8e-3
 SINE_DELAY = 1e-9     # expected lag of the sampling instant behind phi1 falling
 
 
+def stage_thresholds():
+    """T1, T2 and T3 as the loaded ladder gives them, each at its own stage input."""
+    return [REFERENCE_SPAN * tap_mv(nominal_units(index)) * 1e-3 for index in range(3)]
+
+
+def input_thresholds():
+    """Each stage's threshold referred to the stage 1 input, on the path where it can act.
+
+    Stage 2 acts at T2 with stage 1 at gain 1 and at T2/4 behind gain 4. Stage
+    3 acts at T3, at T3/4 behind one gain-4 stage and at T3/16 behind two."""
+    t1, t2, t3 = stage_thresholds()
+    return sorted({t1, t2, t2 / 4, t3, t3 / 4, t3 / 16})
+
+
+def spread(stage, gain_ahead):
+    """4-sigma offset spread of a stage's threshold, referred to the stage 1 input.
+
+    The window budget gives it at the stage's own input, from its comparator,
+    its ladder tap, its strobe and the OTA ahead of it."""
+    return edge_needs(stage - 1)[0] * 1e-3 / gain_ahead
+
+
+def placed(lower, upper):
+    """Level between two segment bounds, each given as (level, spread).
+
+    It sits one spread below the upper bound, which gives the widest slope the
+    segment allows. Where the segment is narrower than its two spreads, the
+    room is shared in proportion to them."""
+    (low, low_spread), (high, high_spread) = lower, upper
+    if high - high_spread >= low + low_spread:
+        return high - high_spread
+    return low + (high - low) * low_spread / (low_spread + high_spread)
+
+
+def gain_plan():
+    """Label, exponent and magnitude of each pair of the gain bench.
+
+    Segment 5 spans both signs, so zero bounds it with no spread. Segment 0
+    has no threshold above it and keeps 0.625 FS."""
+    t1, t2, t3 = stage_thresholds()
+    return [
+        ("e0",        0, GAIN_E0_LEVEL),
+        ("e1",        1, placed((t2, spread(2, 1)), (t3, spread(3, 1)))),
+        ("e2_stage1", 2, placed((t3 / 4, spread(3, 4)), (t1, spread(1, 1)))),
+        ("e2_stage2", 2, placed((t1, spread(1, 1)), (t2, spread(2, 1)))),
+        ("e3",        3, placed((t2 / 4, spread(2, 4)), (t3 / 4, spread(3, 4)))),
+        ("e4",        4, placed((t3 / 16, spread(3, 16)), (t2 / 4, spread(2, 4)))),
+        ("e5",        5, placed((0.0, 0.0), (t3 / 16, spread(3, 16)))),
+    ]
+
+
+GAIN_PLAN = gain_plan()
+
+
 def gain_levels():
     """Level of every cycle of the gain bench, and the cycle of each pair's first level."""
     first = {label: WARMUP_CYCLES + index for index, (label, _, _) in enumerate(GAIN_PLAN)}
@@ -67,15 +111,6 @@ def gain_levels():
     for cycle in range(WARMUP_CYCLES):
         levels[cycle] = GAIN_PLAN[0][2]
     return levels, first
-
-
-def input_thresholds():
-    """Each stage's threshold referred to the stage 1 input, on the path where it can act.
-
-    Stage 2 acts at T2 with stage 1 at gain 1 and at T2/4 behind gain 4. Stage
-    3 acts at T3, at T3/4 behind one gain-4 stage and at T3/16 behind two."""
-    t1, t2, t3 = (REFERENCE_SPAN * tap_mv(nominal_units(index)) * 1e-3 for index in range(3))
-    return sorted({t1, t2, t2 / 4, t3, t3 / 4, t3 / 16})
 
 
 def ramp_levels():

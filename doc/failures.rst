@@ -366,3 +366,49 @@ small outputs and the high gains of stages 2 and 3 point at stage 1's output
 collapsing on large inputs at ss_cold, which the schematic does not do. The
 cause has not been found, so the whole-circuit runs still simulate the stage 1
 schematic.
+
+**Gain pairs across the two gain-4 paths.** In the mismatch statistics at
+ff_hot the segment 2 pair through stage 1 (+/-65 mV, 10 mV below T1) gave
+segment errors of up to 1.43% in 5 of 30 samples, with both levels at exponent
+2. Sample 18 was run again with the stage decisions saved. The positive level
+went through stage 1 at gain 4, and the negative one through stage 1 at gain
+1 and stage 2 at gain 4, because the trip point of the stage 1 lower
+comparator lay within 65 mV of zero in that sample. A slope across the two
+paths mixes their output offsets, so it is no gain. The gain bench now saves
+g1, g2 and g3, and a pair gives a slope only when both of its levels took the
+same decisions. The levels had sat at 0.625 FS / 2^e, which is 2.0 mV below
+T3/16 for segment 5 and 5.0 mV below T2/4 for segment 4, and a level of those
+pairs left its segment in 7 and 8 of the 30 samples. Each pair now sits one
+spread below the upper threshold of its segment at the stage 1 input, where
+the spread is the window budget's 4-sigma offset of that threshold divided by
+the gain ahead of its comparator. The segment 2 pair through stage 2 cannot be
+placed that way, because T2 - T1 is 22.6 mV against 53 mV of spread, so its
+room is shared in proportion to the two spreads.
+
+**Operating point by a ramped transient.** A fourth attempt was made on the
+gain bench at ss_hot, sample 3. ngspice's transient operating point, which
+runs only after gmin and source stepping have failed, now ramps every source
+up from zero over 1 us and runs for 2 us (``optran 1 1 1 10n 2u 1u`` in each
+transient bench). The deck of the last whole run then found its operating
+point this way and ran to the end, with every segment error within 0.8% (at
+most 0.64%, segment 5). A run whose operating point converges by gmin or
+source stepping never reaches the fallback and is unchanged.
+
+**Comparator offset against the window budget (open).** The comparator's
+offset sigma is 6.7 mV at tt, against 2.5 mV in the window budget. In a block
+testbench that bisects both comparators on the T2 taps, the input pair alone
+gave 3.7 mV sigma (16 seeds) and the cross-coupled pairs alone 5.6 mV (15
+seeds, one run stopped on its time step). A 5 mV source in series with one
+gate moved the trip point by 2.25, 0.31 and 0.78 mV per mV for the input
+device, the NMOS latch device and the PMOS latch device. The input factor is
+the inverse of the gate attenuation (0.45 before the strobe, about 0.37 once
+evaluation starts). Eight resizes were tried. A longer input pair adds gate
+capacitance and raised the factor to 2.6 to 3.0 with 100 fF capacitors, wider
+latch devices raised the latch's share, and longer ones slowed regeneration.
+The unchanged comparator takes 1.90 ns from strobe to g at ss_cold against
+the 2 ns of the plan, and every resize that lowered the predicted offset took
+2.14 to 2.34 ns there, for a predicted 3.5 to 4.5 mV at best. Meeting 2.5 mV
+needs an offset-cancelled preamplifier ahead of the latch, for which the
+power row leaves room (0.97 mW at tt against 1.6 mW), or a larger share of the
+5 ns between strobe and amplify phase than the plan gives the comparator.
+Neither was built, and the comparator is unchanged.

@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from cavrange import PERIOD, measure, post
+from cavrange import PERIOD, measure, post, stimulus
 
 STEP = 0.5e-9
 VDD = 1.2
@@ -15,6 +15,38 @@ COMMON = 0.6
 def ideal_vga(level, gain_error=0.0, sign=1.0, offset=0.0):
     exponent = measure.ideal_exponent(level)
     return sign * (level * 2**exponent * (1 + gain_error) + offset), exponent
+
+
+def designed_path(level):
+    """Stage decisions (g1, g2, g3) of the design's thresholds for one input level."""
+    t1, t2, t3 = stimulus.stage_thresholds()
+    magnitude = abs(level)
+    g1 = magnitude < t1
+    magnitude *= 4 if g1 else 1
+    g2 = magnitude < t2
+    magnitude *= 4 if g2 else 1
+    g3 = magnitude < t3
+    return g1, g2, g3
+
+
+def designed_vga(level, gain_error=0.0, sign=1.0, offset=0.0):
+    """A VGA that decides at the design's thresholds, with an exact gain of its own choice."""
+    g1, g2, g3 = designed_path(level)
+    exponent = 2 * g1 + 2 * g2 + g3
+    return sign * (level * 2**exponent * (1 + gain_error) + offset), exponent
+
+
+def decision_columns(time, levels, path):
+    """g1 from the s1 strobe of the sampling cycle, g2 from the s2 strobe of the same cycle, g3 from the next s1 strobe."""
+    cycle = (time // PERIOD).astype(int)
+    phase = time - cycle * PERIOD
+    samples = {"v(xdut.g1)": np.where(phase >= 124e-9, cycle, cycle - 1),
+               "v(xdut.g2)": np.where(phase >= 249e-9, cycle, cycle - 1),
+               "v(xdut.g3)": np.where(phase >= 124e-9, cycle - 1, cycle - 2)}
+    columns = {}
+    for stage, (column, sample) in enumerate(samples.items()):
+        columns[column] = np.array([VDD * path(levels[n])[stage] if 0 <= n < len(levels) else 0.0 for n in sample])
+    return columns
 
 
 def latch_columns(time, slow=()):
@@ -41,7 +73,7 @@ def latch_columns(time, slow=()):
     return columns
 
 
-def write_record(path, levels, response=ideal_vga, valid_from=2, slow=()):
+def write_record(path, levels, response=ideal_vga, valid_from=2, slow=(), path_of=designed_path):
     """A record as the benches write it: inputs per cycle, held outputs and exponents one cycle later."""
     cycles = len(levels) + 2
     time = np.arange(0, cycles * PERIOD, STEP)
@@ -66,6 +98,7 @@ def write_record(path, levels, response=ideal_vga, valid_from=2, slow=()):
         "v(exp0)": VDD * (exponents.astype(int) & 1), "v(valid)": valid,
         "v(vddd)": np.full_like(time, VDD), "v(vdda)": np.full_like(time, VDD), "v(xdut.p1e)": early,
         **latch_columns(time, slow),
+        **decision_columns(time, levels, path_of),
     }
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])

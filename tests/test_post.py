@@ -9,35 +9,41 @@ import numpy as np
 import pytest
 
 from cavrange import post, records, stimulus
-from synthetic import ideal_vga, write_record
+from synthetic import designed_path, designed_vga, ideal_vga, write_record
 
 CASES = Path(__file__).parent / "cases"
 
 
-def gain_figures(path, response):
+def gain_figures(path, response, path_of=designed_path):
     levels, _ = stimulus.gain_levels()
-    write_record(path, levels, response)
-    return post.gain(records.read(path, post.COLUMNS))
+    write_record(path, levels, response, path_of=path_of)
+    return post.gain(records.read(path, post.COLUMNS + post.DECISION_COLUMNS))
+
+
+def test_gain_plan_takes_the_designed_exponents():
+    for label, exponent, level in stimulus.GAIN_PLAN:
+        assert designed_vga(level)[1] == exponent, label
+        assert designed_vga(-level)[1] == exponent, label
 
 
 def test_gain_of_known_record_passes(tmp_path):
-    figures = gain_figures(tmp_path / "gain.txt", lambda level: ideal_vga(level, gain_error=0.003))
+    figures = gain_figures(tmp_path / "gain.txt", lambda level: designed_vga(level, gain_error=0.003))
     for exponent in range(6):
         assert figures[f"error_e{exponent}_pct"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_gain_with_offset_still_passes(tmp_path):
-    figures = gain_figures(tmp_path / "gain.txt", lambda level: ideal_vga(level, offset=0.01))
+    figures = gain_figures(tmp_path / "gain.txt", lambda level: designed_vga(level, offset=0.01))
     assert max(figures[f"error_e{e}_pct"] for e in range(6)) < 1e-3
 
 
 def test_halved_gain_fails(tmp_path):
-    figures = gain_figures(tmp_path / "gain.txt", lambda level: ideal_vga(level, gain_error=-0.5))
+    figures = gain_figures(tmp_path / "gain.txt", lambda level: designed_vga(level, gain_error=-0.5))
     assert all(figures[f"error_e{e}_pct"] > 0.8 for e in range(6))
 
 
 def test_flipped_sign_fails(tmp_path):
-    figures = gain_figures(tmp_path / "gain.txt", lambda level: ideal_vga(level, sign=-1.0))
+    figures = gain_figures(tmp_path / "gain.txt", lambda level: designed_vga(level, sign=-1.0))
     assert all(figures[f"error_e{e}_pct"] > 0.8 for e in range(6))
 
 
@@ -45,7 +51,7 @@ def test_worse_path_of_segment_two_is_kept(tmp_path):
     stage_two_level = dict((label, level) for label, _, level in stimulus.GAIN_PLAN)["e2_stage2"]
 
     def one_path_off(level):
-        output, exponent = ideal_vga(level)
+        output, exponent = designed_vga(level)
         return (output * 1.01 if abs(abs(level) - stage_two_level) < 1e-6 else output), exponent
     figures = gain_figures(tmp_path / "gain.txt", one_path_off)
     assert figures["error_e2_pct"] == pytest.approx(1.0, abs=1e-3)
@@ -91,13 +97,45 @@ def test_record_without_a_column_fails():
 
 
 def test_pair_in_another_segment_gives_no_value(tmp_path):
+    def declines(level):
+        g1, g2, g3 = designed_path(level)
+        return (g1, False, g3) if (g1, g2, g3) == (True, True, False) else (g1, g2, g3)
+
     def stage_two_declines(level):
-        output, exponent = ideal_vga(level)
-        return (output / 2, exponent - 1) if exponent == 4 else (output, exponent)
-    figures = gain_figures(tmp_path / "gain.txt", stage_two_declines)
+        g1, g2, g3 = declines(level)
+        exponent = 2 * g1 + 2 * g2 + g3
+        return level * 2**exponent, exponent
+    figures = gain_figures(tmp_path / "gain.txt", stage_two_declines, declines)
     assert figures["error_e4_pct"] != figures["error_e4_pct"]
-    assert figures["exponents_e4"] == 33
+    assert figures["exponents_e4"] == 22
     assert figures["error_e5_pct"] < 1e-3
+
+
+def test_pair_across_the_two_gain_four_paths_gives_no_value(tmp_path):
+    stage_one_level = dict((label, level) for label, _, level in stimulus.GAIN_PLAN)["e2_stage1"]
+
+    def negative_through_stage_two(level):
+        if abs(level + stage_one_level) < 1e-9:
+            return False, True, False
+        return designed_path(level)
+
+    def offsets_differ(level):
+        output, exponent = designed_vga(level)
+        return (output + 0.02 if negative_through_stage_two(level)[1] and exponent == 2 else output), exponent
+    figures = gain_figures(tmp_path / "gain.txt", offsets_differ, negative_through_stage_two)
+    assert figures["exponents_e2_stage1"] == 22
+    assert figures["decisions_e2_stage1"] == 100010
+    assert figures["error_e2_pct"] != figures["error_e2_pct"]
+    assert "signed_e2_stage1_pct" not in figures
+    assert figures["error_e3_pct"] < 1e-3
+
+
+def test_decisions_that_disagree_with_the_exponent_fail(tmp_path):
+    def stage_three_flipped(level):
+        g1, g2, g3 = designed_path(level)
+        return g1, g2, not g3
+    with pytest.raises(records.RecordError, match="do not add up"):
+        gain_figures(tmp_path / "gain.txt", designed_vga, stage_three_flipped)
 
 
 def startup_record(path, time_constants, drift=0.0, length=15e-6):
