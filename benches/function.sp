@@ -16,8 +16,8 @@ vsup vdda 0 dc {vdd}
 .tran 1n 4.28u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.s1) v(xdut.s2)
-+ v(xdut.xs1.xcmph.outp) v(xdut.xs1.xcmph.outn)
-+ v(xdut.xs1.xcmpl.outp) v(xdut.xs1.xcmpl.outn)
++ v(xdut.xs1.xcmph_outp) v(xdut.xs1.xcmph_outn)
++ v(xdut.xs1.xcmpl_outp) v(xdut.xs1.xcmpl_outn)
 + v(xdut.xs2.xcmph.outp) v(xdut.xs2.xcmph.outn)
 + v(xdut.xs2.xcmpl.outp) v(xdut.xs2.xcmpl.outn)
 + v(xdut.xs3.xcmph.outp) v(xdut.xs3.xcmph.outn)
@@ -31,8 +31,8 @@ run
 rusage tranpoints traniter trantime
 wrdata function.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.s1) v(xdut.s2)
-+ v(xdut.xs1.xcmph.outp) v(xdut.xs1.xcmph.outn)
-+ v(xdut.xs1.xcmpl.outp) v(xdut.xs1.xcmpl.outn)
++ v(xdut.xs1.xcmph_outp) v(xdut.xs1.xcmph_outn)
++ v(xdut.xs1.xcmpl_outp) v(xdut.xs1.xcmpl_outn)
 + v(xdut.xs2.xcmph.outp) v(xdut.xs2.xcmph.outn)
 + v(xdut.xs2.xcmpl.outp) v(xdut.xs2.xcmpl.outn)
 + v(xdut.xs3.xcmph.outp) v(xdut.xs3.xcmph.outn)

@@ -21,7 +21,7 @@ OUTPUT_LEAD = 0.5e-9
 STROBE_LEAD = 1e-9    # a decision can cross mid-rail before its strobe does
 INPUT_LEAD = 0.5e-9   # the input pins carry the switches' kick at the sampling instant itself
 RESOLVE_TIME = 2e-9   # a latch still short of half the supply by then is unresolved
-LATCHES = {"s1": ["xs1.xcmph.", "xs1.xcmpl.", "xs3.xcmph.", "xs3.xcmpl."],
+LATCHES = {"s1": ["xs1.xcmph_", "xs1.xcmpl_", "xs3.xcmph.", "xs3.xcmpl."],
            "s2": ["xs2.xcmph.", "xs2.xcmpl."]}
 LATCH_COLUMNS = [f"v(xdut.{strobe})" for strobe in LATCHES] + [
     f"v(xdut.{latch}{side})" for latches in LATCHES.values() for latch in latches for side in ("outp", "outn")]
@@ -150,7 +150,7 @@ STARTUP_NODES = {
     "stage 3 output": (OUTPUT_EDGE, "v(voutp)", "v(voutn)"),
     "vsum": (OUTPUT_EDGE, "v(xdut.vsum)", None),
     "vcm": (OUTPUT_EDGE, "v(vcm)", None),
-    "ota1 cmfb": (OUTPUT_EDGE, "v(xdut.xs1.xota.cmc)", None),
+    "ota1 cmfb": (OUTPUT_EDGE, "v(xdut.xs1.xota_cmc)", None),
     "ota2 cmfb": (SAMPLE_EDGE, "v(xdut.xs2.xota.cmc)", None),
     "ota3 cmfb": (OUTPUT_EDGE, "v(xdut.xs3.xota.cmc)", None),
 }

@@ -190,9 +190,11 @@ comparator's latch is a local cell on both sides of its well gap, whose
 internal nodes (outp, outn, dp, dn) run on short bars of equal length and never
 enter the routing channel. The extracted coupling from one side's bottom plates
 to the other side's summing node is 0.120 fF against a limit of 0.3 fF (row
-``cross_coupling``). The core measures 71681 um2 and extracts to 206
-transistors (174 in the schematic, because wide devices are drawn as several
-fingers). A planted slip in the script, one C_F unit drawn on the sampling
+``cross_coupling``). Every device that has ng in its schematic is drawn with
+exactly that many fingers, because the narrow-width effect sets the ratio of a
+mirror whose fingers are wider than its reference's. The core measures
+88023 um2 and extracts to 275 transistors (174 in the schematic, because
+fingers are extracted as separate devices). A planted slip in the script, one C_F unit drawn on the sampling
 side, is caught by LVS.
 
 .. image:: stage1_layout.png
@@ -204,20 +206,20 @@ capacitance on the net summed, in fF.
 ========================  =========
 net                       extracted
 ========================  =========
-sump, sumn                56.3, 57.8
-outp, outn                93.9, 77.9
-hi, hib                   42.3, 57.8
-lo, lob                   37.9, 56.4
-comparator gates          25.1 to 30.9
-latch outp, outn          12.2, 12.6
-latch dp, dn              8.3, 8.3
+sump, sumn                58.1, 59.5
+outp, outn                129.3, 131.8
+hi, hib                   42.1, 57.6
+lo, lob                   37.5, 56.3
+comparator gates          29.0 to 38.3
+latch outp, outn          12.1 to 12.6
+latch dp, dn              8.1 to 8.3
 ========================  =========
 
-The whole-circuit benches still simulate the stage 1 schematic. With the
-extracted stage 1 in the function bench (one core each, outside the whole
-run) every sample was right at tt and ff_hot, and its comparators resolved
-within 0.63 ns at tt and 1.45 ns at ss_cold. At ss_cold, though, the inputs of
-312 and 156 mV came out at exponent 3 with held outputs of a few mV, five
-samples in all, while the schematic gives none wrong there. The stage 1
-decisions had the same signs as at tt, so the fault lies elsewhere in the
-extracted stage 1, and it is open (doc/failures.rst).
+The whole-circuit benches simulate the extracted stage 1, with the top-level
+wire load on o1p and o1n lowered from 90 to 30 fF because the extraction
+holds stage 1's own wiring. The function bench gives no wrong sample at tt
+and ss_cold with it. At ff_hot the held outputs carry an offset of about
+0.24 mV referred to the input, and the -9.77 mV input comes out 3.0% off at
+gain 32 (one wrong sample), which is open. The extraction first gave 5 wrong
+samples at ss_cold, because ota1's fold sinks were drawn with wider fingers
+than the schematic's (doc/failures.rst).

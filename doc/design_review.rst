@@ -193,9 +193,9 @@ form as above.
        shielded summing nodes.
      - Row ``cross_coupling`` of signoff/stage1.toml: 0.120 fF extracted,
        and a planted layout fault (a C_F unit drawn on the sampling side)
-       that LVS catches. Open: the whole-circuit rows still run on the
-       stage 1 schematic, because with the extracted stage 1 the function
-       bench gives 5 wrong samples at ss_cold (cause not found).
+       that LVS catches. Open: the function bench with the extracted
+       stage 1 has no wrong sample at tt and ss_cold, but one at ff_hot
+       (3.0% off at gain 32, an offset of about 0.24 mV at the input).
    * - W6
      - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.
      - medium

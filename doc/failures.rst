@@ -350,7 +350,7 @@ output offset is within
 0.25 mV at every exponent but one (-0.74 mV at exponent 1), and the function
 bench at tt has no wrong sample.
 
-**Extracted stage 1 too slow and wrong at ss_cold (open).** With the drain
+**Extracted stage 1 too slow and wrong at ss_cold.** With the drain
 equalizer added, the extracted stage 1 in the function bench gave 5 wrong
 samples at ss_cold and 1 at ff_hot (2.3% off at gain 32), and its comparators
 took 0.9 to 2.1 ns to resolve at ss_cold against 0.6 to 0.9 ns for the
@@ -361,8 +361,31 @@ internal nodes on short bars (12.2 and 12.6 fF on outp and outn, 8.3 fF on dp
 and dn), which cut the slowest decision to 0.63 ns at tt and 1.45 ns at
 ss_cold, and left tt and ff_hot with no wrong sample. At ss_cold the inputs of
 312 and 156 mV still came out at exponent 3 with held outputs of a few mV,
-five samples, although every stage 1 decision had the sign it had at tt. The
-small outputs and the high gains of stages 2 and 3 point at stage 1's output
-collapsing on large inputs at ss_cold, which the schematic does not do. The
-cause has not been found, so the whole-circuit runs still simulate the stage 1
-schematic.
+five samples, although every stage 1 decision had the sign it had at tt.
+
+In those samples both stage 1 outputs stood near 1.02 V through the whole
+amplify phase (1.019 and 1.013 V at 995 ns, against 0.705 and 0.392 V with
+the schematic), the summing nodes were at 0.62 and 0.90 V, the input pair's
+tail at 1.068 V, and the ota1 node cmc at 0.70 V against 0.48 V. The stage
+starts from the operating point with its outputs high in both netlists. The
+schematic left that state within its first three cycles, but the extracted
+stage 1 only at the 78 mV input (gain 4), and fell back into it at the last
+312 mV input (gain 1, where the summing nodes follow the output common mode
+almost fully). A DC sweep of cmc with the outputs shorted, in which the wiring
+plays no part, put the output common mode at vcm for cmc = 0.637 V in the
+extracted netlist and 0.477 V in the schematic. The layout had drawn each fold
+sink (xnskp, xnskn, 21/4 um) as 2 fingers of 10.5 um, where the schematic has
+7 of 3 um. At ss_cold the narrow-width effect then raised each sink from 35.5
+to 47.0 uA against its 2 um reference, and the common-mode control had to
+deliver 19.7 uA in place of 7.8 uA through xptcp, near the end of its range.
+The schematic with the drawn finger counts gave the same 0.637 V, the sinks
+alone 0.643 V. The output loads had also been drawn as 2 fingers of 18 um in
+place of 24 of 1.5 um, which doubled their current to 182 uA. The layout
+script now draws every device that has ng in its schematic with exactly that
+many fingers, and the extracted balance point is 0.4765 V. Only the
+short-channel switches and the comparator input pairs, which mirror nothing,
+are still folded where the schematic has one finger. The function bench then
+has no wrong sample at tt and ss_cold. At ff_hot one remains open: the held
+outputs carry about +7.8 mV at gain 32 (0.24 mV at the input), so -9.77 mV
+comes out 3.0% off. The layout before this fix gives +5.1 mV there in the
+same bench (2.35% off), and the schematic -0.45 mV.

@@ -465,13 +465,14 @@ def draw_array(prefix, x0, y0):
 # -----------------------------------------------------------------------------
 
 # Matched pairs are drawn as one group of interleaved fingers, ABBA, with the
-# common source on every other strip.
-PAIRS = [("xota_xpinp", "xota_xpinn", 4),
-         ("xota_xnskp", "xota_xnskn", 2),
+# common source on every other strip. The count is each device's fingers where
+# the schematic gives no ng.
+PAIRS = [("xota_xpinp", "xota_xpinn", 5),
+         ("xota_xnskp", "xota_xnskn", 7),
          ("xota_xptfp", "xota_xptfn", 1),
          ("xota_xptcp", "xota_xptcn", 1),
-         ("xota_xpdrp", "xota_xpdrn", 2),
-         ("xota_xnldp", "xota_xnldn", 2),
+         ("xota_xpdrp", "xota_xpdrn", 4),
+         ("xota_xnldp", "xota_xnldn", 24),
          ("xcmph_xinp", "xcmph_xinn", 2),
          ("xcmpl_xinp", "xcmpl_xinn", 2),
          ("xcmph_xlnp", "xcmph_xlnn", 1),
@@ -542,15 +543,25 @@ def build_groups(devices):
             continue
         params = device["params"]
         width = microns(params["w"])
+
+        # A device with ng in its schematic is drawn with exactly that many
+        # fingers, because finger width sets a mirror's ratio through the
+        # narrow-width effect. ota1's fold sinks drawn as 2 x 10.5 um in place
+        # of 7 x 3 um carried 47 uA in place of 35 uA at ss_cold.
+        drawn = int(params.get("ng", 0))
+        assert not drawn or width / drawn <= MAX_FINGER, f"{name} fingers wider than {MAX_FINGER} um"
         if name in SPLIT_PAIRS:
-            strips, gates = split(*paired[name])
-            width = width / paired[name][2]
+            fingers = drawn or paired[name][2]
+            strips, gates = split(*paired[name][:2], fingers)
+            width = width / fingers
         elif name in paired:
-            strips, gates = interleaved(*paired[name])
-            width = width / paired[name][2]
+            fingers = drawn or paired[name][2]
+            strips, gates = interleaved(*paired[name][:2], fingers)
+            width = width / fingers
         else:
-            fingers = math.ceil(width / MAX_FINGER - 1e-9)
+            fingers = drawn or math.ceil(width / MAX_FINGER - 1e-9)
             while abs(width / fingers / 0.005 - round(width / fingers / 0.005)) > 1e-6:
+                assert not drawn, f"{name} fingers off the 5 nm grid"
                 fingers += 1
             strips, gates = single(device, fingers)
             if name in MIRRORED:

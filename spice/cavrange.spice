@@ -24,8 +24,8 @@ cwp1  p1   vssa 100f
 cwp1b p1b  vssa 100f
 cwp2  p2   vssa 100f
 cwp2b p2b  vssa 100f
-cwo1p o1p  vssa 90f
-cwo1n o1n  vssa 90f
+cwo1p o1p  vssa 30f
+cwo1n o1n  vssa 30f
 cwo2p o2p  vssa 30f
 cwo2n o2n  vssa 30f
 cwvcm vcm  vssa 50f

@@ -69,7 +69,7 @@ def test_unresolved_strobes_are_counted(tmp_path):
     path = write_record(tmp_path / "function.txt", levels)
     unresolved, fired = post.unresolved_strobes(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))
     assert (unresolved, fired) == (0, 13)
-    slow = [("xs2.xcmpl.", 4), ("xs2.xcmph.", 4), ("xs3.xcmph.", 4), ("xs1.xcmph.", 6), ("xs1.xcmpl.", 2)]
+    slow = [("xs2.xcmpl.", 4), ("xs2.xcmph.", 4), ("xs3.xcmph.", 4), ("xs1.xcmph_", 6), ("xs1.xcmpl_", 2)]
     path = write_record(tmp_path / "function.txt", levels, slow=slow)
     assert post.unresolved_strobes(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))[0] == 3
 

@@ -27,9 +27,11 @@ samples a corner, from the `signoff run` of a whole `.ci/run` on a clean clone
 of commit a106f45. Every figure comes from the schematic: transistor-level
 SPICE of every block, estimated wire loads and the exponent RTL in Icarus
 through d_cosim. Stage 1 is drawn and passes its own DRC, LVS, coupling check
-(0.120 fF against 0.3 fF) and planted layout fault, but the whole-circuit runs
-do not simulate its extracted netlist, which fails the function bench at
-ss_cold (datasheet, section 6). The full table is
+(0.120 fF against 0.3 fF) and planted layout fault. The whole-circuit runs now
+simulate its extracted netlist in place of its schematic. With it the function
+bench has no wrong sample at tt and ss_cold, but one at ff_hot (-9.77 mV at
+gain 32, 3.0% off), and the other rows have not been run again
+(signoff/pending). The full table is
 [doc/results.md](doc/results.md).
 
 | row | limit | worst | where | status |
