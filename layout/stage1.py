@@ -214,13 +214,17 @@ def draw_group(group, x0):
     # take their place.
     shared = [net for net in dict.fromkeys(net for _, _, net in terminals)
               if sum(1 for _, _, other in terminals if other == net) > 1 and not latch]
+    if "bars" in group:
+        assert set(group["bars"]) == set(shared), f"{group['name']} bars do not match its nets"
+        shared = group["bars"]
     assert len(shared) <= LOCAL_BARS, f"{group['name']} needs more local bars"
+    outer = LOCAL_Y + LOCAL_STEP * (len(shared) - 1)
     for x, start, net in terminals:
         if net not in shared:
             drops[net].append((x, start, "m2"))
             continue
         y = LOCAL_Y + LOCAL_STEP * shared.index(net)
-        box(METAL2, x - WIRE / 2, start, x + WIRE / 2, y + 0.145)
+        box(METAL2, x - WIRE / 2, start, x + WIRE / 2, (outer if "bars" in group else y) + 0.145)
         square(VIA2, x, y, 0.19)
     for net in shared:
         y = LOCAL_Y + LOCAL_STEP * shared.index(net)
@@ -499,6 +503,14 @@ SPLIT_PAIRS = {"xcmph_xinp", "xcmpl_xinp"}
 # pair whose drains it shorts.
 EQUALIZERS = {"xcmph_xeqd", "xcmpl_xeqd"}
 
+# The OTA input pair stacks its bars drain, gate, tail, gate, drain, and every
+# riser runs up to the outer bar, so that each summing node meets its own fold
+# node and the other one exactly as its twin does. Bars in order of first use
+# put sumn beside foldn and left sump clear of foldp, and gave 1.7 against
+# 0.2 fF of cross coupling. The tail tap rises on both sides for the same
+# reason.
+BALANCED_PAIRS = {"xota_xpinp"}
+
 
 def single(device, fingers):
     drain, gate, source, bulk = device["nets"]
@@ -567,9 +579,14 @@ def build_groups(devices):
             if name in MIRRORED:
                 strips.reverse()
             width = width / fingers
-        groups.append({"name": name, "type": device["model"][-4], "w": round(width, 3),
-                       "l": microns(params["l"]), "bulk": device["nets"][3],
-                       "strips": strips, "gates": gates})
+        group = {"name": name, "type": device["model"][-4], "w": round(width, 3),
+                 "l": microns(params["l"]), "bulk": device["nets"][3],
+                 "strips": strips, "gates": gates}
+        if name in BALANCED_PAIRS:
+            first, second = paired[name][:2]
+            group["bars"] = [first["nets"][0], first["nets"][1], first["nets"][2],
+                             second["nets"][1], second["nets"][0]]
+        groups.append(group)
 
     def rank(group):
         return next(i for i, key in enumerate(ORDER) if group["name"].startswith(key))
@@ -611,7 +628,7 @@ def place_row(groups, resistors, x=0.0, clear=None):
             elif group["name"] in MIRRORED and group["name"].startswith("xcmp"):
                 draw_tap(well, bulk, x, right + TAP_RISER, tap, "right")
                 right += TAP_RISER
-            elif group["name"] in EQUALIZERS:
+            elif group["name"] in EQUALIZERS or group["name"] in BALANCED_PAIRS:
                 draw_tap(well, bulk, x - TAP_RISER, right + TAP_RISER, tap, "both")
                 right += TAP_RISER
             else:
@@ -657,8 +674,10 @@ def place_capacitors(capacitors, x0, y0):
 # both rows is linked by a Metal4 line between its two tracks. Nets whose spans
 # do not overlap share a track. vssa guard tracks flank the summing tracks one
 # empty track away and are joined to vssa at the left edge.
-# The outputs keep the tracks on either side of their own empty.
-SPACED   = {"outp", "outn", "outp^", "outn^"}
+# The outputs and the inputs keep the tracks on either side of their own
+# empty. Packed tightly, inn lay beside pe and inp beside the comparators' ped
+# (12 and 16 fF), which kicked the inputs apart at the sampling instant.
+SPACED   = {"outp", "outn", "outp^", "outn^", "inp^", "inn^"}
 GUARDED  = ["vssa", "space:0", "sump", "space:1", "vssa:1", "space:2", "sumn", "space:3", "vssa:2"]
 CLEAR    = 0.60        # track ends of two nets on one track
 LINK_GAP = 0.60        # Metal4 link to any other Metal4 line
@@ -815,7 +834,11 @@ def build(devices, ports, base):
     cell, drops = gdstk.Cell("upper"), defaultdict(list)
     switches = [g for g in groups if upper(g) and g["name"].startswith("xcap_")]
     middle = place_row(switches, []) / 2
-    x = 2 * middle
+
+    # The decision starts clear of sumn's drop, as the switches start clear of
+    # sump's. Drawn straight after the switches it sat under that drop, and hi,
+    # hib and g coupled onto sumn alone.
+    x = max(2 * middle, middle + DROP_REACH + DROP_CLEAR)
     for prefix in ("xdec_", "xcmph_", "xcmpl_"):
         x = place_row([g for g in groups if g["name"].startswith(prefix)], [], x)
         if prefix != "xdec_":
