@@ -185,17 +185,21 @@ form one common-centroid array inside a ring of dummies, each side in two
 opposite quadrants, and the summing lines run on TopMetal1 between grounded
 shields. The summing switches and summing tracks are drawn mirror-symmetric,
 so that every clock net (pe, ps, psb, pa, pab) couples onto sump and sumn
-within 0.01 fF of each other, and the gain-switch drives within 0.13 fF. Each
+within 0.01 fF of each other. The decision block keeps clear of the summing
+drops, so hi, hib and g couple onto sump and sumn within 0.022 fF of each
+other. The input tracks keep an empty track on each side, so pe couples less
+than 0.2 fF onto either input, and the OTA input pair is drawn in mirror
+order. Each
 comparator's latch is a local cell on both sides of its well gap, whose
 internal nodes (outp, outn, dp, dn) run on short bars of equal length and never
 enter the routing channel. The extracted coupling from one side's bottom plates
-to the other side's summing node is 0.120 fF against a limit of 0.3 fF (row
+to the other side's summing node is 0.121 fF against a limit of 0.3 fF (row
 ``cross_coupling``). Every device that has ng in its schematic is drawn with
 exactly that many fingers, because the narrow-width effect sets the ratio of a
 mirror whose fingers are wider than its reference's. The core measures
-88023 um2 and extracts to 275 transistors (174 in the schematic, because
-fingers are extracted as separate devices). A planted slip in the script, one C_F unit drawn on the sampling
-side, is caught by LVS.
+89782 um2 and extracts to 275 transistors (174 in the schematic, because
+fingers are extracted as separate devices). A planted slip in the script, one
+C_F unit drawn on the sampling side, is caught by LVS.
 
 .. image:: stage1_layout.png
 
@@ -206,20 +210,20 @@ capacitance on the net summed, in fF.
 ========================  =========
 net                       extracted
 ========================  =========
-sump, sumn                58.1, 59.5
-outp, outn                129.3, 131.8
-hi, hib                   42.1, 57.6
-lo, lob                   37.5, 56.3
-comparator gates          29.0 to 38.3
+sump, sumn                60.1, 61.0
+outp, outn                128.3, 131.8
+hi, hib                   49.0, 69.8
+lo, lob                   41.5, 66.5
+comparator gates          23.7 to 41.3
 latch outp, outn          12.1 to 12.6
-latch dp, dn              8.1 to 8.3
+latch dp, dn              8.2 to 8.3
 ========================  =========
 
 The whole-circuit benches simulate the extracted stage 1, with the top-level
 wire load on o1p and o1n lowered from 90 to 30 fF because the extraction
-holds stage 1's own wiring. The function bench gives no wrong sample at tt
-and ss_cold with it. At ff_hot the held outputs carry an offset of about
-0.24 mV referred to the input, and the -9.77 mV input comes out 3.0% off at
-gain 32 (one wrong sample), which is open. The extraction first gave 5 wrong
+holds stage 1's own wiring. The extraction first gave 5 wrong function
 samples at ss_cold, because ota1's fold sinks were drawn with wider fingers
-than the schematic's (doc/failures.rst).
+than the schematic's, and then one at ff_hot, because the input tracks and
+the decision block coupled unevenly onto the two sides (Design failures).
+With both mended, the function bench run alone with the extracted stage 1
+had no wrong sample at tt, ss_hot, ss_cold and ff_hot.

@@ -147,7 +147,7 @@ form as above.
        showed that chgtol 1e-12 moves trip points by one to several mV, where
        1e-13 and 1e-14 agree.
      - Row ``function_unresolved`` at every corner, the option trials, the
-       staircase and the window comparison (doc/failures.rst). Against a
+       staircase and the window comparison (Design failures). Against a
        reference at reltol 1e-4 and chgtol 1e-14 the exponents agree at
        ff_hot and ss_cold. Open: the held outputs differ from the reference
        by 0.055% at ss_cold, more than the 0.02% asked.
@@ -166,7 +166,9 @@ form as above.
        alternates between both comparators found the input-pair drains
        holding the last decision (+/-23.7 mV of trip shift), now shorted
        while the strobe is low. Open: the comparator's offset sigma is
-       6.7 mV (16 seeds, tt) against the 2.5 mV of the window budget.
+       6.7 mV (16 seeds, tt) against the 2.5 mV of the window budget, and
+       eight resizes in a block testbench lowered it only at the cost of
+       the 2 ns decision time at ss_cold.
    * - W3
      - The stability and noise benches left the summing nodes floating, so
        ota1's input sat at 0.40 to 0.78 V in place of 0.30 V.
@@ -191,16 +193,15 @@ form as above.
      - high
      - 125 fF units, 6 + 2 per side, in one 4 x 4 common-centroid array,
        shielded summing nodes.
-     - Row ``cross_coupling`` of signoff/stage1.toml: 0.120 fF extracted,
+     - Row ``cross_coupling`` of signoff/stage1.toml: 0.121 fF extracted,
        and a planted layout fault (a C_F unit drawn on the sampling side)
-       that LVS catches. Open: the function bench with the extracted
-       stage 1 has no wrong sample at tt and ss_cold, but one at ff_hot
-       (3.0% off at gain 32, an offset of about 0.24 mV at the input).
+       that LVS catches. Every whole-circuit row runs on the extracted
+       stage 1.
    * - W6
      - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.
      - medium
      - ``make montecarlo``, 30 seeds of the ripple and gain benches at the
-       worst corner, recorded in doc/montecarlo.rst.
+       worst corner, recorded in Mismatch statistics.
      - ``make montecarlo`` at ff_hot, 30 seeds: ripple mean 2.1 uV, worst
        6.6 uV peak, no failure; gain 1 and 2 within 0.2%. Open: a level of a
        gain pair left its segment in 13 samples at gain 4, 1 at gain 8, 8 at

@@ -385,10 +385,26 @@ script now draws every device that has ng in its schematic with exactly that
 many fingers, and the extracted balance point is 0.4765 V. Only the
 short-channel switches and the comparator input pairs, which mirror nothing,
 are still folded where the schematic has one finger. The function bench then
-has no wrong sample at tt and ss_cold. At ff_hot one remains open: the held
-outputs carry about +7.8 mV at gain 32 (0.24 mV at the input), so -9.77 mV
-comes out 3.0% off. The layout before this fix gives +5.1 mV there in the
-same bench (2.35% off), and the schematic -0.45 mV.
+has no wrong sample at tt and ss_cold.
+
+**Extracted stage 1 offset at ff_hot.** With the finger counts right, the
+function bench at ff_hot still had one wrong sample: the held outputs carried
++7.8 mV at gain 32 (0.24 mV at the input), so -9.77 mV came out 3.0% off,
+against -0.45 mV for the schematic. In copies of the extracted netlist, every
+capacitance on sump set equal to its mirror on sumn brought the offset to
++4.75 mV, and the inputs mirrored as well brought it to -0.47 mV. The inn
+track ran beside the pe track for about 227 um (11.9 fF against 0.11 fF onto
+inp), and inp beside both comparators' ped tracks (16.2 fF against 5.7 fF),
+so the inputs were kicked apart at the sampling instant. The decision block
+sat under sumn's drop, where hi and hib coupled 0.15 and 0.095 fF onto sumn
+against 0.03 fF onto sump, about 0.08 fC of unbalanced charge over the
+amplify phase. The input tracks now keep an empty track on each side, the
+decision block starts 3 um past sumn's drop, and the OTA input pair is drawn
+with its bars in mirror order, which also balances the fold-node couplings
+(4.70 and 4.76 fF). pe couples less than 0.2 fF onto either input, and hi, hib
+and g couple onto sump and sumn within 0.022 fF of each other. The function
+bench then had no wrong sample at ff_hot, tt and ss_cold (worst error 0.87%,
+offset -0.9 mV at gain 32).
 
 **Gain pairs across the two gain-4 paths.** In the mismatch statistics at
 ff_hot the segment 2 pair through stage 1 (+/-65 mV, 10 mV below T1) gave
