@@ -203,10 +203,11 @@ form as above.
      - ``make montecarlo``, 30 seeds of the ripple and gain benches at the
        worst corner, recorded in Mismatch statistics.
      - ``make montecarlo`` at ff_hot, 30 seeds: ripple mean 2.1 uV, worst
-       6.6 uV peak, no failure; gain 1 and 2 within 0.2%. Open: a level of a
-       gain pair left its segment in 13 samples at gain 4, 1 at gain 8, 8 at
-       gain 16 and 7 at gain 32 (window margins against comparator and OTA
-       offsets).
+       6.6 uV peak, no failure. With each gain pair placed inside its
+       segment by the window budget's spreads and both levels held to one
+       path, gains 1, 2, 8 and 16 were within 0.58% in every sample. Open:
+       gain 32 gave no slope in 4 samples and gain 4 in 17 (comparator and
+       OTA offsets against the thresholds).
    * - W7
      - The kT/C term left out the OTA input-pair gate capacitance, about 1.10
        in noise power at ota1.

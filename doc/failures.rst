@@ -422,7 +422,14 @@ spread below the upper threshold of its segment at the stage 1 input, where
 the spread is the window budget's 4-sigma offset of that threshold divided by
 the gain ahead of its comparator. The segment 2 pair through stage 2 cannot be
 placed that way, because T2 - T1 is 22.6 mV against 53 mV of spread, so its
-room is shared in proportion to the two spreads.
+room is shared in proportion to the two spreads. With 30 seeds at ff_hot
+(schematic, ``make montecarlo``) the pairs of segments 0, 1, 3 and 4 stayed in
+their segments and on one path in every sample (worst errors 0.015, 0.20, 0.39
+and 0.58%). In segment 5 a level still left its segment in 4 samples, because
+the budget's spread of T3/16 counts the comparator and the OTA ahead of stage 3
+only, while ota1's own offset moves that bound by its full value at the
+stage 1 input. Segment 2 gave no slope in 17 samples, 16 of them on the pair
+through stage 2.
 
 **Operating point by a ramped transient.** A fourth attempt was made on the
 gain bench at ss_hot, sample 3. ngspice's transient operating point, which
