@@ -179,15 +179,18 @@ STARTUP_COLUMNS = sorted({name for _, *pair in STARTUP_NODES.values() for name i
 SETTLE_BAND = 20e-3
 FINAL_SPAN = 2e-6
 FINAL_DRIFT = 2e-3
+STARTUP_PERIOD = 2    # cycles, the startup input alternates in sign
 
 
 def startup(record, supply_final):
     """Time from the supply reaching 90% until every analog node stays within 20 mV of its final value.
 
     Each node is read once a cycle at the same moment, the stage outputs as
-    common mode at the end of their amplify phase. The final value is the mean
-    of the last 2 us, over which a node may drift 2 mV at most; a node that
-    drifts more counts as never settled."""
+    common mode at the end of their amplify phase. The input changes sign
+    every cycle, so the settled state repeats every two cycles, and odd and
+    even cycles each get their own final value: the mean of the last 2 us,
+    over which a node may drift 2 mV at most. A node that drifts more counts
+    as never settled."""
     time = record["time"]
     ramp_done = time[np.argmax(record["v(vdda)"] >= 0.9 * supply_final)]
     cycles = np.arange(1, int(time[-1] / PERIOD))
@@ -198,13 +201,15 @@ def startup(record, supply_final):
         level = records.at(record, positive, moments)
         if negative:
             level = (level + records.at(record, negative, moments)) / 2
-        tail = level[moments >= time[-1] - FINAL_SPAN]
-        if len(tail) < 2:
-            raise records.RecordError("the startup record is too short for a final value")
-        drift = max(drift, float(np.ptp(tail)))
-        outside = np.nonzero(np.abs(level - np.mean(tail)) > SETTLE_BAND)[0]
-        if len(outside):
-            settled_at = max(settled_at, moments[outside[-1]])
+        for parity in range(STARTUP_PERIOD):
+            phase = cycles % STARTUP_PERIOD == parity
+            tail = level[phase & (moments >= time[-1] - FINAL_SPAN)]
+            if len(tail) < 2:
+                raise records.RecordError("the startup record is too short for a final value")
+            drift = max(drift, float(np.ptp(tail)))
+            outside = np.nonzero(phase & (np.abs(level - np.mean(tail)) > SETTLE_BAND))[0]
+            if len(outside):
+                settled_at = max(settled_at, moments[outside[-1]])
     settle = settled_at - ramp_done
     if drift > FINAL_DRIFT:
         settle = time[-1] - ramp_done

@@ -91,29 +91,32 @@ clockgen    early and main phases, strobes, main complements  see section 2
 ----------
 
 The figures of every row, worst over the four corners and three fixed-seed
-mismatch samples a corner, are in the README's table and in
-``doc/results.md``, from the ``signoff run`` of a whole ``.ci/run`` on a clean
-clone of commit a106f45, with every figure from the schematic. The function
-rows hold at every corner with no strobe left unresolved. Every ramp and sine
-sample lay within 98.8% of full scale with an exponent at most one below the
-ideal, in all 12 runs of each. Where a gain run gave a figure, the segment gain
-errors lay within 0.59%, except the gain-4 pair that stage 2 amplifies
-(86.5 mV), which was 1.07% off at tt and ff_hot in sample 3. At ff_hot, samples
-1 and 3, one level of the gain-4 or gain-16 pair left its segment, because the
-comparator offset (sigma 6.7 mV) and the OTA offsets ahead of stages 2 and 3
-use up the window margins. The gain bench at ss_hot, sample 3, found no
-operating point, and the ripple bench at ss_cold, sample 1, stopped at 1.88 us
-on a time step of 1e-20 s, so the gain and ripple rows stay open in
-``signoff/pending``. Where the ripple bench ran, the ripple was at most
-8.6 uV peak referred to the input. ``make montecarlo`` (30 seeds at ff_hot,
-outside CI, ``doc/montecarlo.rst``) gave at most 6.6 uV of ripple and gain 1
-and 2 errors within 0.2%, but in 13 of the 30 samples a level of the gain-4
-pairs left its segment, and likewise in 1, 8 and 7 samples at gains 8, 16 and
-32, so the window margins at ff_hot do not hold with mismatch.
+mismatch samples a corner, are in the README's table and in Results of the
+last signoff run, from the ``signoff run`` of a whole ``.ci/run`` on a clean
+clone of commit bb274a4. It is the first whole run with the extracted stage 1
+in every whole-circuit bench; the noise and stability benches use the
+schematics of the OTAs and capacitor networks. The function rows hold at every
+corner with no strobe left unresolved. Every sine sample lay at or below 98.0%
+of full scale with an exponent at most one below the ideal, and the ripple was at
+most 16.4 uV peak referred to the input. Segment gains 1 and 2 lay within
+0.29% in all 12 runs, and gains 8, 16 and 32 within 0.75% where a slope was
+taken. The drawn stage 1, though, moves both of its comparators' trip points
+the same way (+94.6 and -57.3 mV at tt, +109.5 and -46.1 mV at ff_hot, against
+T1 = 75.3 mV, window bench with no mismatch). With mismatch a level of a gain-4
+pair then took the other gain-4 path in 11 of 12 runs, the gain-8 and gain-16
+pairs at ff_hot sample 3 did the same, and the ramp at ff_hot reached 101.6% of
+full scale in sample 2 and fell two exponent steps short in sample 3. The
+gain-32 pair lost its segment at tt and ff_hot, sample 1, where an input
+offset of about 2 mV moves T3/16. These rows stay open in the pending list,
+and the cause of the trip-point shift is not traced yet (Design failures).
+``make montecarlo`` (30 seeds at ff_hot, outside CI, schematic, Mismatch
+statistics) gave at most 6.6 uV of ripple, gains 1, 2, 8 and 16 within 0.58%
+in every sample, no gain-32 slope in 4 samples and no gain-4 slope in 17.
 
 .. image:: ramp_tt.png
 
-The plot above shows the ramp at tt, mismatch sample 1 (schematic, whole run).
+The plot above shows the ramp at tt, mismatch sample 1 (extracted stage 1,
+whole run of bb274a4).
 Every exponent lies at its ideal value or one below it, and the output over
 2^e follows the input.
 
@@ -149,30 +152,31 @@ added as a row.
 5. Simulation cost
 ------------------
 
-Each whole-circuit bench was timed in the whole run at tt (first mismatch sample
-where the row has samples), from ngspice's own counters, with eight runs
-sharing the eight cores. The following table gives the points, Newton
-iterations and CPU seconds for each clock cycle.
+Each whole-circuit bench was timed in the whole run of bb274a4 at tt (first
+mismatch sample where the row has samples), from ngspice's own counters, with
+eight runs sharing the eight cores. The following table gives the points,
+Newton iterations and CPU seconds for each clock cycle.
 
 ========  ======  ======  ==========  =====
 bench     cycles  points  iterations  CPU s
 ========  ======  ======  ==========  =====
-function  17      582     2184        24.5
-gain      19      580     2178        24.4
-ramp      50      568     2125        19.0
-sine      20      596     2272        19.1
-ripple    18      557     2073        21.4
-startup   32      547     2045        20.4
-window    35      584     2183        23.0
+function  17      598     2260        26.5
+gain      19      584     2200        25.5
+ramp      50      575     2150        20.4
+sine      20      607     2320        22.4
+ripple    18      563     2105        22.4
+startup   32      562     2120        22.8
+window    35      603     2273        23.9
 ========  ======  ======  ==========  =====
 
 The power bench (12 cycles) prints no counters. Every transient bench uses
 gear, reltol 1e-3, abstol 0.1 nA, vntol 10 uV, chgtol 1e-13, rshunt 1e12 and a
-comb of breakpoints every 0.2 ns over each strobe window (doc/failures.rst).
-The simulations of that run took 4975 s (83 minutes) and the whole
-``.ci/run`` 90 minutes (5413 s) on 8 cores, over the 75 minutes allowed. The CPU
-time a Newton iteration was about 11 ms in that run against about 9.5 ms in runs
-of four at a time, so eight runs on eight cores do not scale fully.
+comb of breakpoints every 0.2 ns over each strobe window (Design failures).
+The simulations of that run took 5525 s (92 minutes), the planted circuit
+fault 441 s, and the whole ``.ci/run`` 100 minutes (5988 s) on 8 cores, over
+the 75 minutes allowed. The run before, with the stage 1 schematic, took
+90 minutes. The extracted stage 1 has 275 transistors against 174 in its
+schematic, because every finger is extracted as a device of its own.
 
 6. Stage 1 layout
 -----------------

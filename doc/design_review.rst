@@ -196,7 +196,9 @@ form as above.
      - Row ``cross_coupling`` of signoff/stage1.toml: 0.121 fF extracted,
        and a planted layout fault (a C_F unit drawn on the sampling side)
        that LVS catches. Every whole-circuit row runs on the extracted
-       stage 1.
+       stage 1. Open: its comparators' trip points are shifted the same way
+       (+94.6 and -57.3 mV at tt against 75.3 mV), which the gain and ramp
+       rows miss with mismatch.
    * - W6
      - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.
      - medium
@@ -226,5 +228,6 @@ form as above.
        five bisection rounds in the window bench, and a comb of 0.2 ns over
        the strobes alone (15% fewer Newton iterations than the 0.1 ns comb).
      - The CPU table of the datasheet and the time of the whole run. Open:
-       the last whole .ci/run on a clean clone took 90 minutes against 75
-       (simulations 83 minutes, the planted circuit fault 7 minutes).
+       the last whole .ci/run on a clean clone, the first with the extracted
+       stage 1, took 100 minutes against 75 (simulations 92 minutes, the
+       planted circuit fault 7 minutes).

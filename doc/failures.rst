@@ -471,3 +471,35 @@ hysteresis in the function bench at ss_cold left every held output within
 the held outputs changed, so three samples counted as wrong. The cause of that
 change in the logic's timing was not found, so the bridges keep a single
 threshold at half the supply.
+
+**Stage 1 comparator trips shifted in the extraction (open).** The first
+whole run with the extracted stage 1 found both stage 1 trip points moved the
+same way with no mismatch (window bench): +94.6 and -57.3 mV at tt, +83.4 and
+-64.7 mV at ss_cold, +87.1 and -61.0 mV at ss_hot and +109.5 and -46.1 mV at
+ff_hot, against +75.9 and -75.9 mV with the schematic and a ladder T1 of
+75.3 mV. The function bench, whose levels lie far from the thresholds, had no
+wrong sample. With mismatch, though, levels near T1 took the other gain-4
+path in 11 of the 12 gain runs, the ramp at ff_hot reached 101.6% of full
+scale in one sample and fell two exponent steps short in another. A shift of
+both trip points the same way acts like an input offset of the comparators
+alone, since the stage's own held outputs carry only -0.9 mV at gain 32. In
+the extracted netlist each comparator's top plate runs along its own bottom
+plate more closely on one side (5.3 fF against 1.4 fF for the upper
+comparator, 4.6 against 1.1 fF for the lower one), and ped, pe2 and pe3 couple onto the lower
+comparator's two bottom plates with 1.8, 3.6 and 1.8 fF against 7.7, 7.0 and
+4.1 fF. Which of these moves the trip points was not traced by simulation.
+
+**Startup settling read across the input's two signs.** In the same run the
+startup row gave 7.1 us at every corner, which means never settled, because
+the stage 1 output common mode alternated by 3.9 mV (4.3 mV at ff_hot)
+between the two signs of the alternating input, and the final drift was taken
+over both. That is a settled state that repeats every two cycles, not a
+drift. The measurement now takes a final value for odd and even cycles
+apart. Read again from the same records, the startup time is 0.47 to 0.60 us
+and the final drift below 0.06 mV.
+
+**Run time with the extracted stage 1.** The first whole ``.ci/run`` with the
+extracted stage 1 took 100 minutes (5988 s) on 8 cores, against 90 minutes
+with the schematic: the extraction holds 275 transistors against 174 in the
+schematic, one for each drawn finger, and the CPU time a cycle rose by 4 to
+17% over the benches at tt. The run stays over the 75 minutes allowed.

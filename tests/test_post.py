@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cavrange import post, records, stimulus
+from cavrange import PERIOD, post, records, stimulus
 from synthetic import designed_path, designed_vga, ideal_vga, write_record
 
 CASES = Path(__file__).parent / "cases"
@@ -138,14 +138,17 @@ def test_decisions_that_disagree_with_the_exponent_fail(tmp_path):
         gain_figures(tmp_path / "gain.txt", designed_vga, stage_three_flipped)
 
 
-def startup_record(path, time_constants, drift=0.0, length=15e-6):
-    """Every startup node settles exponentially after the supply ramp, each with its own time constant."""
+def startup_record(path, time_constants, drift=0.0, length=15e-6, alternation=0.0):
+    """Every startup node settles exponentially after the supply ramp, each with its own time constant.
+
+    alternation is added with the sign of the input, which changes every cycle."""
     time = np.arange(0, length, 1e-9)
     columns = {"time": time, "v(vdda)": 1.2 * np.clip(time / 1e-6, 0, 1)}
     names = [name for column in post.STARTUP_NODES.values() for name in column[1:] if name]
+    sign = np.where((time // PERIOD).astype(int) % 2, -1.0, 1.0)
     for name in post.COLUMNS + names:
         constant = time_constants.get(name, 0.1e-6)
-        columns.setdefault(name, 0.6 - 0.3 * np.exp(-time / constant) + drift * time / length)
+        columns.setdefault(name, 0.6 - 0.3 * np.exp(-time / constant) + drift * time / length + alternation * sign)
     with open(path, "w") as stream:
         stream.write(" ".join(columns) + "\n")
         np.savetxt(stream, np.column_stack(list(columns.values())), fmt="%.9e")
@@ -157,6 +160,13 @@ def test_startup_follows_the_slowest_node(tmp_path, slow):
     figures = post.startup(startup_record(tmp_path / "startup.txt", {slow: 2e-6}), 1.2)
     expected = 2e-6 * np.log(0.3 / 0.02) - 0.9e-6
     assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=0.26)
+
+
+def test_startup_alternating_with_the_input_settles(tmp_path):
+    figures = post.startup(startup_record(tmp_path / "startup.txt", {"v(xdut.vsum)": 2e-6}, alternation=4e-3), 1.2)
+    expected = 2e-6 * np.log(0.3 / 0.02) - 0.9e-6
+    assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=0.3)
+    assert figures["final_drift_mv"] < 1.0
 
 
 def test_startup_that_drifts_never_settles(tmp_path):

@@ -24,50 +24,56 @@ exponent assembly is SystemVerilog.
 The table below gives the worst figure of each row over the corners (tt,
 ss_hot, ss_cold, ff_hot) and, for rows with mismatch, over three fixed-seed
 samples a corner, from the `signoff run` of a whole `.ci/run` on a clean clone
-of commit a106f45. Every figure comes from the schematic: transistor-level
-SPICE of every block, estimated wire loads and the exponent RTL in Icarus
-through d_cosim. Stage 1 is drawn and passes its own DRC, LVS, coupling check
-(0.120 fF against 0.3 fF) and planted layout fault. The whole-circuit runs now
-simulate its extracted netlist in place of its schematic. With it the function
-bench has no wrong sample at tt and ss_cold, but one at ff_hot (-9.77 mV at
-gain 32, 3.0% off), and the other rows have not been run again
-(signoff/pending). The full table is
-[doc/results.md](doc/results.md).
+of commit bb274a4. It is the first whole run in which stage 1 is its
+extracted layout (Magic, capacitance only) and every other block its
+schematic, with estimated wire loads and the exponent RTL in Icarus through
+d_cosim. The noise and stability benches drive the OTAs and capacitor
+networks directly, so their figures come from the schematic. The startup
+figure was read again from that run's records by the measurement of the
+present revision, which takes the settled state of odd and even cycles apart
+(Design failures). The full table, as signoff wrote it, is in
+[Results of the last signoff run](doc/results.md).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_tt, wrong samples | 0 | 0 | tt | met |
 | function, wrong samples | 0 | 0 | every corner | met |
 | function_unresolved (the project's own row) | 0 strobes | 0 | every corner | met |
-| gain_e0 | 0.8% | 0.057% | ss_cold sample 2 | open: no run at ss_hot sample 3 (no operating point) |
-| gain_e1 | 0.8% | 0.59% | ss_cold sample 3 | open: as gain_e0 |
-| gain_e2 | 0.8% | 1.07% | tt sample 3, ff_hot sample 3 | open: as gain_e0, over the limit on the pair that stage 2 amplifies, and that pair left its segment at ff_hot sample 1 |
-| gain_e3 | 0.8% | 0.24% | ff_hot sample 3 | open: as gain_e0 |
-| gain_e4 | 0.8% | 0.34% | ss_hot sample 1 | open: as gain_e0, and a level left its segment at ff_hot samples 1 and 3 |
-| gain_e5 | 0.8% | 0.54% | tt sample 3 | open: as gain_e0 |
-| ramp_peak | 100% FS | 98.80% | tt sample 3 | met |
-| ramp_exponent | 1 step | 1 step | every run | met |
-| sine_peak | 100% FS | 98.28% | tt sample 3 | met |
-| sine_exponent | 1 step | 1 step | every run | met |
-| noise (estimate from .noise plus kT/C) | 180 uVrms | 165.0 uVrms | ff_hot | met |
-| ripple, input-referred | 100 uV peak | 8.63 uV peak | ss_cold sample 3 | open: ss_cold sample 1 stopped on a time step of 1e-20 s |
-| power | 1.6 mW | 0.972 mW | tt | met |
-| stability_dm | 60 deg | 66.3 deg | ff_hot | met |
-| stability_cm | 45 deg | 63.2 deg | ss_cold | met |
-| startup | 5 us | 0.596 us | tt | met |
-| window_margin (the project's own row) | 0 mV | 25.6 mV | ss_hot | met |
-| window_register (the project's own row) | 0 ns | 110.8 ns | ss_cold | met |
-| cross_coupling of the drawn stage 1 (signoff/stage1.toml) | 0.3 fF | 0.120 fF | extracted | met |
+| gain_e0 | 0.8% | 0.030% | ss_cold sample 1 | met |
+| gain_e1 | 0.8% | 0.29% | ss_hot sample 3 | met |
+| gain_e2 | 0.8% | no slope in 11 of 12 runs | | open: a level of a gain-4 pair took the other gain-4 path |
+| gain_e3 | 0.8% | 0.53% in 11 runs | ss_hot sample 1 | open: no slope at ff_hot sample 3 |
+| gain_e4 | 0.8% | 0.75% in 11 runs | ss_hot sample 3 | open: no slope at ff_hot sample 3 |
+| gain_e5 | 0.8% | 0.75% in 10 runs | ss_hot sample 3 | open: no slope at tt and ff_hot, sample 1 |
+| ramp_peak | 100% FS | 101.6% | ff_hot sample 2 | open |
+| ramp_exponent | 1 step | 2 steps | ff_hot sample 3 | open |
+| sine_peak | 100% FS | 98.01% | tt sample 2 | met |
+| sine_exponent | 1 step | 1 step | tt sample 1 | met |
+| noise (estimate from .noise plus kT/C, schematic) | 180 uVrms | 165.0 uVrms | ff_hot | met |
+| ripple, input-referred | 100 uV peak | 16.4 uV peak | ss_cold sample 3 | met |
+| ripple_stretch (no mismatch) | 30 uV peak | 4.28 uV peak | ss_cold | met |
+| power | 1.6 mW | 0.982 mW | tt | met |
+| stability_dm (schematic) | 60 deg | 66.3 deg | ff_hot | met |
+| stability_cm (schematic) | 45 deg | 63.2 deg | ss_cold | met |
+| startup | 5 us | 0.60 us | tt | met (records read again, see above) |
+| window_margin (the project's own row) | 0 mV | 15.5 mV | ff_hot | met |
+| window_register (the project's own row) | 0 ns | 114.9 ns | ss_hot | met |
+| cross_coupling of the drawn stage 1 (signoff/stage1.toml) | 0.3 fF | 0.121 fF | extracted | met |
 | model_agreement, logic and flow rows | | | | not built yet |
 
-The main curves of the tt runs of the whole run are in doc/function_tt.png and
-doc/ramp_tt.png (schematic).
+The drawn stage 1 shifts both of its comparators' trip points the same way,
+to +94.6 and -57.3 mV at tt and +109.5 and -46.1 mV at ff_hot against a T1 of
+75.3 mV (window bench, no mismatch). That is behind the open gain and ramp
+rows, and its cause is not traced yet. The main curves of the tt runs are in
+doc/function_tt.png and doc/ramp_tt.png.
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The run of
-this revision ends with SIGNOFF OPEN: the rows and parts listed in
-`signoff/pending` are not met or not built yet, each with its reason. The
-whole run took 90 minutes (5413 s) on 8 cores, over the 75 minutes that the
-project allows.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The run
+of bb274a4 ended with SIGNOFF FAIL, because its pending list did not yet name
+the gain and ramp rows that the extracted stage 1 missed, and the startup row
+failed on its measurement. The present revision lists those rows in
+`signoff/pending` and carries the corrected measurement, so its run should end
+with SIGNOFF OPEN, but it has not been run whole. The run took 100 minutes (5988 s) on
+8 cores, over the 75 minutes that the project allows.
 
 ## 2. Set-up and use
 
