@@ -107,8 +107,10 @@ pair then took the other gain-4 path in 11 of 12 runs, the gain-8 and gain-16
 pairs at ff_hot sample 3 did the same, and the ramp at ff_hot reached 101.6% of
 full scale in sample 2 and fell two exponent steps short in sample 3. The
 gain-32 pair lost its segment at tt and ff_hot, sample 1, where an input
-offset of about 2 mV moves T3/16. These rows stay open in the pending list,
-and the cause of the trip-point shift is not traced yet (Design failures).
+offset of about 2 mV moves T3/16. These rows stay open in the pending list.
+Hand runs on copies of the extraction trace the trip-point shift to the drawn
+latch cells, whose output-to-opposite-drain couplings differ (1.84 against
+0.46 fF), and the cells are not redrawn yet (Design failures).
 ``make montecarlo`` (30 seeds at ff_hot, outside CI, schematic, Mismatch
 statistics) gave at most 6.6 uV of ripple, gains 1, 2, 8 and 16 within 0.58%
 in every sample, no gain-32 slope in 4 samples and no gain-4 slope in 17.

@@ -197,7 +197,8 @@ form as above.
        and a planted layout fault (a C_F unit drawn on the sampling side)
        that LVS catches. Every whole-circuit row runs on the extracted
        stage 1. Open: its comparators' trip points are shifted the same way
-       (+94.6 and -57.3 mV at tt against 75.3 mV), which the gain and ramp
+       (+94.6 and -57.3 mV at tt against 75.3 mV), traced in hand runs to
+       uneven couplings inside the drawn latch cells, and the gain and ramp
        rows miss with mismatch.
    * - W6
      - Three seeds cannot show 3 sigma for ripple (93.4 uV of 100) or gain.

@@ -482,12 +482,20 @@ wrong sample. With mismatch, though, levels near T1 took the other gain-4
 path in 11 of the 12 gain runs, the ramp at ff_hot reached 101.6% of full
 scale in one sample and fell two exponent steps short in another. A shift of
 both trip points the same way acts like an input offset of the comparators
-alone, since the stage's own held outputs carry only -0.9 mV at gain 32. In
-the extracted netlist each comparator's top plate runs along its own bottom
-plate more closely on one side (5.3 fF against 1.4 fF for the upper
-comparator, 4.6 against 1.1 fF for the lower one), and ped, pe2 and pe3 couple onto the lower
-comparator's two bottom plates with 1.8, 3.6 and 1.8 fF against 7.7, 7.0 and
-4.1 fF. Which of these moves the trip points was not traced by simulation.
+alone, since the stage's own held outputs carry only -0.9 mV at gain 32. The
+window bench at tt was then run by hand on copies of the extracted netlist.
+Equalizing each comparator's top-to-bottom-plate wiring (5.3 against 1.4 fF
+in the upper comparator), equalizing the couplings of ped, pe2 and pe3 onto
+the lower comparator's bottom plates (1.8, 3.6 and 1.8 fF against 7.7, 7.0 and
+4.1 fF) and removing every wiring capacitance of the stage inputs left the
+trip points at +94.6 and -57.3 mV. Removing every wiring capacitance inside
+the comparators brought them to +79.6 and -79.6 mV. Removing those of the
+latch nodes alone (dp, dn, outp, outn, tail) brought them to +75.9 and
+-72.2 mV, and those of the gates alone to +87.1 and -64.7 mV. In each latch
+cell outn couples 1.84 fF onto dp but outp only 0.46 fF onto dn, and dn has
+2.43 fF to ground against 1.01 fF on dp, so the latch cells as drawn carry a
+systematic offset of about 18 mV at tt referred to the input. The cells
+have not been redrawn yet.
 
 **Startup settling read across the input's two signs.** In the same run the
 startup row gave 7.1 us at every corner, which means never settled, because

@@ -63,9 +63,13 @@ present revision, which takes the settled state of odd and even cycles apart
 
 The drawn stage 1 shifts both of its comparators' trip points the same way,
 to +94.6 and -57.3 mV at tt and +109.5 and -46.1 mV at ff_hot against a T1 of
-75.3 mV (window bench, no mismatch). That is behind the open gain and ramp
-rows, and its cause is not traced yet. The main curves of the tt runs are in
-doc/function_tt.png and doc/ramp_tt.png.
+75.3 mV (window bench, no mismatch). In the gain runs the levels of gain-4,
+gain-8 and gain-16 pairs that gave no slope went through stage 1 at the other
+gain, as those trip points predict. The paths of the ramp misses were not
+traced. Hand runs on copies of the extraction trace the shift to the drawn
+latch cells, whose cross-couplings between each output and the opposite drain
+differ (1.84 against 0.46 fF); they are not redrawn yet. The main curves of the
+tt runs are in doc/function_tt.png and doc/ramp_tt.png.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The run
 of bb274a4 ended with SIGNOFF FAIL, because its pending list did not yet name
