@@ -13,7 +13,7 @@
 vsup vdda 0 dc {vdd} sin({vdd} 10m 500k)
 
 .options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
-.tran 1n 4.78u 0 10n
+.tran 1n 9.03u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3)
 

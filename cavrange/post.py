@@ -116,30 +116,35 @@ def decisions(record, cycle):
 
 
 def gain(record):
-    """Segment errors from each pair of opposite levels.
+    """Segment errors from each pair of opposite levels, and the memory of the gain-32 path.
 
-    A pair whose samples did not both take their segment's exponent, or took it
-    through different stage decisions, gives no slope for that segment, and its
-    error is printed as nan. The two gain-4 paths hold different offsets, so a
-    slope across them is no gain."""
+    A pair whose samples did not both take the ideal exponent of their level,
+    or took it through different stage decisions, gives no slope for that
+    segment, and its error is printed as nan. The two gain-4 paths hold
+    different offsets, so a slope across them is no gain. The memory is the
+    largest change of a gain-32 held output, in mV, when the 0 V sample before
+    it is replaced by 0.98 FS of the same sign."""
     samples = valid_only(held_samples(record))
     by_cycle = dict(zip(samples.cycle.tolist(), range(len(samples.cycle))))
-    _, first = stimulus.gain_levels()
-    errors, figures = {}, {}
-    for label, exponent, _ in stimulus.GAIN_PLAN:
-        cycles = [first[label], first[label] + stimulus.GAIN_PAIR_SPACING]
+    _, pairs = stimulus.gain_levels()
+    errors, figures, taken = {}, {}, {}
+    for label, cycles in pairs.items():
         pair = [by_cycle.get(cycle) for cycle in cycles]
         if None in pair:
-            raise records.RecordError(f"the gain record lacks the samples of segment {label}")
+            raise records.RecordError(f"the gain record lacks the samples of pair {label}")
         chosen = [int(samples.exponent[index]) for index in pair]
         paths = [decisions(record, cycle) for cycle in cycles]
-        for path, taken in zip(paths, chosen):
-            if 2 * path[0] + 2 * path[1] + path[2] != taken:
-                raise records.RecordError(f"the stage decisions of segment {label} do not add up to its exponent")
+        for path, exponent in zip(paths, chosen):
+            if 2 * path[0] + 2 * path[1] + path[2] != exponent:
+                raise records.RecordError(f"the stage decisions of pair {label} do not add up to its exponent")
+        ideal = [measure.ideal_exponent(samples.level[index]) for index in pair]
+        taken[label] = (pair, chosen == ideal and ideal[0] == ideal[1] and paths[0] == paths[1])
         figures[f"exponents_{label}"] = 10 * chosen[0] + chosen[1]
         codes = [100 * g1 + 10 * g2 + g3 for g1, g2, g3 in paths]
         figures[f"decisions_{label}"] = 1000 * codes[0] + codes[1]
-        if chosen != [exponent, exponent] or paths[0] != paths[1]:
+    for label, exponent, _ in stimulus.GAIN_PLAN:
+        pair, kept = taken[label]
+        if not kept or measure.ideal_exponent(samples.level[pair[0]]) != exponent:
             errors[label] = float("nan")
             continue
         errors[label] = measure.segment_gain_error_pct(*((samples.level[index], samples.output[index]) for index in pair), exponent)
@@ -147,6 +152,13 @@ def gain(record):
     for exponent in range(6):
         values = [errors[label] for label, chosen, _ in stimulus.GAIN_PLAN if chosen == exponent]
         figures[f"error_e{exponent}_pct"] = float("nan") if any(np.isnan(values)) else abs(measure.worst(values)[0])
+    reference, reference_kept = taken[stimulus.MEMORY_LABEL]
+    after_full_scale, memory_kept = taken["memory"]
+    if reference_kept and memory_kept:
+        changes = [samples.output[late] - samples.output[early] for early, late in zip(reference, after_full_scale)]
+        figures["memory_mv"] = 1e3 * abs(measure.worst(changes)[0])
+    else:
+        figures["memory_mv"] = float("nan")
     return figures
 
 

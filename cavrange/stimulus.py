@@ -9,7 +9,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import FULL_SCALE, PERIOD, SAMPLE_EDGE
+from . import FULL_SCALE, MAX_EXPONENT, PERIOD, SAMPLE_EDGE
 from .budget import edge_needs, nominal_units, tap_mv
 
 EDGE = 1e-9
@@ -22,10 +22,21 @@ FUNCTION_LEVELS = [sign * 0.625 * FULL_SCALE / 2**e for e in range(6) for sign i
 # gain: one pair of opposite levels per segment, the second level one ripple
 # period (8 cycles at 500 kHz) after the first, so that an additive supply term
 # cancels; segment 2 twice, once reached through stage 1 (below T1) and once
-# through stage 2 (between T1 and T2)
+# through stage 2 (between T1 and T2). Every level follows a 0 V sample, so
+# that the previous sample's share of the held output is the same in both
+# levels of a pair. Levels sit in slots at odd cycles of blocks of 16, the
+# second level of each pair 8 cycles after the first.
 GAIN_RIPPLE_FREQUENCY = 500e3
 GAIN_PAIR_SPACING = 8
+GAIN_BLOCK = 2 * GAIN_PAIR_SPACING
 GAIN_E0_LEVEL = 0.625 * FULL_SCALE
+SEGMENT_MARGIN = 0.02
+
+# memory: the gain-32 pair once more, one block later at the same ripple
+# phase, each level after a 0.98 FS sample of its own sign
+MEMORY_LABEL = "e5"
+MEMORY_LEVEL = 0.98 * FULL_SCALE
+GAIN_SLOTS = {"e0": 0, "e1": 1, "e2_stage1": 2, "e5": 3, "e2_stage2": 4, "e3": 5, "e4": 6, "memory": 7}
 
 # ramp: a point 0.5 mV either side of every segment edge, and 3 mV either side
 # of every threshold as the stage 1 input sees it, both signs
@@ -68,16 +79,21 @@ def spread(stage, gain_ahead):
     return edge_needs(stage - 1)[0] * 1e-3 / gain_ahead
 
 
-def placed(lower, upper):
-    """Level between two segment bounds, each given as (level, spread).
+def placed(lower, upper, exponent):
+    """Level between two path bounds, each given as (level, spread), inside segment e.
 
     It sits one spread below the upper bound, which gives the widest slope the
-    segment allows. Where the segment is narrower than its two spreads, the
-    room is shared in proportion to them."""
+    path allows. Where the path is narrower than its two spreads, the room is
+    shared in proportion to them. The level is then kept inside its ideal
+    segment [FS/2^(e+1), FS/2^e), by SEGMENT_MARGIN of either edge."""
     (low, low_spread), (high, high_spread) = lower, upper
     if high - high_spread >= low + low_spread:
-        return high - high_spread
-    return low + (high - low) * low_spread / (low_spread + high_spread)
+        level = high - high_spread
+    else:
+        level = low + (high - low) * low_spread / (low_spread + high_spread)
+    segment_high = FULL_SCALE / 2**exponent * (1 - SEGMENT_MARGIN)
+    segment_low = 0.0 if exponent == MAX_EXPONENT else FULL_SCALE / 2**(exponent + 1) * (1 + SEGMENT_MARGIN)
+    return min(max(level, segment_low), segment_high)
 
 
 def gain_plan():
@@ -88,29 +104,38 @@ def gain_plan():
     t1, t2, t3 = stage_thresholds()
     return [
         ("e0",        0, GAIN_E0_LEVEL),
-        ("e1",        1, placed((t2, spread(2, 1)), (t3, spread(3, 1)))),
-        ("e2_stage1", 2, placed((t3 / 4, spread(3, 4)), (t1, spread(1, 1)))),
-        ("e2_stage2", 2, placed((t1, spread(1, 1)), (t2, spread(2, 1)))),
-        ("e3",        3, placed((t2 / 4, spread(2, 4)), (t3 / 4, spread(3, 4)))),
-        ("e4",        4, placed((t3 / 16, spread(3, 16)), (t2 / 4, spread(2, 4)))),
-        ("e5",        5, placed((0.0, 0.0), (t3 / 16, spread(3, 16)))),
+        ("e1",        1, placed((t2, spread(2, 1)), (t3, spread(3, 1)), 1)),
+        ("e2_stage1", 2, placed((t3 / 4, spread(3, 4)), (t1, spread(1, 1)), 2)),
+        ("e2_stage2", 2, placed((t1, spread(1, 1)), (t2, spread(2, 1)), 2)),
+        ("e3",        3, placed((t2 / 4, spread(2, 4)), (t3 / 4, spread(3, 4)), 3)),
+        ("e4",        4, placed((t3 / 16, spread(3, 16)), (t2 / 4, spread(2, 4)), 4)),
+        ("e5",        5, placed((0.0, 0.0), (t3 / 16, spread(3, 16)), 5)),
     ]
 
 
 GAIN_PLAN = gain_plan()
 
 
+def gain_slot(slot):
+    """Cycles of the first and second level of a slot, counted from the end of the warm-up."""
+    first = WARMUP_CYCLES + GAIN_BLOCK * (slot // 4) + 2 * (slot % 4) + 1
+    return first, first + GAIN_PAIR_SPACING
+
+
 def gain_levels():
-    """Level of every cycle of the gain bench, and the cycle of each pair's first level."""
-    first = {label: WARMUP_CYCLES + index for index, (label, _, _) in enumerate(GAIN_PLAN)}
-    cycles = WARMUP_CYCLES + GAIN_PAIR_SPACING + len(GAIN_PLAN)
-    levels = [0.0] * cycles
-    for label, _, magnitude in GAIN_PLAN:
-        levels[first[label]] = magnitude
-        levels[first[label] + GAIN_PAIR_SPACING] = -magnitude
-    for cycle in range(WARMUP_CYCLES):
-        levels[cycle] = GAIN_PLAN[0][2]
-    return levels, first
+    """Level of every cycle of the gain bench, the cycles of each pair, and those of the memory pair."""
+    magnitudes = {label: magnitude for label, _, magnitude in GAIN_PLAN}
+    cycles = WARMUP_CYCLES + GAIN_BLOCK * ((max(GAIN_SLOTS.values()) // 4) + 1)
+    levels = [GAIN_E0_LEVEL] * WARMUP_CYCLES + [0.0] * (cycles - WARMUP_CYCLES)
+    pairs = {}
+    for label, slot in GAIN_SLOTS.items():
+        first, second = gain_slot(slot)
+        magnitude = magnitudes[MEMORY_LABEL if label == "memory" else label]
+        levels[first], levels[second] = magnitude, -magnitude
+        if label == "memory":
+            levels[first - 1], levels[second - 1] = MEMORY_LEVEL, -MEMORY_LEVEL
+        pairs[label] = (first, second)
+    return levels, pairs
 
 
 def ramp_levels():
@@ -167,7 +192,7 @@ def write(folder):
     function = [FUNCTION_LEVELS[0]] * WARMUP_CYCLES + FUNCTION_LEVELS + FUNCTION_LEVELS[:2]
     (folder / "function.spice").write_text(header("function", "0.625 FS / 2^e, both signs") + pwl(function))
     levels, _ = gain_levels()
-    (folder / "gain.spice").write_text(header("gain", "opposite level pairs, one ripple period (8 cycles) apart") + pwl(levels))
+    (folder / "gain.spice").write_text(header("gain", "opposite level pairs one ripple period (8 cycles) apart, each level after 0 V") + pwl(levels))
     (folder / "ramp.spice").write_text(header("ramp", "monotonic staircase over +/-0.98 FS") + pwl(ramp_levels()))
     startup = [STARTUP_LEVEL * (-1) ** cycle for cycle in range(STARTUP_CYCLES)]
     (folder / "startup.spice").write_text(header("startup", "alternating 0.625 FS / 8") + pwl(startup))

@@ -73,8 +73,11 @@ def latch_columns(time, slow=()):
     return columns
 
 
-def write_record(path, levels, response=ideal_vga, valid_from=2, slow=(), path_of=designed_path):
-    """A record as the benches write it: inputs per cycle, held outputs and exponents one cycle later."""
+def write_record(path, levels, response=ideal_vga, valid_from=2, slow=(), path_of=designed_path, memory=None):
+    """A record as the benches write it: inputs per cycle, held outputs and exponents one cycle later.
+
+    memory, where given, maps the previous sample's input to a term added to
+    each held output."""
     cycles = len(levels) + 2
     time = np.arange(0, cycles * PERIOD, STEP)
     cycle = np.minimum((time // PERIOD).astype(int), cycles - 1)
@@ -87,6 +90,8 @@ def write_record(path, levels, response=ideal_vga, valid_from=2, slow=(), path_o
     for index, (sample, flag) in enumerate(zip(amplified, registered)):
         if 0 <= sample < len(levels):
             outputs[index] = response(levels[sample])[0]
+            if memory and sample > 0:
+                outputs[index] += memory(levels[sample - 1])
         if 0 <= flag < len(levels):
             exponents[index] = response(levels[flag])[1]
             valid[index] = VDD * (flag >= valid_from)

@@ -8,15 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cavrange import PERIOD, post, records, stimulus
+from cavrange import PERIOD, measure, post, records, stimulus
 from synthetic import designed_path, designed_vga, ideal_vga, write_record
 
 CASES = Path(__file__).parent / "cases"
 
 
-def gain_figures(path, response, path_of=designed_path):
+def gain_figures(path, response, path_of=designed_path, memory=None):
     levels, _ = stimulus.gain_levels()
-    write_record(path, levels, response, path_of=path_of)
+    write_record(path, levels, response, path_of=path_of, memory=memory)
     return post.gain(records.read(path, post.COLUMNS + post.DECISION_COLUMNS))
 
 
@@ -45,6 +45,57 @@ def test_halved_gain_fails(tmp_path):
 def test_flipped_sign_fails(tmp_path):
     figures = gain_figures(tmp_path / "gain.txt", lambda level: designed_vga(level, sign=-1.0))
     assert all(figures[f"error_e{e}_pct"] > 0.8 for e in range(6))
+
+
+def test_gain_levels_follow_zero_and_lie_in_their_segments():
+    levels, pairs = stimulus.gain_levels()
+    plan = {label: (exponent, level) for label, exponent, level in stimulus.GAIN_PLAN}
+    for label, (exponent, level) in plan.items():
+        first, second = pairs[label]
+        assert (levels[first], levels[second]) == (level, -level)
+        assert levels[first - 1] == levels[second - 1] == 0.0
+        assert second - first == stimulus.GAIN_PAIR_SPACING
+        assert measure.ideal_exponent(level) == exponent, label
+    first, second = pairs["memory"]
+    assert (levels[first - 1], levels[second - 1]) == (stimulus.MEMORY_LEVEL, -stimulus.MEMORY_LEVEL)
+    assert [cycle - reference for cycle, reference in zip(pairs["memory"], pairs[stimulus.MEMORY_LABEL])] == [16, 16]
+
+
+@pytest.mark.parametrize("share", [0.004, -0.004])
+def test_memory_is_given_back_in_both_signs(tmp_path, share):
+    figures = gain_figures(tmp_path / "gain.txt", designed_vga, memory=lambda previous: share * previous)
+    assert figures["memory_mv"] == pytest.approx(1e3 * abs(share) * stimulus.MEMORY_LEVEL, rel=1e-4)
+
+
+@pytest.mark.parametrize("positive, negative", [(0.001, 0.003), (0.003, 0.001)])
+def test_memory_takes_the_worse_sign(tmp_path, positive, negative):
+    def uneven(previous):
+        return (positive if previous > 0 else negative) * previous
+    figures = gain_figures(tmp_path / "gain.txt", designed_vga, memory=uneven)
+    assert figures["memory_mv"] == pytest.approx(3e-3 * 1e3 * stimulus.MEMORY_LEVEL, rel=1e-4)
+
+
+def test_slopes_do_not_move_with_memory(tmp_path):
+    plain = gain_figures(tmp_path / "plain.txt", lambda level: designed_vga(level, gain_error=0.003))
+    remembered = gain_figures(tmp_path / "memory.txt", lambda level: designed_vga(level, gain_error=0.003),
+                              memory=lambda previous: 0.01 * previous)
+    assert remembered["memory_mv"] > 4.8
+    for exponent in range(6):
+        assert remembered[f"error_e{exponent}_pct"] == pytest.approx(plain[f"error_e{exponent}_pct"], abs=1e-6)
+
+
+def test_memory_without_gain_32_gives_no_value(tmp_path):
+    def stage_three_declines(level):
+        g1, g2, g3 = designed_path(level)
+        return g1, g2, False
+
+    def declined_vga(level):
+        g1, g2, g3 = stage_three_declines(level)
+        exponent = 2 * g1 + 2 * g2 + g3
+        return level * 2**exponent, exponent
+    figures = gain_figures(tmp_path / "gain.txt", declined_vga, stage_three_declines, memory=lambda previous: 0.05 * previous)
+    assert figures["memory_mv"] != figures["memory_mv"]
+    assert figures["error_e5_pct"] != figures["error_e5_pct"]
 
 
 def test_worse_path_of_segment_two_is_kept(tmp_path):
