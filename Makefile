@@ -88,3 +88,11 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# exponent assembly: Icarus bench and reset test, then the stock flow
+.PHONY: logic flow
+logic:
+	$(PYTHON) -m cavrange.logic build/logic
+
+flow:
+	NUM_CORES=2 sh flow/run.sh

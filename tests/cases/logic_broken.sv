@@ -1,0 +1,3 @@
+`timescale 1ns / 1ps
+module exponent (input logic phi1
+endmodule

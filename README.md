@@ -97,6 +97,8 @@ with its d_cosim and Icarus shim, Icarus Verilog, the IHP SG13G2 kit under
 | `make picture` | draws `doc/stage1_layout.png` from that layout with the kit's layer colours (needs the klayout module, as in `$PYTHON_EXE`) |
 | `make montecarlo` | runs the ripple and gain benches with 30 fixed seeds at their worst corner and writes `doc/montecarlo.rst` (outside CI) |
 | `make crossed` | runs the function, stability and noise benches at corners that cross the specification's ranges (outside CI) |
+| `make logic` | runs the Icarus testbench and reset test of the exponent assembly and prints failures and unknown outputs |
+| `make flow` | takes the exponent assembly through the stock OpenROAD flow into `build/flow` and prints slack, derate, route violations and cell area at the slow and fast corners |
 
 ## 3. Interface
 
@@ -126,3 +128,5 @@ The top cell `cavrange` (spice/cavrange.spice) has the ports below.
 | signoff/ | sign-off configurations (cavrange and the drawn stage 1), the copy of the locked limits, the crossed-corner configuration and the pending list |
 | doc/ | design review table and design failures |
 | tests/ | unit tests of the measurement code, with their cases, and the planted faults |
+| tests/logic/ | self-checking Icarus testbench of the exponent assembly |
+| flow/ | stock flow settings, constraints and timing script of the exponent assembly |
