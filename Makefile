@@ -8,9 +8,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMRUN  := build/signoff/cavrange.sim.function
 
-.PHONY: all deps rtl layout extracted picture stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
+.PHONY: all deps rtl layout picture stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
 
-all: rtl layout extracted
+all: rtl layout
 
 # Python packages the measurement code imports
 deps:
@@ -29,14 +29,6 @@ layout: build/layout/stage1.gds
 build/layout/stage1.gds: layout/stage1.py spice/stage1.spice spice/ota1.spice spice/capnet1.spice spice/comparator.spice spice/decision.spice
 	$(PYTHON) layout/stage1.py
 
-# extracted stage 1 with each device's fingers merged, simulated in every
-# whole-circuit bench
-extracted: build/extracted/stage1_merged.spice
-
-build/extracted/stage1_merged.spice: build/layout/stage1.gds cavrange/fingers.py
-	$(SIGNOFF) extract signoff/stage1.toml stage1
-	$(PYTHON) -m cavrange.fingers build/extracted/stage1.spice $@
-
 # datasheet picture of the drawn stage 1, with the kit's layer colours
 PYTHON_EXE ?= $(PYTHON)
 picture: build/layout/stage1.gds
@@ -52,7 +44,7 @@ budget:
 	$(PYTHON) -m cavrange.budget
 
 # whole circuit at tt, one line per held sample
-sim: deps rtl layout extracted
+sim: deps rtl layout
 	$(SIGNOFF) sim signoff/cavrange.toml function --corner tt
 	$(PYTHON) -m cavrange.report $$(find $(SIMRUN) -name function.txt | head -n 1)
 
@@ -74,21 +66,21 @@ results:
 MC_SAMPLES       ?= 30
 MC_RIPPLE_CORNER ?= ff_hot
 MC_GAIN_CORNER   ?= ff_hot
-montecarlo: rtl layout extracted
+montecarlo: rtl layout
 	-$(SIGNOFF) sim signoff/cavrange.toml ripple --corner $(MC_RIPPLE_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/ripple
 	-$(SIGNOFF) sim signoff/cavrange.toml gain --corner $(MC_GAIN_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/gain
 	$(PYTHON) -m cavrange.montecarlo doc/montecarlo.rst build/montecarlo/ripple/spec/values.csv build/montecarlo/gain/spec/values.csv
 
 # the shortest benches at corners that cross the specification's ranges, outside CI
 CROSSED := ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs
-crossed: rtl layout extracted
+crossed: rtl layout
 	-$(SIGNOFF) sim signoff/crossed/cavrange_crossed.toml function stability noise --corner $(CROSSED) --out build/crossed
 	cat build/crossed/spec/table.md
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout extracted
+signoff: rtl layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
