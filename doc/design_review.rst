@@ -47,9 +47,10 @@ run does not exist yet, or still fails, the finding is open and its row stands i
      - high
      - Ladder of 128 equal rppd units between vrefp and vrefn, windows and
        thresholds from the Python budget (78.1, 101.6, 195.3 mV).
-     - The window bench (row ``window_margin``), at every corner. Open: its
-       bisection returns every trip point at the end of its bracket, so its
-       margins are not a measurement yet.
+     - The window bench (row ``window_margin``), at every corner. Its loop
+       once compared with ``>``, which ngspice reads as a redirection, and
+       returned every trip point at the end of its bracket. With ``gt`` the
+       bisection was checked against a staircase at tt (see W2).
    * - R4
      - A coarse ramp and a coherent sine could not see a stage 1 overflow.
      - high
@@ -57,7 +58,8 @@ run does not exist yet, or still fails, the finding is open and its row stands i
        3 mV either side of every threshold as the stage 1 input sees it, and a
        sine chosen to straddle 125, 31.25 and 15.625 mV.
      - Rows ``ramp_peak``, ``ramp_exponent``, ``sine_peak``,
-       ``sine_exponent``. The planted wrong-tap fault is not built yet.
+       ``sine_exponent``, and the planted fault that wires the stage 1
+       comparators to the T3 taps (caught by ``function_tt``).
    * - R5
      - A decision resolving at its register edge gave gain 16 with exp 2.
      - medium
@@ -232,3 +234,129 @@ form as above.
        the last whole .ci/run on a clean clone, the first with the extracted
        stage 1, took 100 minutes against 75 (simulations 92 minutes, the
        planted circuit fault 7 minutes).
+
+3. Findings on the drawn stage 1 and the revised plan
+----------------------------------------------------
+
+The whole circuit with the extracted stage 1 was reviewed from its netlists,
+layout script, extraction and runs (D1 to D7), and the plan as revised after
+them was checked by arithmetic (E1 to E5). The table below keeps each finding
+in the same form as above. Findings that wait for the comparator with a gain
+stage and the stage 1 cells are open, and their rows stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Window bench, extracted stage 1, no mismatch: trips +94.6 and
+       -57.3 mV at tt and +109.5 and -46.1 mV at ff_hot against T1 =
+       75.3 mV, because outn couples 1.84 fF onto dp against 0.46 fF from
+       outp onto dn in each drawn latch.
+     - high
+     - The comparator drawn as one mirror-symmetric cell routed inside
+       itself and instanced twice, a balance figure in signoff/stage1.toml
+       (at most 0.1 fF between mirrored couplings), and the systematic trip
+       shift printed by the window bench (at most 2 mV).
+     - Open: the window bench on the extracted stage 1 at every corner, the
+       balance row and the gain rows.
+   * - D2
+     - Window bench at ss_cold, extracted stage 1: g1 arrives up to 4.59 ns
+       after s1 while pa rises 4.92 ns after it, because minimum gates drive
+       35 to 76 fF of channel wiring.
+     - high
+     - Output latch and decision gates inside the comparator cell, sized for
+       their loads, and a figure of the time from g settled to pa rising for
+       inputs within 10 uV of each trip point (at least 1 ns).
+     - Open: the window bench at ss_cold and ss_hot on the extracted stage 1.
+   * - D3
+     - Each comparator routes 15 inner nets through the shared channel, so
+       gate wiring of 25 to 41 fF lowers the gate share and the one-sided
+       couplings follow the packer (5.28 against 1.38 fF).
+     - medium
+     - Comparator capacitors in a common-centroid quad over the input pair,
+       every comparator net inside the cell, none in the channel.
+     - Open: the balance row and the window bench trips at every corner.
+   * - D4
+     - Comparator offset 6.7 mV sigma at tt (16 seeds) against 2.5 mV, set
+       by a gate share below 0.5 with two capacitors on one gate.
+     - high
+     - A gain stage ahead of the latch: one capacitor a gate with a
+       double-tail latch is preferred (E1).
+     - Open: the comparator bench with 30 seeds at every corner, the window
+       bench, ``make montecarlo``.
+   * - D5
+     - The two gain-4 paths are 28.5 and 21.2 mV wide at tt, and the
+       stage 2 path keeps 1.2 mV after the 4-sigma spreads of its edges.
+     - high
+     - T1 placed for equal room on both paths, the budget printing each
+       path's width against its spread, the gain pairs mid-path.
+     - Open: ``make budget``, the gain rows and ``make montecarlo``.
+   * - D6
+     - Gain bench, no mismatch: each level followed a neighbouring level of
+       the same sign, and the held output kept up to 6.4 mV of the previous
+       sample at gain 32, so the gain-32 slope read +0.42 to +0.51% where
+       levels after 0 V read -0.07 to -0.20%. Two levels sat outside their
+       ideal segments.
+     - high
+     - Every level of a gain pair follows a 0 V sample, every level lies
+       inside its ideal segment and is checked against its ideal exponent,
+       and the gain bench prints the memory figure (row ``memory``, at most
+       1 mV at the output). The node that carries the charge is not found
+       yet.
+     - The gain rows and row ``memory`` at every corner, and the tests of
+       the measurement (a known memory term in both signs, slopes that do
+       not move with it). Open: the memory source (E4).
+   * - D7
+     - A whole .ci/run took 87 to 100 minutes on 8 cores over 1711 cycles.
+     - medium
+     - The ripple stretch row judged on the mismatch samples, so its four
+       nominal runs are gone, and the other cuts recorded with their figures
+       in Design failures.
+     - The wall time of the whole .ci/run, in signoff/pending while it is
+       over 75 minutes.
+   * - E1
+     - A static preamplifier loses about half its gain when the latch gates
+       step from 24 to 67 fF at the strobe.
+     - high
+     - One capacitor a gate with a double-tail latch, or a buffered
+       preamplifier at least 85% settled at the strobe.
+     - Open: the comparator offset row at every corner, the window bench
+       timing figures.
+   * - E2
+     - The ladder reads 3.6% low, so stage 2's lower edge keeps 35.4 mV
+       against a 35.5 mV spread and an input just below 15.625 mV leaves
+       e = 3 where 5 is ideal.
+     - medium
+     - Windows worked from the loaded ladder, T2 raised.
+     - Open: ``make budget``, the ramp and sine rows, ``make montecarlo``.
+   * - E3
+     - With the OTA offsets on every path edge the two gain-4 paths keep
+       2.3 and 3.8 mV, and a 2 mV trip shift closes both.
+     - high
+     - OTA offsets on every path edge in the budget, thresholds on a ladder
+       of 256 units where 128 cannot place them, pairs mid-path.
+     - Open: ``make budget``, the gain rows, ``make montecarlo``.
+   * - E4
+     - If any stage carried its last output into the next amplify phase, its
+       0.02% settling error alone would leave 1.08 mV at the output against
+       1 mV.
+     - medium
+     - Every node that carries a sample's charge into the next is reset or
+       settles to 0.009% before it is used again.
+     - Open: row ``memory`` at every corner.
+   * - E5
+     - The additions of the model bench and the faults against the savings of
+       D7 leave a whole run near 88 to 101 minutes before the flow.
+     - medium
+     - The model bench at the benches' own step control and at most 10
+       whole-circuit cycles a corner, faults on the shortest benches, the
+       cycles and wall time of every run recorded.
+     - The wall time of the whole .ci/run and the cycle table of the
+       datasheet.

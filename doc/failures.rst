@@ -511,3 +511,15 @@ extracted stage 1 took 100 minutes (5988 s) on 8 cores, against 90 minutes
 with the schematic: the extraction holds 275 transistors against 174 in the
 schematic, one for each drawn finger, and the CPU time a cycle rose by 4 to
 17% over the benches at tt. The run stays over the 75 minutes allowed.
+
+**Merged fingers of the extracted stage 1 (refused).** To cut the run time,
+each device's fingers in Magic's extraction were merged into one multi-finger
+device with the summed width and junction areas, as the schematic writes
+them (275 transistors became 174). On the function bench at tt the Newton
+iterations stayed the same (38606 against 38685) and the analysis time fell by
+7% (417 against 448 s), but the held outputs moved by up to 0.19 mV at gain 32
+(0.06%) and the offsets of the gain-16 and gain-32 pairs by about 0.1 mV,
+because the kit's model treats a multi-finger device's junctions and fingers
+otherwise than separate instances. The saving did not justify simulating
+another netlist than the extraction, so the whole-circuit runs keep Magic's
+netlist as signoff extracts it.
