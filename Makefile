@@ -61,6 +61,12 @@ results:
 	  echo "The whole-circuit benches simulate the extracted layout of stage 1 and the schematic of every other block. The noise and stability benches drive the OTAs and capacitor networks from their schematics. The status column is signoff's own wording, which says schematic for every row."; echo; \
 	  cat $(RUNDIR)/table.md ) > doc/results.md
 
+# datasheet and the README's results from recorded runs, one signoff folder each
+RUNS ?= build/signoff/cavrange
+.PHONY: datasheet
+datasheet: layout picture
+	$(PYTHON) -m cavrange.datasheet $(RUNS)
+
 # 30 fixed seeds of the ripple and gain benches at the worst corner of each,
 # outside CI (ripple 36 minutes on six cores, gain 29 minutes on eight)
 MC_SAMPLES       ?= 30
