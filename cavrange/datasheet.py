@@ -232,11 +232,18 @@ def git(*arguments):
     return result.stdout.strip()
 
 
-def commit_of_inputs(inputs):
-    """Newest commit whose files hash to every input of a report.json, built files left out."""
+def run_started(folder):
+    """Time of the oldest file in a run folder."""
+    stamps = [path.lstat().st_mtime for path in Path(folder).rglob("*") if path.is_file() and not path.is_symlink()]
+    if not stamps:
+        raise RecordError(f"run folder {folder} holds no file")
+    return int(min(stamps))
+
+
+def commit_of_inputs(inputs, started):
+    """Newest commit before the run whose files hash to every input of its report.json, built files left out."""
     paths = sorted(path for path in inputs if not path.startswith("build/"))
-    candidates = [git("rev-parse", "HEAD")] + git("rev-list", "--max-count=60", "HEAD", "--", *paths).split()
-    for commit in dict.fromkeys(candidates):
+    for commit in git("rev-list", "--max-count=60", f"--before={started}", "HEAD").split():
         for path in paths:
             blob = subprocess.run(["git", "show", f"{commit}:{path}"], cwd=ROOT, capture_output=True)
             if blob.returncode or hashlib.sha256(blob.stdout).hexdigest() != inputs[path]:
@@ -246,12 +253,11 @@ def commit_of_inputs(inputs):
     return f"uncommitted files on commit {git('rev-parse', '--short', 'HEAD')}"
 
 
-def commit_before(path):
-    """Last commit made before a file was written."""
-    stamp = int(Path(path).stat().st_mtime)
-    commit = git("log", "-1", f"--before={stamp}", "--format=%h")
+def commit_before(started):
+    """Last commit made before a run started."""
+    commit = git("log", "-1", f"--before={started}", "--format=%h")
     if not commit:
-        raise RecordError(f"no commit precedes {path}")
+        raise RecordError("no commit precedes the run")
     return f"commit {commit}, the last before the run"
 
 
@@ -279,10 +285,11 @@ def read_record(folder, configs):
     netlists = folder / "netlists"
     whole = ("extracted stage 1" if (netlists / "stage1.spice").is_file()
              else "schematic" if (netlists / "stage1.schematic.spice").is_file() else None)
+    started = run_started(folder)
     if report is not None and isinstance(report.get("inputs"), dict):
-        commit = commit_of_inputs(report["inputs"])
+        commit = commit_of_inputs(report["inputs"], started)
     else:
-        commit = commit_before(spec / "table.md")
+        commit = commit_before(started)
     benches = sorted({rows[row].bench for row in statuses} | {path.name for path in spec.iterdir() if path.is_dir()})
     entries = {row: Entry(status, values.get(row, [])) for row, status in statuses.items()}
     return Record(folder, name, benches, entries, report, whole, commit)
@@ -411,10 +418,11 @@ def result_lines(figures, pending):
         row = figure.row
         status = figure.status + (" (stretch)" if row.stretch else "") + (", pending" if name in pending else "")
         if figure.worst is None:
-            lines.append([name, row.limit, NOT_RECORDED, row.unit, "", "", status])
+            lines.append([name, row.limit, NOT_RECORDED, row.unit, "", "", str(figure.runs), status])
             continue
         where = figure.where + (f", no figure at {len(figure.missing)} more" if figure.missing else "")
-        lines.append([name, row.limit, printed(figure.worst), row.unit, where, f"{figure.source} [{figure.record.label}]", status])
+        lines.append([name, row.limit, printed(figure.worst), row.unit, where, f"{figure.source} [{figure.record.label}]",
+                      str(figure.runs), status])
     return lines
 
 
@@ -620,14 +628,15 @@ def generate(run_folders, template, output, readme, pending_path, images):
         raise RecordError(f"the pending list names rows that no configuration holds: {', '.join(unknown)}")
 
     blocks = {}
-    blocks["runs"] = (["The figures below come from the runs in the following table. The commit is the one whose "
-                       "files match the inputs that the run's report.json lists, or, for a run that keeps no "
-                       "report, the last commit made before the run.", ""]
+    blocks["runs"] = (["The figures below come from the runs in the following table. A run was made from the last "
+                       "commit before it whose files match the inputs that its report.json lists. A run that "
+                       "keeps no report is given the last commit before it.", ""]
                       + rst_table(["run", "folder", "command", "made from", "verdict"], runs_lines(records)))
     blocks["results"] = (["The following table gives the worst figure of each row over those runs, with the corner "
                           "or mismatch sample where it was found and the netlist it comes from. A row that no run "
-                          "recorded is marked not recorded. Pending marks the rows of the pending list.", ""]
-                         + rst_table(["row", "limit", "worst", "unit", "where", "source", "status"],
+                          "recorded is marked not recorded. Values counts the corners and mismatch samples recorded for the "
+                          "row. Pending marks the rows of the pending list.", ""]
+                         + rst_table(["row", "limit", "worst", "unit", "where", "source", "values", "status"],
                                      result_lines(figures, pending_rows)))
 
     gain_table, gain_values = gain_section(records, ordered)
@@ -719,16 +728,16 @@ def write_readme(readme, records, figures, pending_rows, pending_other):
     before, rest = text.split(README_BEGIN)
     _, after = rest.split(README_END)
     lines = ["The table below gives the worst figure of each row over the recorded runs listed after it, with the "
-             "corner or mismatch sample where it was found and its source (model, schematic or extracted stage 1). "
-             "It is written by `make datasheet`, which writes the datasheet from the same records.", ""]
+             "corner or mismatch sample where it was found, its source (model, schematic or extracted stage 1) and "
+             "the number of corners and samples recorded. It is written by `make datasheet`, which writes the datasheet from the same records.", ""]
     table = []
     for name, figure in figures.items():
         status = figure.status + (" (stretch)" if figure.row.stretch else "") + (", pending" if name in pending_rows else "")
         worst = NOT_RECORDED if figure.worst is None else f"{printed(figure.worst)} {figure.row.unit}".strip()
         where = f"{figure.where} [{figure.record.label}]" if figure.record else ""
         table.append([name, f"{figure.row.limit} {figure.row.unit}".strip(), worst, where,
-                      figure.source, status])
-    lines += markdown_table(["row", "limit", "worst", "where", "source", "status"], table) + [""]
+                      figure.source, figure.runs, status])
+    lines += markdown_table(["row", "limit", "worst", "where", "source", "values", "status"], table) + [""]
     lines += ["The runs are these:", ""]
     for record in records:
         verdict = f", verdict SIGNOFF {record.report['verdict']}" if record.report and "verdict" in record.report else ""

@@ -6,6 +6,7 @@
 import hashlib
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -61,6 +62,8 @@ def test_missing_figures_print_as_not_recorded(tmp_path):
     assert lines["noise"][2] == "not recorded"
     assert lines["gain_e5"][2] == "0.61"
     assert lines["gain_e5"][4] == "ff_hot sample 2, no figure at 1 more"
+    assert lines["gain_e5"][6] == "5"
+    assert lines["noise"][6] == "0"
 
 
 def test_schematic_run_is_labelled_schematic(tmp_path):
@@ -183,7 +186,7 @@ def test_readme_block_and_pending_rows(tmp_path):
     power = next(line for line in text.splitlines() if line.startswith("| power |"))
     assert "pending" not in power
     noise = next(line for line in text.splitlines() if line.startswith("| noise |"))
-    assert "not recorded" in noise and "| 0 " not in noise
+    assert [cell.strip() for cell in noise.split("|")][3:7] == ["not recorded", "", "", "0"]
 
 
 def test_readme_without_markers_fails(tmp_path):
@@ -208,6 +211,7 @@ def test_commit_is_found_from_input_hashes():
     committed = subprocess.run(["git", "show", f"HEAD:{path}"], cwd=datasheet.ROOT, capture_output=True, check=True).stdout
     inputs = {path: hashlib.sha256(committed).hexdigest()}
     inputs["build/layout/stage1.gds"] = "0" * 64
-    assert datasheet.commit_of_inputs(inputs) == "commit " + datasheet.git("rev-parse", "--short", "HEAD")
+    now = int(time.time())
+    assert datasheet.commit_of_inputs(inputs, now) == "commit " + datasheet.git("rev-parse", "--short", "HEAD")
     inputs[path] = hashlib.sha256(committed + b"* changed\n").hexdigest()
-    assert datasheet.commit_of_inputs(inputs).startswith("uncommitted files on commit ")
+    assert datasheet.commit_of_inputs(inputs, now).startswith("uncommitted files on commit ")
