@@ -523,3 +523,14 @@ because the kit's model treats a multi-finger device's junctions and fingers
 otherwise than separate instances. The saving did not justify simulating
 another netlist than the extraction, so the whole-circuit runs keep Magic's
 netlist as signoff extracts it.
+
+**Shorter ripple record and warm-up (refused).** The ripple bench at ss_cold
+(three mismatch samples) was read again with fewer samples of the same
+records. Its held gain-32 outputs still drift by about 2 mV over the first
+eight cycles after reset is released (for example -47.64, -46.69, -46.09 and
+-45.80 mV in sample 3), so the fitted ripple grows as the record shortens:
+16.4, 21.9, 27.8 and 34.4 uV peak from 14, 12, 10 and 8 samples in sample 3.
+The sample of cycle 2 still took exponent 3 for a zero input. Neither the
+ripple record nor the three warm-up cycles of the whole-circuit benches can be
+cut, and the slow drift, a time constant of about two cycles at the output,
+is a candidate for the node that carries charge from one sample to the next.
