@@ -88,3 +88,14 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# model SNDR against sine level from the model bench records of the last
+# signoff run, at tt and the corner of lowest dynamic range
+MODELRUN ?= $(RUNDIR)/model
+.PHONY: model-plot model-long
+model-plot:
+	$(PYTHON) -m cavrange.modelplot doc/model_sndr.png $(wildcard $(MODELRUN)/*/model.json)
+
+# long record of the model, 1 dB steps over 80 dB, outside CI
+model-long:
+	$(PYTHON) -m cavrange.modelplot --table doc/model_sndr_long.csv $(wildcard $(MODELRUN)/*/model.json)
