@@ -130,10 +130,12 @@ def clock_points(cycles, stretch_phase=None, stretched=()):
     return phi, starts, rises
 
 
-def pwl(name, node, points, scale="{vdd}"):
-    body = " ".join(f"{time:.5e} {value:.7g}" for time, value in points)
+def pwl(name, node, points, scale="vdd"):
+    """PWL source, each value a fraction of the parameter scale, or in volts with no scale."""
     if scale:
-        body = " ".join(f"{time:.5e} {{{value:.7g}*{scale[1:-1]}}}" for time, value in points)
+        body = " ".join(f"{time:.5e} {{{value:.7g}*{scale}}}" for time, value in points)
+    else:
+        body = " ".join(f"{time:.5e} {value:.7g}" for time, value in points)
     return f"{name} {node} 0 pwl({body})\n"
 
 
@@ -681,8 +683,6 @@ def figures(context):
         values[f"ota{number}_amin_db"] = 20 * math.log10(min(stage.amplifier.gain_at(output)
                                                             for output in np.linspace(-0.5, 0.5, 21)))
         values[f"tap_t{number}_mv"] = 1e3 * stage.threshold
-    amplitudes = FULL_SCALE * 10 ** (np.arange(-80, 1, 5) / 20)
-    record["sndr"] = pipe.sndr_curve(amplitudes)
     record["figures"] = values
     (context.folder / "model.json").write_text(json.dumps(record, indent=1))
     return values
