@@ -534,3 +534,15 @@ The sample of cycle 2 still took exponent 3 for a zero input. Neither the
 ripple record nor the three warm-up cycles of the whole-circuit benches can be
 cut, and the slow drift, a time constant of about two cycles at the output,
 is a candidate for the node that carries charge from one sample to the next.
+
+**Comb narrowed to each corner's strobes (refused).** A comb that started
+0.2 ns before the first strobe of the corner simulated (123.4, 123.7 and
+124.4 ns into the half period at 1.32, 1.2 and 1.08 V) and spanned 2.2 ns
+(3.0 ns at 1.08 V) was compared with the comb over 123.4 to 127.2 ns on the
+function bench at tt, ss_cold and ff_hot. Every latch decision and exponent
+stayed the same, and the Newton iterations fell by 3.7% at tt, 0% at ss_cold
+and 5.6% at ff_hot. The held outputs moved by up to 0.089 mV at tt, 0.055 mV
+at ff_hot and 0.33 mV (0.066% of full scale) at ss_cold, where the benches'
+step control is already the loosest against a tight reference. No reference
+run at reltol 1e-4 and chgtol 1e-14 was made for the narrowed comb, so it was
+not taken for a saving of at most a few percent.
