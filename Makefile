@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMRUN  := build/signoff/cavrange.sim.function
 
-.PHONY: all deps rtl layout picture stimulus tables budget sim test pytest signoff plots results montecarlo crossed clean
+.PHONY: all deps rtl layout picture stimulus tables budget sim test pytest signoff results montecarlo crossed clean
 
 all: rtl layout
 
@@ -48,11 +48,7 @@ sim: deps rtl layout
 	$(SIGNOFF) sim signoff/cavrange.toml function --corner tt
 	$(PYTHON) -m cavrange.report $$(find $(SIMRUN) -name function.txt | head -n 1)
 
-# datasheet plots from the tt records of the last signoff run
 RUNDIR := build/signoff/cavrange/spec
-plots:
-	$(PYTHON) -m cavrange.plots $(RUNDIR)/function/tt/function.txt doc/function_tt.png "function bench, tt, extracted stage 1"
-	$(PYTHON) -m cavrange.plots $(RUNDIR)/ramp/tt_sample_1/ramp.txt doc/ramp_tt.png "ramp bench, tt, mismatch sample 1, extracted stage 1"
 
 # table of the last signoff run, as signoff wrote it
 results:

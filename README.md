@@ -103,6 +103,7 @@ with its d_cosim and Icarus shim, Icarus Verilog, the IHP SG13G2 kit under
 | `make crossed` | runs the function, stability and noise benches at corners that cross the specification's ranges (outside CI) |
 | `make logic` | runs the Icarus testbench and reset test of the exponent assembly and prints failures and unknown outputs |
 | `make flow` | takes the exponent assembly through the stock OpenROAD flow into `build/flow` and prints slack, derate, route violations and cell area at the slow and fast corners |
+| `make model-plot` | draws `doc/model_sndr.png`, the model's SNDR against sine level, from the model bench records of the last signoff run |
 | `make datasheet RUNS="..."` | writes `doc/datasheet.rst`, its curves and the results above from the records of the signoff run folders named (default `build/signoff/cavrange`) |
 
 ## 3. Interface
@@ -129,7 +130,7 @@ The top cell `cavrange` (spice/cavrange.spice) has the ports below.
 | rtl/ | exponent assembly |
 | layout/ | gdstk script of the drawn stage 1 core, and the script that draws its picture |
 | benches/ | ngspice decks of the sign-off benches and their generated stimulus |
-| cavrange/ | budget, gm/ID tables, stimulus generator and the measurement code the benches call |
+| cavrange/ | budget, gm/ID tables, stimulus generator, the measurement code the benches call, the error and noise model with its bench, and the datasheet generator |
 | signoff/ | sign-off configurations (cavrange and the drawn stage 1), the copy of the locked limits, the crossed-corner configuration and the pending list |
 | doc/ | datasheet (generated from `doc/datasheet.rst.in` by `make datasheet`), its curves, design review table and design failures |
 | tests/ | unit tests of the measurement code, with their cases, and the planted faults |
