@@ -61,7 +61,7 @@ results:
 RUNS ?= build/signoff/cavrange
 .PHONY: datasheet
 datasheet: layout picture
-	$(PYTHON) -m cavrange.datasheet $(RUNS)
+	$(PYTHON) -m cavrange.datasheet $(if $(WALL),--wall $(WALL)) $(RUNS)
 
 # 30 fixed seeds of the ripple and gain benches at the worst corner of each,
 # outside CI (ripple 36 minutes on six cores, gain 29 minutes on eight)

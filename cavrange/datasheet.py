@@ -19,7 +19,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import area
+from . import PERIOD, area
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "cavrange/datasheet.py (make datasheet)"
@@ -587,6 +587,52 @@ def plot_transfer(path, output, title):
 # Pending list
 # -----------------------------------------------------------------------------
 
+COUNTERS = {"points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)",
+            "seconds": r"Transient analysis time = ([0-9.]+)"}
+
+
+def run_cost(folder):
+    """Cycles, points, Newton iterations and CPU seconds of one transient run, or None for a run with no .tran."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        return None
+    stop = re.search(r"^\.tran\s+\S+\s+(\S+)", deck.read_text(errors="replace"), re.M | re.I)
+    if not stop:
+        return None
+    cycles = area.number(stop.group(1)) / PERIOD
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+    counts = {}
+    for name, pattern in COUNTERS.items():
+        found = re.findall(pattern, log)
+        counts[name] = float(found[-1]) if found else None
+    return cycles, counts
+
+
+def cost_lines(record):
+    """Runs, cycles and cost a cycle of each transient bench of one signoff run."""
+    spec = record.folder / "spec"
+    lines, total = [], 0.0
+    for bench in sorted(path.name for path in spec.iterdir() if path.is_dir()):
+        costs = [cost for cost in (run_cost(folder) for folder in sorted((spec / bench).iterdir()) if folder.is_dir())
+                 if cost is not None]
+        if not costs:
+            continue
+        cycles = sum(cycles for cycles, _ in costs)
+        total += cycles
+        counted = [(cycles, counts) for cycles, counts in costs if None not in counts.values()]
+        per_cycle = {name: (sum(counts[name] for _, counts in counted) / sum(cycles for cycles, _ in counted)
+                            if counted else None) for name in COUNTERS}
+        lines.append([bench, str(len(costs)), f"{costs[0][0]:.0f}", f"{cycles:.0f}"]
+                     + [printed(per_cycle[name]) if per_cycle[name] is not None else NOT_RECORDED
+                        for name in ("points", "iterations", "seconds")])
+    return lines, total
+
+
+def check_seconds(record):
+    checks = (record.report or {}).get("checks", {})
+    return {name: check.get("seconds") for name, check in checks.items() if isinstance(check, dict)}
+
+
 def read_pending(path, name="cavrange"):
     """Rows of a configuration that stand in the pending list, and the other keys."""
     path = Path(path)
@@ -609,7 +655,7 @@ def read_pending(path, name="cavrange"):
 # Writing
 # -----------------------------------------------------------------------------
 
-def generate(run_folders, template, output, readme, pending_path, images):
+def generate(run_folders, template, output, readme, pending_path, images, wall=None):
     configs = {path.stem: path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml")}
     records = [read_record(folder, configs) for folder in run_folders]
     if not records:
@@ -703,6 +749,25 @@ def generate(run_folders, template, output, readme, pending_path, images):
                          f"{stage1_estimate:.0f} um2 for stage 1, whose drawing takes {stage1_drawn:.0f} um2, so "
                          "the other blocks will take several times their estimate once drawn."])
 
+    whole = [record for record in records if record.kind == "signoff run" and record.name == "cavrange"]
+    if whole:
+        record = whole[0]
+        lines, total = cost_lines(record)
+        seconds = check_seconds(record)
+        blocks["cost"] = ([f"The following table gives the transient runs of run {record.label} ({record.commit}) "
+                           "by bench, with the clock cycles they simulate and, from ngspice's own counters, the "
+                           "time points, Newton iterations and CPU seconds for each cycle.", ""]
+                          + rst_table(["bench", "runs", "cycles a run", "cycles", "points", "iterations", "CPU s"],
+                                      lines)
+                          + ["", f"The runs simulate {total:.0f} cycles in all. signoff took "
+                             + ", ".join(f"{value:.0f} s for its {name} check" for name, value in seconds.items()
+                                         if value and value >= 1)
+                             + (f", and the whole .ci/run {wall:.0f} s ({wall / 60:.0f} minutes) on 8 cores."
+                                if wall else ". The wall time of the whole .ci/run is not recorded here.")])
+    else:
+        blocks["cost"] = ["No whole signoff run of cavrange is among the runs, so the cost of its benches is not "
+                          "tabled."]
+
     text = Path(template).read_text()
     header = f".. generated by {GENERATOR} from {Path(template).name} and recorded runs, do not edit"
     out = [header]
@@ -756,11 +821,16 @@ def write_readme(readme, records, figures, pending_rows, pending_other):
 
 
 def main(argv):
+    wall = None
+    if argv[:1] == ["--wall"]:
+        if len(argv) < 2:
+            raise SystemExit("usage: python3 -m cavrange.datasheet [--wall SECONDS] RUN [RUN ...]")
+        wall, argv = float(argv[1]), argv[2:]
     if not argv:
-        raise SystemExit("usage: python3 -m cavrange.datasheet RUN [RUN ...]")
+        raise SystemExit("usage: python3 -m cavrange.datasheet [--wall SECONDS] RUN [RUN ...]")
     try:
         generate([Path(folder).resolve() for folder in argv], ROOT / "doc/datasheet.rst.in", ROOT / "doc/datasheet.rst",
-                 ROOT / "README.md", ROOT / "signoff/pending", ROOT / "doc")
+                 ROOT / "README.md", ROOT / "signoff/pending", ROOT / "doc", wall)
     except (RecordError, area.AreaError) as error:
         raise SystemExit(f"datasheet: {error}") from None
 

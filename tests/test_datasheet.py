@@ -215,3 +215,30 @@ def test_commit_is_found_from_input_hashes():
     assert datasheet.commit_of_inputs(inputs, now) == "commit " + datasheet.git("rev-parse", "--short", "HEAD")
     inputs[path] = hashlib.sha256(committed + b"* changed\n").hexdigest()
     assert datasheet.commit_of_inputs(inputs, now).startswith("uncommitted files on commit ")
+
+
+# -----------------------------------------------------------------------------
+# Simulation cost
+# -----------------------------------------------------------------------------
+
+def bench_run(folder, stop, counters):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* deck\n.tran 1n {stop} 0 10n\n.end\n")
+    (folder / "run.log").write_text("".join(f"Transient {name} = {value}\n" for name, value in counters.items()))
+
+
+def test_cost_counts_cycles_and_cost_a_cycle(tmp_path):
+    folder = copy_run(tmp_path)
+    spec = folder / "spec"
+    bench_run(spec / "gain" / "tt_sample_1", "9u", {"timepoints": 18000, "iterations": 72000, "analysis time": 900.0})
+    bench_run(spec / "gain" / "tt_sample_2", "9u", {"timepoints": 36000, "iterations": 144000, "analysis time": 1800.0})
+    bench_run(spec / "power" / "tt", "3u", {})
+    _, records, _ = figures_of(folder)
+    lines, total = datasheet.cost_lines(records[0])
+    table = {line[0]: line for line in lines}
+    assert table["gain"][:4] == ["gain", "2", "36", "72"]
+    assert [float(value) for value in table["gain"][4:]] == pytest.approx([750, 3000, 37.5])
+    assert table["power"][1:4] == ["1", "12", "12"]
+    assert table["power"][4:] == ["not recorded"] * 3
+    assert total == pytest.approx(84)
+    assert "model" not in table
