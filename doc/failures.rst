@@ -546,3 +546,12 @@ at ff_hot and 0.33 mV (0.066% of full scale) at ss_cold, where the benches'
 step control is already the loosest against a tight reference. No reference
 run at reltol 1e-4 and chgtol 1e-14 was made for the narrowed comb, so it was
 not taken for a saving of at most a few percent.
+
+**Ramp levels (not cut).** The ramp holds 46 levels: 0.5 mV either side of
+the five segment edges, 3 mV either side of the six thresholds as the stage 1
+input sees them, and the two ends at 0.98 FS, both signs, after three warm-up
+cycles. The edge points decide both ramp rows, the threshold points show
+where each comparator trips, and the ends set the largest output of a
+correct circuit (98% of full scale). None of them was found redundant, so the
+ramp keeps its 50 cycles, and the run time of the whole sign-off was not
+brought within 75 minutes by shortening records.
