@@ -1,7 +1,7 @@
 * cavrange ramp bench: slow staircase over the input range
 *******************************************************************************
 * ramp.sp
-* Whole circuit, points beside every segment edge and threshold
+* Whole circuit, points beside every segment edge, both signs
 *******************************************************************************
 
 .include harness.spice
@@ -11,7 +11,7 @@
 vsup vdda 0 dc {vdd}
 
 .options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
-.tran 1n 12.53u 0 10n
+.tran 1n 6.53u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 
 .control

@@ -475,10 +475,13 @@ def stage_noise(context):
 # nominal gain-32 input. The amplify phase of each is held STRETCH longer, so
 # that one run gives the held output at the normal end of the phase and the
 # settled output at the stretched end.
-STAGE_LEVELS = [0.0, 0.0, 1.0, 0.0, -1.0]
-STAGE_SAMPLED = [2, 3, 4]
+# Three warm-up cycles, as in the whole-circuit benches. A cycle after a
+# stretched amplify phase is not read, because at ss_cold the stage 1
+# comparators took a zero input as outside the window there.
+STAGE_LEVELS = [0.0, 0.0, 0.0, 1.0, 0.0, 0.0, -1.0]
+STAGE_SAMPLED = [3, 5, 6]
 # The zero sample gives the offset only, so its amplify phase keeps its length.
-STAGE_STRETCHED = [2, 4]
+STAGE_STRETCHED = [3, 6]
 STAGE_WIRING = {
     1: ("xdut vinp vinn o1p o1n vcm vsum t1p t1n ib1 p1 p1b p1e p2 p2b s1 g1 vdda 0 stage1\n"
         "xnext o1p o1n o2p o2n vcm vsum t2p t2n ib2 p2 p2b p2e p1 p1b s2 g2 vdda 0 stage2\n"
@@ -494,6 +497,10 @@ STAGE_READ = {1: (2, ("xnext.xcap.bsp", "xnext.xcap.bsn"), "p2e"),
               2: (1, ("xnext.xcap.bsp", "xnext.xcap.bsn"), "p1e"),
               3: (2, ("o3p", "o3n"), "p2")}
 READ_LEAD = 1e-9
+# At ss_hot the phase that holds a stage 3 output falls after the next cycle
+# starts, so each holding edge is looked for from mid-cycle to mid-cycle.
+HOLD_SEARCH = 60e-9
+END_MARGIN = 10e-9
 STAGE_DECISION = {1: "g1", 2: "lob", 3: "lob"}
 # Stages 2 and 3 are fed from a stiff source. The previous stage's own bench
 # carries the kick of their sampling on its output.
@@ -535,7 +542,7 @@ def stage_deck(context, stage, level):
         else:
             windows.append((rises[cycle][0], rises[cycle][1]))
     levels = [value * level for value in STAGE_LEVELS]
-    end = starts[-1] if stage != 2 else rises[-2][1]
+    end = (starts[-1] if stage != 2 else rises[-2][1]) + END_MARGIN
     nodes = " ".join(f"v({node})" for node in (*STAGE_READ[stage][1], STAGE_READ[stage][2], f"{STAGE_DECISION[stage]}",
                                                "vinp", "vinn", "vdda"))
     cells = "".join(f".include {context.root / 'spice' / name}\n" for name in ("stage2.spice", "stage3.spice"))
@@ -579,7 +586,7 @@ def stage_transient(context, stage, level):
     held, settled = [], []
     for sample in STAGE_SAMPLED:
         cycle = sample + (1 if stage == 2 else 0)
-        inside = holds[(holds > starts[cycle]) & (holds < starts[cycle + 1])]
+        inside = holds[(holds > starts[cycle] + HOLD_SEARCH) & (holds < starts[cycle + 1] + HOLD_SEARCH)]
         if len(inside) != 1:
             raise BenchError(f"stage {stage} bench: no single holding edge in cycle {cycle}")
         moment = inside[0]

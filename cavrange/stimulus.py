@@ -38,10 +38,11 @@ MEMORY_LABEL = "e5"
 MEMORY_LEVEL = 0.98 * FULL_SCALE
 GAIN_SLOTS = {"e0": 0, "e1": 1, "e2_stage1": 2, "e5": 3, "e2_stage2": 4, "e3": 5, "e4": 6, "memory": 7}
 
-# ramp: a point 0.5 mV either side of every segment edge, and 3 mV either side
-# of every threshold as the stage 1 input sees it, both signs
+# ramp: a point 0.5 mV either side of every segment edge, both signs, and the
+# two ends at 0.98 FS. A ramp row can only fail where a trip point lies beyond
+# its window edge, and the worst input is then next to a segment edge; the
+# trip points themselves are found by the window bench.
 RAMP_EDGE_STEP = 0.5e-3
-RAMP_THRESHOLD_STEP = 3e-3
 RAMP_FILL = [0.49]
 # the 100 Ohm reference pins lower the ladder span, and every tap with it
 REFERENCE_SPAN = 0.964
@@ -60,15 +61,6 @@ SINE_DELAY = 1e-9     # expected lag of the sampling instant behind phi1 falling
 def stage_thresholds():
     """T1, T2 and T3 as the loaded ladder gives them, each at its own stage input."""
     return [REFERENCE_SPAN * tap_mv(nominal_units(index)) * 1e-3 for index in range(3)]
-
-
-def input_thresholds():
-    """Each stage's threshold referred to the stage 1 input, on the path where it can act.
-
-    Stage 2 acts at T2 with stage 1 at gain 1 and at T2/4 behind gain 4. Stage
-    3 acts at T3, at T3/4 behind one gain-4 stage and at T3/16 behind two."""
-    t1, t2, t3 = stage_thresholds()
-    return sorted({t1, t2, t2 / 4, t3, t3 / 4, t3 / 16})
 
 
 def spread(stage, gain_ahead):
@@ -142,8 +134,6 @@ def ramp_levels():
     magnitudes = set(RAMP_FILL)
     for edge in SEGMENT_EDGES:
         magnitudes |= {edge - RAMP_EDGE_STEP, edge + RAMP_EDGE_STEP}
-    for threshold in input_thresholds():
-        magnitudes |= {threshold - RAMP_THRESHOLD_STEP, threshold + RAMP_THRESHOLD_STEP}
     levels = sorted({sign * magnitude for magnitude in magnitudes for sign in (1, -1)})
     return [levels[0]] * WARMUP_CYCLES + levels
 

@@ -54,9 +54,10 @@ run does not exist yet, or still fails, the finding is open and its row stands i
    * - R4
      - A coarse ramp and a coherent sine could not see a stage 1 overflow.
      - high
-     - Staircase with points 0.5 mV either side of every segment edge and
-       3 mV either side of every threshold as the stage 1 input sees it, and a
-       sine chosen to straddle 125, 31.25 and 15.625 mV.
+     - Staircase with points 0.5 mV either side of every segment edge (the
+       points 3 mV either side of each threshold were later dropped under D7,
+       because the window bench measures the trip points), and a sine chosen
+       to straddle 125, 31.25 and 15.625 mV.
      - Rows ``ramp_peak``, ``ramp_exponent``, ``sine_peak``,
        ``sine_exponent``, and the planted fault that wires the stage 1
        comparators to the T3 taps (caught by ``function_tt``).
@@ -317,8 +318,9 @@ stage and the stage 1 cells are open, and their rows stand in
      - A whole .ci/run took 87 to 100 minutes on 8 cores over 1711 cycles.
      - medium
      - The ripple stretch row judged on the mismatch samples, so its four
-       nominal runs are gone, and the other cuts recorded with their figures
-       in Design failures.
+       nominal runs are gone, and the ramp cut to the points beside the
+       segment edges (50 to 26 cycles a run). The other cuts tried are
+       recorded with their figures in Design failures.
      - The wall time of the whole .ci/run, in signoff/pending while it is
        over 75 minutes.
    * - E1

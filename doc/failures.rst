@@ -547,11 +547,16 @@ step control is already the loosest against a tight reference. No reference
 run at reltol 1e-4 and chgtol 1e-14 was made for the narrowed comb, so it was
 not taken for a saving of at most a few percent.
 
-**Ramp levels (not cut).** The ramp holds 46 levels: 0.5 mV either side of
-the five segment edges, 3 mV either side of the six thresholds as the stage 1
-input sees them, and the two ends at 0.98 FS, both signs, after three warm-up
-cycles. The edge points decide both ramp rows, the threshold points show
-where each comparator trips, and the ends set the largest output of a
-correct circuit (98% of full scale). None of them was found redundant, so the
-ramp keeps its 50 cycles, and the run time of the whole sign-off was not
-brought within 75 minutes by shortening records.
+**Ramp levels cut to the segment edges.** The ramp held 46 levels: 0.5 mV
+either side of the five segment edges, 3 mV either side of the six thresholds
+as the stage 1 input sees them, and the two ends at 0.98 FS, both signs, after
+three warm-up cycles, 50 cycles a run and about a third of all simulated
+cycles. Neither ramp row can fail unless a trip point lies beyond its window
+edge, and the worst input is then next to a segment edge, where the edge
+points sit. The threshold points showed where each comparator trips, which
+the window bench measures by bisection at every corner, and could fail
+neither row on their own. They were dropped, which leaves 22 levels and 26
+cycles a run. The figures before the cut are those of the whole run of
+bb274a4 (at most 99.7% of full scale and 1 step in its 11 runs other than
+ff_hot sample 2 and 3); the figures after it are in the pending list and the
+datasheet.
