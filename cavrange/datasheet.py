@@ -19,7 +19,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import PERIOD, area
+from . import PERIOD, area, modelplot
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "cavrange/datasheet.py (make datasheet)"
@@ -512,18 +512,12 @@ def transfer_record(records):
     return None
 
 
-def model_curve(records):
+def model_runs(records):
+    """model.json of every corner of the first run that holds model-bench records, with that run."""
     for record in records:
-        path = record.folder / "spec/model/tt/model.json"
-        if path.is_file():
-            try:
-                curve = json.loads(path.read_text())["sndr"]
-                points = [(float(level), float(sndr)) for level, sndr in curve]
-            except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-                raise RecordError(f"{path} holds no readable SNDR curve ({error})") from None
-            if len(points) < 2:
-                raise RecordError(f"{path} holds fewer than two SNDR points")
-            return points, record
+        paths = sorted((record.folder / "spec" / "model").glob("*/model.json"))
+        if paths:
+            return paths, record
     return None
 
 
@@ -549,24 +543,6 @@ def plot_gain(table, rows, output):
     axes.set_ylabel("worst gain error (%)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
-
-
-def plot_sndr(points, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    from . import FULL_SCALE
-
-    level = [20 * math.log10(amplitude / FULL_SCALE) for amplitude, _ in points]
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=90)
-    axes.plot(level, [sndr for _, sndr in points], "o-", markersize=4)
-    axes.set_xlabel("input level (dB of full scale)")
-    axes.set_ylabel("SNDR (dB)")
-    axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -716,18 +692,18 @@ def generate(run_folders, template, output, readme, pending_path, images, wall=N
         blocks["transfer"] = ["No ramp or function record at tt is among the runs, so the transfer curve is left out."]
 
     model_lines, _ = figure_lines(records, "model", MODEL_FIGURES)
-    sndr_png = images / "curve_sndr_model.png"
-    curve = model_curve(records)
+    sndr_png = images / "model_sndr.png"
+    curve = model_runs(records)
     if model_lines:
         blocks["model"] = ["The following table gives the figures of the model bench.", ""] + rst_table(
             ["figure", "meaning", "value", "unit", "corner", "source"], model_lines)
     else:
         blocks["model"] = ["No model run is recorded, so the model's figures are not given."]
     if curve:
-        plot_sndr(curve[0], sndr_png)
-        blocks["model"] += ["", ".. image:: curve_sndr_model.png", "",
-                            f"The plot above gives the SNDR of the model against input level at tt with an ideal "
-                            f"8-bit mantissa (run {curve[1].label})."]
+        modelplot.draw(sndr_png, curve[0])
+        blocks["model"] += ["", ".. image:: model_sndr.png", "",
+                            f"The plot above gives the SNDR of the model against sine level with an ideal 8-bit "
+                            f"mantissa at tt and at the recorded corner of lowest dynamic range (run {curve[1].label})."]
     else:
         sndr_png.unlink(missing_ok=True)
         blocks["model"] += ["", "No SNDR curve of the model is recorded, so it is left out."]
@@ -831,7 +807,7 @@ def main(argv):
     try:
         generate([Path(folder).resolve() for folder in argv], ROOT / "doc/datasheet.rst.in", ROOT / "doc/datasheet.rst",
                  ROOT / "README.md", ROOT / "signoff/pending", ROOT / "doc", wall)
-    except (RecordError, area.AreaError) as error:
+    except (RecordError, area.AreaError, modelplot.model.ModelError) as error:
         raise SystemExit(f"datasheet: {error}") from None
 
 

@@ -475,13 +475,10 @@ def stage_noise(context):
 # nominal gain-32 input. The amplify phase of each is held STRETCH longer, so
 # that one run gives the held output at the normal end of the phase and the
 # settled output at the stretched end.
-# Three warm-up cycles, as in the whole-circuit benches. A cycle after a
-# stretched amplify phase is not read, because at ss_cold the stage 1
-# comparators took a zero input as outside the window there.
-STAGE_LEVELS = [0.0, 0.0, 0.0, 1.0, 0.0, 0.0, -1.0]
-STAGE_SAMPLED = [3, 5, 6]
+STAGE_LEVELS = [0.0, 0.0, 1.0, 0.0, -1.0]
+STAGE_SAMPLED = [2, 3, 4]
 # The zero sample gives the offset only, so its amplify phase keeps its length.
-STAGE_STRETCHED = [3, 6]
+STAGE_STRETCHED = [2, 4]
 STAGE_WIRING = {
     1: ("xdut vinp vinn o1p o1n vcm vsum t1p t1n ib1 p1 p1b p1e p2 p2b s1 g1 vdda 0 stage1\n"
         "xnext o1p o1n o2p o2n vcm vsum t2p t2n ib2 p2 p2b p2e p1 p1b s2 g2 vdda 0 stage2\n"

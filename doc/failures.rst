@@ -560,3 +560,23 @@ cycles a run. The figures before the cut are those of the whole run of
 bb274a4 (at most 99.7% of full scale and 1 step in its 11 runs other than
 ff_hot sample 2 and 3); the figures after it are in the pending list and the
 datasheet.
+
+**Model bench stage benches at the slow and fast corners (open).** The model
+bench holds each stage in its own feedback network and stretches two of its
+amplify phases by 400 ns to separate settling from the static terms. It ran
+at tt (0.098 pp between the model and the transistors at gain 32) but stopped
+at the other corners. At ss_hot the phase that holds the stage 3 output falls
+about 0.5 ns after the bench's next cycle starts, so every held output was
+read one sample late (a settling term of 996). Holding edges are now looked
+for from mid-cycle to mid-cycle and every stage deck runs 10 ns past its last
+edge. At ss_cold and ff_hot the extracted stage 1 in its own network took the
++9.55 mV level (and at ss_cold a zero input after a stretched phase) as
+outside its window, although the whole circuit takes both at gain 4 in every
+gain run. Three attempts are recorded: three warm-up cycles with an unread
+cycle after each stretched phase (the +9.55 mV level still took gain 1 at
+ss_cold, ss_hot and ff_hot), clock phases timed exactly as the benches' own
+sources (5 ns gaps, 250 ns cycles; the same, and the stage 1 deck stopped on a
+time step of 1.25e-20 s at tt), and six warm-up cycles (the same at ss_cold and
+ff_hot, and the stage 2 deck stopped on a time step at tt). The cause in the
+stage 1 deck is not found, so the model's rows stand in the pending list at
+those corners.
