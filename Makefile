@@ -86,7 +86,14 @@ signoff: rtl layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: pytest signoff
+signoff-%: rtl layout
+	$(SIGNOFF) run signoff/$*.toml
+
+# The unit tests and the short stage 1 configuration run beside the long
+# cavrange run, which sets the time of the whole test.
+test: deps rtl layout
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	$(MAKE) --no-print-directory -j3 pytest $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ vstim vd 0 dc 0
 vsup  vdda 0 dc {vdd}
 
 .options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
-.tran 1n 8.8u 0 10n
+.tran 1n 7.3u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
 
@@ -32,7 +32,7 @@ set wr_vecnames
 * 2 is reached through stage 1 at gain 4 (input level/4), because its window
 * reaches below T1, where stage 1 at gain 1 would hand it nothing. Stage 3 is
 * reached with stages 1 and 2 at gain 1. Each bracket is the window widened by
-* 5 mV on both sides and is halved five times (2.3 to 4.2 mV).
+* 5 mV on both sides and is halved four times (4.6 to 8.4 mV).
 compose edge_low   values 15.625m 62.5m 125m
 compose edge_high  values 125m    125m  250m
 compose gain_ahead values 1       4     1
@@ -46,7 +46,7 @@ while target lt 6
   let target = target + 1
 end
 
-let rounds = 5
+let rounds = 4
 let samples = 6 * rounds
 let warmup = 4
 let period = 250n

@@ -11,6 +11,7 @@ import csv
 import hashlib
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -215,14 +216,31 @@ def bench_figures(spec, bench):
     folder = spec / bench
     if not folder.is_dir():
         return figures
-    for log in sorted(folder.glob("*/run.log")):
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
         printed = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                printed[match.group(1)] = float(match.group(2))
-        figures[log.parent.name] = printed
+        for log in (run / "run.log", run / "post.log", run / "command.log"):
+            if not log.is_file():
+                continue
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    printed[match.group(1)] = float(match.group(2))
+        figures[run.name] = printed
     return figures
+
+
+def run_values(spec, row):
+    """(where, value) of one row from each run's own printout, None where the run gave no number.
+
+    signoff leaves out of values.csv every value of a row that some run gave
+    no number for, so such rows are read here."""
+    found = []
+    for run, printed in bench_figures(spec, row.bench).items():
+        value = printed.get(row.figure.split(".", 1)[1])
+        if value is not None and math.isnan(value):
+            value = None
+        found.append((run.replace("_sample_", " sample "), value))
+    return found
 
 
 def git(*arguments):
@@ -245,7 +263,7 @@ def commit_of_inputs(inputs, started):
     paths = sorted(path for path in inputs if not path.startswith("build/"))
     for commit in git("rev-list", "--max-count=60", f"--before={started}", "HEAD").split():
         for path in paths:
-            blob = subprocess.run(["git", "show", f"{commit}:{path}"], cwd=ROOT, capture_output=True)
+            blob = subprocess.run(["git", "show", f"{commit}:{os.path.normpath(path)}"], cwd=ROOT, capture_output=True)
             if blob.returncode or hashlib.sha256(blob.stdout).hexdigest() != inputs[path]:
                 break
         else:
@@ -291,7 +309,7 @@ def read_record(folder, configs):
     else:
         commit = commit_before(started)
     benches = sorted({rows[row].bench for row in statuses} | {path.name for path in spec.iterdir() if path.is_dir()})
-    entries = {row: Entry(status, values.get(row, [])) for row, status in statuses.items()}
+    entries = {row: Entry(status, values.get(row) or run_values(spec, rows[row])) for row, status in statuses.items()}
     return Record(folder, name, benches, entries, report, whole, commit)
 
 
@@ -549,14 +567,33 @@ def plot_gain(table, rows, output):
 
 
 def plot_transfer(path, output, title):
+    """Held output over 2^e and the exponent against the input level of one record."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import numpy as np
 
-    from . import plots
+    from . import FULL_SCALE, measure, post
+    from . import records as held_records
 
-    plots.transfer(path, output, title)
-    plt.close("all")
+    samples = post.valid_only(post.held_samples(held_records.read(path, post.COLUMNS)))
+    order = np.argsort(samples.level)
+    level = 1e3 * samples.level[order]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, dpi=90)
+    top.plot(level, 1e3 * samples.output[order] / 2.0 ** samples.exponent[order], ".", markersize=4)
+    top.set_ylabel("output / 2^e (mV)")
+    top.grid(True, alpha=0.3)
+    top.set_title(title, fontsize=10)
+    bottom.plot(level, [measure.ideal_exponent(x) for x in samples.level[order]], "x", markersize=6, label="ideal")
+    bottom.plot(level, samples.exponent[order], "o", markersize=3, label="chosen")
+    bottom.set_ylabel("exponent")
+    bottom.set_xlabel("input (mV, differential)")
+    bottom.set_xlim(-1e3 * FULL_SCALE, 1e3 * FULL_SCALE)
+    bottom.legend(fontsize=8)
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
 
 
 # -----------------------------------------------------------------------------

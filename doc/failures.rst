@@ -580,3 +580,17 @@ time step of 1.25e-20 s at tt), and six warm-up cycles (the same at ss_cold and
 ff_hot, and the stage 2 deck stopped on a time step at tt). The cause in the
 stage 1 deck is not found, so the model's rows stand in the pending list at
 those corners.
+
+**Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
+a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and
+ended green (SIGNOFF OPEN for cavrange, SIGNOFF PASS for stage 1): 6282 s for
+the specification's benches, 544 s for the planted faults, the rest for the
+unit tests and the stage 1 configuration. signoff starts the runs in the order
+of the rows, so the window bench, whose rows are the project's own and come
+last, ran at the end with half the cores idle. Two cuts followed, neither
+verified by a second whole run. The window bisection was cut from five rounds
+to four (35 to 29 cycles a run); on all four corners the trip points moved by
+at most 2.3 mV, the smallest margin went from 15.5 to 13.7 mV (ff_hot) and the
+register margin stayed at 114.9 ns (ss_hot). The unit tests and the stage 1
+configuration now run beside the cavrange run. A list schedule of the
+recorded run times gave no gain from running more simulations than cores.

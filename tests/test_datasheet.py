@@ -242,3 +242,18 @@ def test_cost_counts_cycles_and_cost_a_cycle(tmp_path):
     assert table["power"][4:] == ["not recorded"] * 3
     assert total == pytest.approx(84)
     assert "model" not in table
+
+
+def test_transfer_curve_is_drawn_from_a_record(tmp_path):
+    from synthetic import write_record
+    from cavrange import stimulus
+    record = write_record(tmp_path / "function.txt", [stimulus.FUNCTION_LEVELS[0]] * 2 + stimulus.FUNCTION_LEVELS)
+    datasheet.plot_transfer(record, tmp_path / "transfer.png", "function bench")
+    assert (tmp_path / "transfer.png").stat().st_size > 1000
+
+
+def test_transfer_curve_of_a_garbled_record_fails(tmp_path):
+    from cavrange import records
+    (tmp_path / "function.txt").write_text("time v(vinp)\n0 x\n")
+    with pytest.raises(records.RecordError):
+        datasheet.plot_transfer(tmp_path / "function.txt", tmp_path / "transfer.png", "function bench")

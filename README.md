@@ -28,60 +28,58 @@ The table below gives the worst figure of each row over the recorded runs listed
 | row | limit | worst | where | source | values | status |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 samples | 0 samples | tt [R1] | extracted stage 1 | 1 | met |
-| function | at most 0 samples | 0 samples | tt [R1] | extracted stage 1 | 1 | met |
-| gain_e0 | at most 0.8 % | not recorded |  |  | 0 | not run |
-| gain_e1 | at most 0.8 % | not recorded |  |  | 0 | not run |
-| gain_e2 | at most 0.8 % | not recorded |  |  | 0 | not run, pending |
-| gain_e3 | at most 0.8 % | not recorded |  |  | 0 | not run, pending |
-| gain_e4 | at most 0.8 % | not recorded |  |  | 0 | not run, pending |
-| gain_e5 | at most 0.8 % | not recorded |  |  | 0 | not run, pending |
-| ramp_peak | at most 100 % of FS | not recorded |  |  | 0 | not run, pending |
-| ramp_exponent | at most 1 steps | not recorded |  |  | 0 | not run, pending |
-| sine_peak | at most 100 % of FS | not recorded |  |  | 0 | not run |
-| sine_exponent | at most 1 steps | not recorded |  |  | 0 | not run |
-| noise | at most 180 uVrms | not recorded |  |  | 0 | not run |
-| ripple | at most 100 uV peak | not recorded |  |  | 0 | not run |
-| ripple_stretch | at most 30 uV peak | not recorded |  |  | 0 | not run (stretch) |
-| power | at most 1.6 mW | 0.9815 mW | tt [R2] | extracted stage 1 | 1 | met |
-| stability_dm | at least 60 deg | 73.85 deg | tt [R3] | schematic | 1 | met |
-| stability_cm | at least 45 deg | 69.01 deg | tt [R3] | schematic | 1 | met |
-| startup | at most 5 us | not recorded |  |  | 0 | not run |
-| model_agreement | at most 0.1 pp | not recorded |  |  | 0 | not run, pending |
-| dynamic_range | at least 66 dB | not recorded |  |  | 0 | not run (stretch) |
-| logic_bench | at most 0 mismatches | not recorded |  |  | 0 | not run, pending |
-| logic_reset | at most 0 samples | not recorded |  |  | 0 | not run, pending |
-| flow_routed | at most 0 violations | not recorded |  |  | 0 | not run, pending |
-| flow_derate | at least 5 % | not recorded |  |  | 0 | not run, pending |
-| flow_setup_slow | at least 0 ns | not recorded |  |  | 0 | not run, pending |
-| flow_hold_slow | at least 0 ns | not recorded |  |  | 0 | not run, pending |
-| flow_setup_fast | at least 0 ns | not recorded |  |  | 0 | not run, pending |
-| flow_hold_fast | at least 0 ns | not recorded |  |  | 0 | not run, pending |
-| function_unresolved | at most 0 strobes | 0 strobes | tt [R1] | extracted stage 1 | 1 | met |
-| window_margin | at least 0 mV | not recorded |  |  | 0 | not run |
-| window_register | at least 0 ns | not recorded |  |  | 0 | not run |
-| cross_coupling | at most 0.3 fF | 0.1215 fF | tt [R4] | extracted stage 1 | 3 | met |
+| function | at most 0 samples | 0 samples | tt [R1] | extracted stage 1 | 4 | met |
+| gain_e0 | at most 0.8 % | 0.1094 % | ss_hot sample 2 [R1] | extracted stage 1 | 12 | met |
+| gain_e1 | at most 0.8 % | 0.1212 % | ss_hot sample 1 [R1] | extracted stage 1 | 12 | met |
+| gain_e2 | at most 0.8 % | not recorded |  |  | 12 | not measured, pending |
+| gain_e3 | at most 0.8 % | 0.2003 % | ss_hot sample 2 [R1] | extracted stage 1 | 12 | not measured, pending |
+| gain_e4 | at most 0.8 % | 0.1701 % | tt sample 3 [R1] | extracted stage 1 | 12 | not measured, pending |
+| gain_e5 | at most 0.8 % | 0.217 % | ff_hot sample 3 [R1] | extracted stage 1 | 12 | not measured, pending |
+| ramp_peak | at most 100 % of FS | 101.7 % of FS | ff_hot sample 2 [R1] | extracted stage 1 | 12 | missed, pending |
+| ramp_exponent | at most 1 steps | 2 steps | ff_hot sample 3 [R1] | extracted stage 1 | 12 | missed, pending |
+| sine_peak | at most 100 % of FS | 98.01 % of FS | tt sample 2 [R1] | extracted stage 1 | 12 | met |
+| sine_exponent | at most 1 steps | 1 steps | tt sample 1 [R1] | extracted stage 1 | 12 | met |
+| noise | at most 180 uVrms | 165 uVrms | ff_hot [R1] | schematic | 4 | met |
+| ripple | at most 100 uV peak | 16.38 uV peak | ss_cold sample 3 [R1] | extracted stage 1 | 12 | met |
+| ripple_stretch | at most 30 uV peak | 16.38 uV peak | ss_cold sample 3 [R1] | extracted stage 1 | 12 | met (stretch) |
+| power | at most 1.6 mW | 0.9815 mW | tt [R1] | extracted stage 1 | 1 | met |
+| stability_dm | at least 60 deg | 66.33 deg | ff_hot [R1] | schematic | 4 | met |
+| stability_cm | at least 45 deg | 63.19 deg | ss_cold [R1] | schematic | 4 | met |
+| startup | at most 5 us | 0.5958 us | tt [R1] | extracted stage 1 | 4 | met |
+| model_agreement | at most 0.1 pp | 0.1819 pp | ss_hot [R1] | model | 4 | not measured, pending |
+| dynamic_range | at least 66 dB | 66.51 dB | ss_hot [R1] | model | 4 | not measured (stretch) |
+| logic_bench | at most 0 mismatches | 0 mismatches | tt [R1] | RTL in Icarus | 1 | met |
+| logic_reset | at most 0 samples | 0 samples | tt [R1] | RTL in Icarus | 1 | met |
+| flow_routed | at most 0 violations | 0 violations | tt [R1] | routed logic | 1 | met |
+| flow_derate | at least 5 % | 5 % | tt [R1] | routed logic | 1 | met |
+| flow_setup_slow | at least 0 ns | 19.14 ns | tt [R1] | routed logic | 1 | met |
+| flow_hold_slow | at least 0 ns | 0.5521 ns | tt [R1] | routed logic | 1 | met |
+| flow_setup_fast | at least 0 ns | 19.57 ns | tt [R1] | routed logic | 1 | met |
+| flow_hold_fast | at least 0 ns | 0.179 ns | tt [R1] | routed logic | 1 | met |
+| function_unresolved | at most 0 strobes | 0 strobes | tt [R1] | extracted stage 1 | 4 | met |
+| memory | at most 1 mV | 14.27 mV | ss_hot sample 3 [R1] | extracted stage 1 | 12 | not measured, pending |
+| window_margin | at least 0 mV | 15.52 mV | ff_hot [R1] | extracted stage 1 | 4 | met |
+| window_register | at least 0 ns | 114.9 ns | ss_hot [R1] | extracted stage 1 | 4 | met |
+| model_gain32 | at most 0.8 % | 0.3128 % | ss_hot [R1] | model | 4 | not measured, pending |
+| cross_coupling | at most 0.3 fF | 0.1215 fF | tt [R2] | extracted stage 1 | 3 | met |
 
 The runs are these:
 
-- R1: `signoff sim function` in cavrange.sim.function, made from commit 3579a03, the last before the run
-- R2: `signoff sim power` in cavrange.sim.power, made from commit 3579a03, the last before the run
-- R3: `signoff sim stability` in cavrange.sim.stability, made from commit 3579a03, the last before the run
-- R4: `signoff run` in stage1, made from commit 3579a03, verdict SIGNOFF PASS
+- R1: `signoff run` in cavrange, made from commit 478e7a3, verdict SIGNOFF OPEN
+- R2: `signoff run` in stage1, made from commit 478e7a3, verdict SIGNOFF PASS
 
-The pending list (`signoff/pending`) holds 15 rows of the specification, marked pending above, and the project's own items step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, model, fault_circuit_model, fault_logic, ci_time.
+The pending list (`signoff/pending`) holds 9 rows of the specification, marked pending above, and the project's own items cavrange:faults:capnet3_half_cf, step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, ci_time.
 <!-- end of the generated results -->
 
-The drawn stage 1 shifts both of its comparators' trip points the same way,
-to +94.6 and -57.3 mV at tt and +109.5 and -46.1 mV at ff_hot against a T1 of
-75.3 mV (window bench, no mismatch). In the gain runs the levels of gain-4,
-gain-8 and gain-16 pairs that gave no slope went through stage 1 at the other
-gain, as those trip points predict. The paths of the ramp misses were not
-traced. Hand runs on copies of the extraction trace the shift to the drawn
-latch cells, whose cross-couplings between each output and the opposite drain
-differ (1.84 against 0.46 fF); they are not redrawn yet. These findings come
-from the whole run of commit bb274a4, whose full table is in
-[Results of the last signoff run](doc/results.md). The datasheet
-(doc/datasheet.rst) holds the main curves and the area.
+The drawn stage 1 shifts both of its comparators' trip points the same way
+(+94.6 and -57.3 mV at tt against a T1 of 75.3 mV, window bench with no
+mismatch), which the drawn latch cells' uneven couplings explain (1.84
+against 0.46 fF). The gain-4 pairs therefore straddle the two gain-4 paths and
+give no slope, and the ramp at ff_hot overflows in one mismatch sample. The
+held gain-32 output keeps 6 to 14 mV of the previous sample (row memory). The
+datasheet (doc/datasheet.rst) gives the findings, the main curves, the area
+and the cost of each bench, and Results of the last signoff run
+(doc/results.md) the table as signoff wrote it.
 
 ## 2. Set-up and use
 
