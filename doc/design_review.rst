@@ -92,9 +92,9 @@ run does not exist yet, or still fails, the finding is open and its row stands i
      - medium
      - Points per cycle of the first whole-circuit run are recorded, tight
        tolerances only in the gain bench.
-     - Open. The tt runs cost 22 to 26 s of CPU a cycle with eight runs in
-       parallel (datasheet, section 5), and the last whole ``.ci/run`` took
-       100 minutes on 8 cores (see W8).
+     - Open. The runs cost 28 to 30 s of CPU a cycle with eight runs in
+       parallel (datasheet, section 7), and the whole ``.ci/run`` of 478e7a3
+       took 115 minutes on 8 cores (see D7).
    * - R10
      - A 24-cycle start-up bench read 4.27 us for a loop that settled at
        6.44 us.
@@ -232,9 +232,8 @@ form as above.
        five bisection rounds in the window bench, and a comb of 0.2 ns over
        the strobes alone (15% fewer Newton iterations than the 0.1 ns comb).
      - The CPU table of the datasheet and the time of the whole run. Open:
-       the last whole .ci/run on a clean clone, the first with the extracted
-       stage 1, took 100 minutes against 75 (simulations 92 minutes, the
-       planted circuit fault 7 minutes).
+       the whole .ci/run of 478e7a3 on a clean clone took 115 minutes
+       against 75 (see D7).
 
 3. Findings on the drawn stage 1 and the revised plan
 ----------------------------------------------------
@@ -322,7 +321,9 @@ stage and the stage 1 cells are open, and their rows stand in
        segment edges (50 to 26 cycles a run). The other cuts tried are
        recorded with their figures in Design failures.
      - The wall time of the whole .ci/run, in signoff/pending while it is
-       over 75 minutes.
+       over 75 minutes. Open: 115 minutes for 478e7a3, with the model bench,
+       its fault, the logic and flow benches and a gain bench of 36 cycles
+       added (Design failures).
    * - E1
      - A static preamplifier loses about half its gain when the latch gates
        step from 24 to 67 fF at the strobe.
@@ -361,4 +362,4 @@ stage and the stage 1 cells are open, and their rows stand in
        whole-circuit cycles a corner, faults on the shortest benches, the
        cycles and wall time of every run recorded.
      - The wall time of the whole .ci/run and the cycle table of the
-       datasheet.
+       datasheet. Open: 115 minutes for 478e7a3.

@@ -68,7 +68,7 @@ The runs are these:
 - R1: `signoff run` in cavrange, made from commit 478e7a3, verdict SIGNOFF OPEN
 - R2: `signoff run` in stage1, made from commit 478e7a3, verdict SIGNOFF PASS
 
-The pending list (`signoff/pending`) holds 9 rows of the specification, marked pending above, and the project's own items cavrange:faults:capnet3_half_cf, step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, ci_time.
+The pending list (`signoff/pending`) holds 9 rows of the specification, marked pending above, and the open items cavrange:faults:capnet3_half_cf, step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, ci_time.
 <!-- end of the generated results -->
 
 The drawn stage 1 shifts both of its comparators' trip points the same way
