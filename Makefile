@@ -64,7 +64,8 @@ datasheet: layout picture
 	$(PYTHON) -m cavrange.datasheet $(if $(WALL),--wall $(WALL)) $(RUNS)
 
 # 30 fixed seeds of the ripple and gain benches at the worst corner of each,
-# outside CI (ripple 36 minutes on six cores, gain 29 minutes on eight)
+# outside CI (ripple 36 minutes on six cores, and gain 29 minutes on eight when
+# its bench ran 19 cycles in place of 36)
 MC_SAMPLES       ?= 30
 MC_RIPPLE_CORNER ?= ff_hot
 MC_GAIN_CORNER   ?= ff_hot
