@@ -109,7 +109,7 @@ GAIN_PLAN = gain_plan()
 
 
 def gain_slot(slot):
-    """Cycles of the first and second level of a slot, counted from the end of the warm-up."""
+    """Cycles of the first and second level of a slot, the warm-up included."""
     first = WARMUP_CYCLES + GAIN_BLOCK * (slot // 4) + 2 * (slot % 4) + 1
     return first, first + GAIN_PAIR_SPACING
 
