@@ -1,7 +1,7 @@
 * cavrange startup bench: supply ramp with clocks running
 *******************************************************************************
 * startup.sp
-* Whole circuit, every supply ramped in 1 us, 32 cycles
+* Whole circuit, every supply ramped in 1 us, 20 cycles
 *******************************************************************************
 
 .include harness.spice
@@ -13,7 +13,7 @@
 vsup vdda 0 pwl(0 0 {supply_ramp} {vdd})
 
 .options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
-.tran 1n 8u 0 10n
+.tran 1n 5u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 + v(vcm) v(xdut.vsum) v(xdut.xs1.xota_cmc) v(xdut.xs2.xota.cmc) v(xdut.xs3.xota.cmc)
 

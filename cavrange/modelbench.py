@@ -21,6 +21,10 @@ from . import FULL_SCALE, OUTPUT_EDGE, PERIOD, measure, model, post, records, st
 
 EDGE = 1e-9
 STRETCH = 400e-9            # added to a stretched amplify phase
+# breakpoints from 1.4 to 5.2 ns after each phase starts to fall, as in benches/comb.spice
+COMB_START = 1.4e-9
+COMB_STEP = 0.2e-9
+COMB_POINTS = 20
 OTA_SWING = 0.55            # V differential, past the 0.5 V of full scale
 OTA_STEP = 0.01
 NOISE_BAND = ("1k", "10g")
@@ -119,7 +123,7 @@ def clock_points(cycles, stretch_phase=None, stretched=()):
         starts.append(start)
         rise1 = start + 2e-9
         fall1 = rise1 + EDGE + 119e-9 + extra[1]
-        rise2 = fall1 + 4e-9
+        rise2 = fall1 + EDGE + 4e-9
         fall2 = rise2 + EDGE + 119e-9 + extra[2]
         phi[1] += [(rise1, 0.0), (rise1 + EDGE, 1.0), (fall1, 1.0), (fall1 + EDGE, 0.0)]
         phi[2] += [(rise2, 0.0), (rise2 + EDGE, 1.0), (fall2, 1.0), (fall2 + EDGE, 0.0)]
@@ -139,11 +143,31 @@ def pwl(name, node, points, scale="vdd"):
     return f"{name} {node} 0 pwl({body})\n"
 
 
+def comb_points(phi):
+    """Breakpoints every COMB_STEP across the strobes that follow each falling phase.
+
+    Without them the stage decks stepped across latch regenerations at ss_cold
+    and ff_hot and took a level inside the window as outside it."""
+    falls = sorted(start for points in phi.values()
+                   for (start, high), (_, low) in zip(points, points[1:]) if high == 1.0 and low == 0.0)
+    points = [(0.0, 0.0)]
+    for fall in falls:
+        points += [(fall + COMB_START + step * COMB_STEP, float(step % 2)) for step in range(COMB_POINTS)]
+    return points
+
+
 def level_points(levels, windows):
-    """Steps of a differential level, held over each (start, end) window and zero elsewhere."""
+    """Steps of a differential level, held over each (start, end) window and zero elsewhere.
+
+    Where a window starts as the one before it ends, the level steps straight
+    to the next, as the benches' own stimulus does at each cycle start."""
     points = [(0.0, 0.0)]
     for level, (start, end) in zip(levels, windows):
-        points += [(start, 0.0), (start + EDGE, level), (end, level), (end + EDGE, 0.0)]
+        if points[-1][0] > start:
+            points.pop()
+        elif points[-1][0] < start:
+            points.append((start, 0.0))
+        points += [(start + EDGE, level), (end, level), (end + EDGE, 0.0)]
     return points
 
 
@@ -152,12 +176,15 @@ def level_points(levels, windows):
 # -----------------------------------------------------------------------------
 
 PAIR_LEVEL = dict((label, magnitude) for label, _, magnitude in stimulus.GAIN_PLAN)["e5"]
-PAIR_CYCLES = [0.0, 0.0, 0.0, PAIR_LEVEL, 0.0, -PAIR_LEVEL, 0.0]
-PAIR_FIRST = 3
+# At ss_cold the stage 1 output offset read 0.37, 0.22 and 0.14 mV over the
+# first zero cycles and 0.08 mV at the sixth, and after three zero cycles the
+# gain-32 slope read 0.09% lower than after six, so the pair follows six.
+PAIR_FIRST = 6
+PAIR_CYCLES = [0.0] * PAIR_FIRST + [PAIR_LEVEL, 0.0, -PAIR_LEVEL, 0.0]
 
 
 def pipeline_deck(context):
-    """Whole circuit, three zero cycles, then +L, 0 and -L, at the step control of the function bench."""
+    """Whole circuit, six zero cycles, then +L, 0, -L and 0, at the step control of the function bench."""
     top = (context.root / "spice" / "cavrange.spice").read_text()
     # The extracted stage 1 comes with the cells, so the schematic is not included.
     top = re.sub(r"^\.include\s+stage1\.spice\s*$", "", top, flags=re.MULTILINE | re.IGNORECASE)
@@ -471,14 +498,16 @@ def stage_noise(context):
 # Each stage in its own feedback network, transient
 # -----------------------------------------------------------------------------
 
-# Each stage sees three samples, +V, 0 and -V, after two zero cycles, at its
+# Each stage sees three samples, +V, 0 and -V, after five zero cycles, at its
 # nominal gain-32 input. The amplify phase of each is held STRETCH longer, so
 # that one run gives the held output at the normal end of the phase and the
-# settled output at the stretched end.
-STAGE_LEVELS = [0.0, 0.0, 1.0, 0.0, -1.0]
-STAGE_SAMPLED = [2, 3, 4]
+# settled output at the stretched end. After two zero cycles the stage 1 slope
+# at ss_cold read 0.27% low, against 0.006% high after five.
+STAGE_WARMUP = 5
+STAGE_LEVELS = [0.0] * STAGE_WARMUP + [1.0, 0.0, -1.0]
+STAGE_SAMPLED = [STAGE_WARMUP, STAGE_WARMUP + 1, STAGE_WARMUP + 2]
 # The zero sample gives the offset only, so its amplify phase keeps its length.
-STAGE_STRETCHED = [2, 4]
+STAGE_STRETCHED = [STAGE_WARMUP, STAGE_WARMUP + 2]
 STAGE_WIRING = {
     1: ("xdut vinp vinn o1p o1n vcm vsum t1p t1n ib1 p1 p1b p1e p2 p2b s1 g1 vdda 0 stage1\n"
         "xnext o1p o1n o2p o2n vcm vsum t2p t2n ib2 p2 p2b p2e p1 p1b s2 g2 vdda 0 stage2\n"
@@ -551,6 +580,7 @@ def stage_deck(context, stage, level):
             + "vdda vdda 0 dc {vdd}\n"
             + pwl("vphi1", "phi1_src", phi[1]) + pwl("vphi2", "phi2_src", phi[2])
             + "rphi1 phi1_src phi1 1k\nrphi2 phi2_src phi2 1k\n"
+            + pwl("vcomb", "comb", comb_points(phi), scale=None) + "rcomb comb 0 1meg\n"
             + "xclk phi1 phi2 p1 p1b p1e s1 p2 p2b p2e s2 vdda 0 clockgen\n"
             + "iref vdda ibias dc 10u\nxbias ibias ib1 ib2 ib3 vsum vdda 0 bias\n"
             + "vrefp vrefp_src 0 dc {vdd/2+fs/2}\nvrefn vrefn_src 0 dc {vdd/2-fs/2}\n"

@@ -48,7 +48,7 @@ RAMP_FILL = [0.49]
 REFERENCE_SPAN = 0.964
 
 # startup: alternating e = 3 levels, so that both gain settings of stages 1 and 3 act
-STARTUP_CYCLES = 32
+STARTUP_CYCLES = 20
 STARTUP_LEVEL = 0.625 * FULL_SCALE / 2**3
 
 # sine: 0.98 FS near 1.8 MHz

@@ -561,25 +561,64 @@ bb274a4 (at most 99.7% of full scale and 1 step in its 11 runs other than
 ff_hot sample 2 and 3); the figures after it are in the pending list and the
 datasheet.
 
-**Model bench stage benches at the slow and fast corners (open).** The model
-bench holds each stage in its own feedback network and stretches two of its
-amplify phases by 400 ns to separate settling from the static terms. It ran
-at tt (0.098 pp between the model and the transistors at gain 32) but stopped
-at the other corners. At ss_hot the phase that holds the stage 3 output falls
-about 0.5 ns after the bench's next cycle starts, so every held output was
-read one sample late (a settling term of 996). Holding edges are now looked
-for from mid-cycle to mid-cycle and every stage deck runs 10 ns past its last
-edge. At ss_cold and ff_hot the extracted stage 1 in its own network took the
-+9.55 mV level (and at ss_cold a zero input after a stretched phase) as
-outside its window, although the whole circuit takes both at gain 4 in every
-gain run. Three attempts are recorded: three warm-up cycles with an unread
-cycle after each stretched phase (the +9.55 mV level still took gain 1 at
-ss_cold, ss_hot and ff_hot), clock phases timed exactly as the benches' own
-sources (5 ns gaps, 250 ns cycles; the same, and the stage 1 deck stopped on a
-time step of 1.25e-20 s at tt), and six warm-up cycles (the same at ss_cold and
-ff_hot, and the stage 2 deck stopped on a time step at tt). The cause in the
-stage 1 deck is not found, so the model's rows stand in the pending list at
-those corners.
+**Model bench stage benches at the slow and fast corners.** The model bench
+holds each stage in its own feedback network and stretches two of its amplify
+phases by 400 ns to separate settling from the static terms. It ran at tt
+(0.098 pp between the model and the transistors at gain 32) but stopped at the
+other corners. At ss_hot the phase that holds the stage 3 output falls about
+0.5 ns after the bench's next cycle starts, so every held output was read one
+sample late (a settling term of 996). Holding edges are now looked for from
+mid-cycle to mid-cycle and every stage deck runs 10 ns past its last edge. At
+ss_cold and ff_hot the extracted stage 1 in its own network then took the
++9.55 mV level, or a zero input after a stretched phase, as outside its
+window. Three changes to the warm-up and the clock timing did not help (three
+warm-up cycles with an unread cycle after each stretched phase, clock phases
+timed as the benches' own sources, six warm-up cycles), and two of them
+stopped on a time step of 1.25e-20 s at tt. The cause was the step control:
+the stage decks had no breakpoint comb over the strobes, which every
+whole-circuit bench has, so ngspice stepped across latch regenerations. With
+the same comb (20 breakpoints from 1.4 to 5.2 ns after every falling phase,
+stretched ones included) g1 stayed high through the ss_cold deck, and the
+bench ran at every corner.
+
+**Model against transistors at gain 32.** With the bench running at every
+corner the model read 0.098 pp from the transistors at tt, 0.197 at ss_hot,
+0.218 at ss_cold and 0.039 at ff_hot, against 0.1 pp. At ss_cold the stage 1
+deck put the stage 1 slope 0.27% low, where the whole circuit, read at stage
+2's bottom plates, put it 0.08% low. Both runs began two or three zero cycles
+after the operating point, and the stage 1 output offset still moved by 0.15
+mV from the third zero cycle to the sixth (0.37, 0.22, 0.14, 0.10 and 0.08 mV
+at ss_cold), which is 0.2% of the stage 1 pair. Three attempts are recorded:
+
+==============================================  ======  ======  =======  ======
+change (signoff sim of the model bench)         tt      ss_hot  ss_cold  ff_hot
+==============================================  ======  ======  =======  ======
+comb over the strobes in the stage decks        0.098   0.197   0.218    0.039
+clock phases and input steps as the harness     not run 0.195   0.221    not run
+five zero cycles in each stage deck, six in     0.010   0.132   0.014    0.017
+the whole circuit (ten cycles)
+==============================================  ======  ======  =======  ======
+
+After five zero cycles the stage 1 deck gave a slope 0.006% high at ss_cold,
+and the whole circuit after six 0.008% high, so the figures at tt, ss_cold and
+ff_hot now meet the row. At ss_hot the stage decks still read each stage's
+slope low against the whole circuit (stage 1 -0.052% against 0.000%, stage 2
+-0.116% against -0.058%, stage 3 -0.055% against -0.033%, the whole circuit
+read at the bottom plates of the next stage). Held outputs without any
+stretched phase gave the same stage 1 and stage 2 slopes within 0.003%, and
+the clock and vcm wire loads of the top level and a stage 3 on stage 1's
+clocks moved the stage 1 slope by at most 0.001%, so neither the stretch nor
+the clock edges explain it. The stage decks drive stages 2 and 3 from a stiff
+source with their decision held, which the whole circuit does not. The row
+stays in the pending list with 0.132 pp at ss_hot.
+
+**Start-up record cut to 5 us.** The start-up bench ran 8 us (32 cycles) for
+a settling time of 0.47 to 0.60 us after the supply ramp, because each node's
+final value is the mean over the last 2 us. The records of the whole run of
+2dc16a5 were cut at earlier ends and measured again. At 5 us every corner gave
+the same settling time to 0.1 ns and a final-span drift of at most 0.29 mV,
+against 2 mV. At 4.5 us the drift was 1.18 mV, and at 4 us it passed 2 mV and
+the figure became the whole record. The bench now runs 5 us (20 cycles).
 
 **Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
 a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and

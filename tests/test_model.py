@@ -199,3 +199,16 @@ def test_spice_numbers():
     assert modelbench.spice_number("1meg") == pytest.approx(1e6)
     with pytest.raises(modelbench.BenchError):
         modelbench.spice_number("fast")
+
+
+def test_comb_follows_every_falling_phase_also_when_stretched():
+    phi, _, _ = modelbench.clock_points(3, 2, [1])
+    falls = [start for points in phi.values()
+             for (start, high), (_, low) in zip(points, points[1:]) if high == 1.0 and low == 0.0]
+    times = [time for time, _ in modelbench.comb_points(phi)[1:]]
+    assert len(falls) == 6
+    assert len(times) == len(falls) * modelbench.COMB_POINTS
+    for fall in falls:
+        near = [time - fall for time in times if 0 < time - fall < 10e-9]
+        assert min(near) == pytest.approx(1.4e-9) and max(near) == pytest.approx(5.2e-9)
+    assert times == sorted(times)
