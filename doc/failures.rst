@@ -612,6 +612,16 @@ the clock edges explain it. The stage decks drive stages 2 and 3 from a stiff
 source with their decision held, which the whole circuit does not. The row
 stays in the pending list with 0.132 pp at ss_hot.
 
+**Flow bench under a parallel make.** Once the test target ran the unit
+tests and both sign-off configurations side by side under ``make -j3``, the
+whole run of 2dc16a5 failed: the flow bench's call of the stock flow inherited
+the outer make's jobs through MAKEFLAGS, and the flow's own make stopped with
+no rule for 2_1_floorplan.sdc, so every flow row had no value. The same bench
+under ``signoff sim`` with MAKEFLAGS set to -j3 failed in the same way. The
+flow script now clears MAKEFLAGS, MFLAGS and MAKELEVEL for the flow's make,
+and under the same MAKEFLAGS it gave the figures of the serial run (setup and
+hold slack 19.14 and 0.552 ns slow, 19.58 and 0.179 ns fast).
+
 **Start-up record cut to 5 us.** The start-up bench ran 8 us (32 cycles) for
 a settling time of 0.47 to 0.60 us after the supply ramp, because each node's
 final value is the mean over the last 2 us. The records of the whole run of
