@@ -347,10 +347,27 @@ def worst_of(row, values):
     return chosen
 
 
+def commit_time(record):
+    """Commit time of the commit a run was made from, 0 where none is named."""
+    found = re.search(r"commit ([0-9a-f]{7,40})", record.commit)
+    return int(git("log", "-1", "--format=%ct", found.group(1))) if found else 0
+
+
 def collect(records, rows):
+    """Worst figure of each row over the runs made from the newest commit that measured it.
+
+    A row measured again after a change is taken from the later commit alone,
+    and runs of one commit are combined."""
     figures = {name: Figure(row) for name, row in rows.items()}
-    for record in records:
+    times = [commit_time(record) for record in records]
+    newest = {}
+    for record, time in zip(records, times):
+        for name in record.entries:
+            newest[name] = max(newest.get(name, time), time)
+    for record, time in zip(records, times):
         for name, entry in record.entries.items():
+            if time < newest[name]:
+                continue
             figure = figures[name]
             figure.statuses.append(entry.status)
             figure.missing += [f"{where} ({record.label})" for where, value in entry.values if value is None]

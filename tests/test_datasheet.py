@@ -118,6 +118,27 @@ def test_worst_over_runs_in_both_orders(tmp_path, order):
     assert figures["stability_dm"].worst == 58.5
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_of_a_newer_commit_replaces_an_older_one(tmp_path, monkeypatch, order):
+    first = copy_run(tmp_path / "a")
+    second = copy_run(tmp_path / "b")
+    values = first / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("ff_hot sample 2,0.61", "ff_hot sample 2,0.72"))
+    records = [datasheet.read_record(folder, CONFIGS) for folder in (first, second)]
+    monkeypatch.setattr(datasheet, "commit_time", lambda record: 1 if record is records[0] else 2)
+    figures = datasheet.collect(records[::order], datasheet.load_rows(CONFIGS["cavrange"]))
+    assert (figures["gain_e5"].worst, figures["gain_e5"].record) == (0.61, records[1])
+
+
+def test_commit_time_of_the_head_commit():
+    head = subprocess.run(["git", "log", "-1", "--format=%h %ct"], cwd=datasheet.ROOT, capture_output=True,
+                          text=True, check=True).stdout.split()
+    record = datasheet.Record(Path("."), "cavrange", [], {}, {}, None, f"commit {head[0]}, the last before the run")
+    assert datasheet.commit_time(record) == int(head[1])
+    record.commit = "uncommitted files"
+    assert datasheet.commit_time(record) == 0
+
+
 # -----------------------------------------------------------------------------
 # Missing and garbled records
 # -----------------------------------------------------------------------------
