@@ -478,10 +478,15 @@ def gain_section(records, rows):
     return rst_table(["gain", *corners], lines), table
 
 
+def newest_first(records):
+    """Runs by the time of their commit, newest first, in the given order where equal."""
+    return sorted(records, key=commit_time, reverse=True)
+
+
 def named_figures(records, bench, wanted):
-    """Figures of a bench that its runs printed, with their run and corner."""
+    """Figures of a bench that its runs printed, with their run and corner, from the newest run that has them."""
     found = {}
-    for record in records:
+    for record in newest_first(records):
         for corner, printed_figures in bench_figures(record.folder / "spec", bench).items():
             for name in wanted:
                 if name in printed_figures and name not in found:
@@ -501,6 +506,25 @@ def figure_lines(records, bench, wanted):
         else:
             lines.append([f"{bench}.{name}", words, NOT_RECORDED, unit, "", ""])
     return lines, found
+
+
+def corner_figure_lines(records, bench, wanted):
+    """Every corner's figures of a bench from the newest run that printed any."""
+    for record in newest_first(records):
+        figures = bench_figures(record.folder / "spec", bench)
+        if any(name in printed_figures for printed_figures in figures.values() for name in wanted):
+            break
+    else:
+        return []
+    order = corner_order()
+    corners = sorted(figures, key=lambda corner: order.index(corner) if corner in order else len(order))
+    lines = []
+    for name, (words, unit) in wanted.items():
+        for corner in corners:
+            value = figures[corner].get(name)
+            lines.append([f"{bench}.{name}", words, NOT_RECORDED if value is None else printed(value), unit, corner,
+                          f"{record.source(bench)} [{record.label}]"])
+    return lines
 
 
 # -----------------------------------------------------------------------------
@@ -548,8 +572,8 @@ def transfer_record(records):
 
 
 def model_runs(records):
-    """model.json of every corner of the first run that holds model-bench records, with that run."""
-    for record in records:
+    """model.json of every corner of the newest run that holds model-bench records, with that run."""
+    for record in newest_first(records):
         paths = sorted((record.folder / "spec" / "model").glob("*/model.json"))
         if paths:
             return paths, record
@@ -745,11 +769,11 @@ def generate(run_folders, template, output, readme, pending_path, images, wall=N
         transfer_png.unlink(missing_ok=True)
         blocks["transfer"] = ["No ramp or function record at tt is among the runs, so the transfer curve is left out."]
 
-    model_lines, _ = figure_lines(records, "model", MODEL_FIGURES)
+    model_lines = corner_figure_lines(records, "model", MODEL_FIGURES)
     sndr_png = images / "model_sndr.png"
     curve = model_runs(records)
     if model_lines:
-        blocks["model"] = ["The following table gives the figures of the model bench.", ""] + rst_table(
+        blocks["model"] = ["The following table gives the figures of the model bench at each corner.", ""] + rst_table(
             ["figure", "meaning", "value", "unit", "corner", "source"], model_lines)
     else:
         blocks["model"] = ["No model run is recorded, so the model's figures are not given."]

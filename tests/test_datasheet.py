@@ -92,6 +92,19 @@ def test_model_figures_come_from_the_bench_log(tmp_path):
     assert datasheet.figure_lines(records, "flow", datasheet.FLOW_FIGURES) == ([], {})
 
 
+def test_model_figures_of_every_corner(tmp_path):
+    folder = copy_run(tmp_path)
+    model = folder / "spec" / "model"
+    shutil.copytree(model / "tt", model / "ss_hot")
+    log = model / "ss_hot" / "run.log"
+    log.write_text(log.read_text().replace("= 0.51", "= 0.73"))
+    _, records, _ = figures_of(folder)
+    lines = datasheet.corner_figure_lines(records, "model", datasheet.MODEL_FIGURES)
+    errors = [(line[4], line[2]) for line in lines if line[0] == "model.gain32_error_pct"]
+    assert errors == [("tt", "0.51"), ("ss_hot", "0.73")]
+    assert datasheet.corner_figure_lines(records, "flow", datasheet.FLOW_FIGURES) == []
+
+
 # -----------------------------------------------------------------------------
 # Worst of unequal values
 # -----------------------------------------------------------------------------
