@@ -321,10 +321,9 @@ stage and the stage 1 cells are open, and their rows stand in
        segment edges (50 to 26 cycles a run). The other cuts tried are
        recorded with their figures in Design failures.
      - The wall time of the whole .ci/run, in signoff/pending while it is
-       over 75 minutes. Open: 115 minutes for 478e7a3 here and 109 minutes
-       for 2dc16a5 in CI, with the model bench, its fault, the logic and
-       flow benches and a gain bench of 36 cycles added, and the start-up
-       record cut from 8 to 5 us since (Design failures).
+       over 75 minutes. Open: 102 minutes for f1b8f4c, with the model bench,
+       its fault, the logic and flow benches and a gain bench of 36 cycles
+       added and the start-up record cut from 8 to 5 us (Design failures).
    * - E1
      - A static preamplifier loses about half its gain when the latch gates
        step from 24 to 67 fF at the strobe.
@@ -363,5 +362,4 @@ stage and the stage 1 cells are open, and their rows stand in
        whole-circuit cycles a corner, faults on the shortest benches, the
        cycles and wall time of every run recorded.
      - The wall time of the whole .ci/run and the cycle table of the
-       datasheet. Open: 115 minutes for 478e7a3, 109 minutes for 2dc16a5
-       in CI.
+       datasheet. Open: 102 minutes for f1b8f4c.

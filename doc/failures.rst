@@ -642,4 +642,8 @@ to four (35 to 29 cycles a run); on all four corners the trip points moved by
 at most 2.3 mV, the smallest margin went from 15.5 to 13.7 mV (ff_hot) and the
 register margin stayed at 114.9 ns (ss_hot). The unit tests and the stage 1
 configuration now run beside the cavrange run. A list schedule of the
-recorded run times gave no gain from running more simulations than cores.
+recorded run times gave no gain from running more simulations than cores. The whole run of f1b8f4c, with the start-up record cut to 5 us, the
+model bench's pair after six zero cycles and the flow mended, took 6101 s
+(102 minutes) on a clean clone: 5031 s for the specification's benches and
+1061 s for the planted faults, which now run the model bench at four corners
+under the stage 3 capacitor fault.

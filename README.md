@@ -46,40 +46,30 @@ The table below gives the worst figure of each row over the recorded runs listed
 | stability_dm | at least 60 deg | 66.33 deg | ff_hot [R1] | schematic | 4 | met |
 | stability_cm | at least 45 deg | 63.19 deg | ss_cold [R1] | schematic | 4 | met |
 | startup | at most 5 us | 0.5958 us | tt [R1] | extracted stage 1 | 4 | met |
-| model_agreement | at most 0.1 pp | 0.1319 pp | ss_hot [R3] | model | 4 | missed, pending |
-| dynamic_range | at least 66 dB | 66.04 dB | ff_hot [R3] | model | 4 | met (stretch) |
+| model_agreement | at most 0.1 pp | 0.1319 pp | ss_hot [R1] | model | 4 | missed, pending |
+| dynamic_range | at least 66 dB | 66.04 dB | ff_hot [R1] | model | 4 | met (stretch) |
 | logic_bench | at most 0 mismatches | 0 mismatches | tt [R1] | RTL in Icarus | 1 | met |
 | logic_reset | at most 0 samples | 0 samples | tt [R1] | RTL in Icarus | 1 | met |
-| flow_routed | at most 0 violations | 0 violations | tt [R4] | routed logic | 1 | met |
-| flow_derate | at least 5 % | 5 % | tt [R4] | routed logic | 1 | met |
-| flow_setup_slow | at least 0 ns | 19.14 ns | tt [R4] | routed logic | 1 | met |
-| flow_hold_slow | at least 0 ns | 0.5521 ns | tt [R4] | routed logic | 1 | met |
-| flow_setup_fast | at least 0 ns | 19.57 ns | tt [R4] | routed logic | 1 | met |
-| flow_hold_fast | at least 0 ns | 0.179 ns | tt [R4] | routed logic | 1 | met |
+| flow_routed | at most 0 violations | 0 violations | tt [R1] | routed logic | 1 | met |
+| flow_derate | at least 5 % | 5 % | tt [R1] | routed logic | 1 | met |
+| flow_setup_slow | at least 0 ns | 19.14 ns | tt [R1] | routed logic | 1 | met |
+| flow_hold_slow | at least 0 ns | 0.5521 ns | tt [R1] | routed logic | 1 | met |
+| flow_setup_fast | at least 0 ns | 19.57 ns | tt [R1] | routed logic | 1 | met |
+| flow_hold_fast | at least 0 ns | 0.179 ns | tt [R1] | routed logic | 1 | met |
 | function_unresolved | at most 0 strobes | 0 strobes | tt [R1] | extracted stage 1 | 4 | met |
 | memory | at most 1 mV | 14.27 mV | ss_hot sample 3 [R1] | extracted stage 1 | 12 | not measured, pending |
 | window_margin | at least 0 mV | 13.65 mV | ff_hot [R1] | extracted stage 1 | 4 | met |
 | window_register | at least 0 ns | 114.9 ns | ss_hot [R1] | extracted stage 1 | 4 | met |
-| model_gain32 | at most 0.8 % | 0.2221 % | ss_hot [R3] | model | 4 | met |
+| model_gain32 | at most 0.8 % | 0.2221 % | ss_hot [R1] | model | 4 | met |
 | cross_coupling | at most 0.3 fF | 0.1215 fF | tt [R2] | extracted stage 1 | 3 | met |
 
 The runs are these:
 
-- R1: `signoff run` in cavrange, made from commit 2dc16a5, verdict SIGNOFF FAIL
-- R2: `signoff run` in stage1, made from commit 2dc16a5, verdict SIGNOFF PASS
-- R3: `signoff sim model` in cavrange.sim.model, made from commit 7617f4d, the last before the run
-- R4: `signoff sim flow` in cavrange.sim.flow, made from commit e4f82b3, the last before the run
+- R1: `signoff run` in cavrange, made from commit f1b8f4c, verdict SIGNOFF OPEN
+- R2: `signoff run` in stage1, made from commit f1b8f4c, verdict SIGNOFF PASS
 
 The pending list (`signoff/pending`) holds 8 rows of the specification, marked pending above, and the open items step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, ci_time.
 <!-- end of the generated results -->
-
-R1 is the whole run of 2dc16a5, whose flow rows failed: the stock flow,
-started under the test target's parallel make, inherited its job flags and
-found no rule for its floorplan step. The flow script now clears those flags,
-and R4 gives the flow rows from it. R3 gives the model rows after the model
-bench's stage benches took the strobe comb and longer warm-up. R1 ran beside
-other simulations, so its 127 minutes are longer than the 109 minutes that CI
-took for the same commit.
 
 The drawn stage 1 shifts both of its comparators' trip points the same way
 (+94.6 and -57.3 mV at tt against a T1 of 75.3 mV, window bench with no
