@@ -1,7 +1,7 @@
-* cavrange function bench: one level per segment and sign
+* cavrange function bench: one level per segment and sign, gain 32 after full scale
 *******************************************************************************
 * function.sp
-* Whole circuit, 0.625 FS / 2^e inputs, both signs
+* Whole circuit, 0.625 FS / 2^e inputs, gain 32 after +/-0.98 FS
 *******************************************************************************
 
 .include harness.spice
@@ -13,7 +13,7 @@
 vsup vdda 0 dc {vdd}
 
 .options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
-.tran 1n 4.28u 0 10n
+.tran 1n 6.03u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
 + v(xdut.s1) v(xdut.s2)
 + v(xdut.xs1.xcmph_outp) v(xdut.xs1.xcmph_outn)

@@ -19,6 +19,12 @@ SEGMENT_EDGES = [FULL_SCALE / 2**k for k in range(1, 6)]
 # function: 0.625 FS / 2^e, both signs, so that no level sits on a window edge
 FUNCTION_LEVELS = [sign * 0.625 * FULL_SCALE / 2**e for e in range(6) for sign in (1, -1)]
 
+# then the gain-32 level of each sign once after +0.98 FS and once after
+# -0.98 FS, where a held output that keeps part of the previous one is wrong
+FUNCTION_FULL_SCALE = 0.98 * FULL_SCALE
+FUNCTION_AFTER_FULL_SCALE = [value for sign in (1, -1) for before in (1, -1)
+                             for value in (before * FUNCTION_FULL_SCALE, sign * FUNCTION_LEVELS[-2])]
+
 # gain: one pair of opposite levels per segment, the second level one ripple
 # period (8 cycles at 500 kHz) after the first, so that an additive supply term
 # cancels; segment 2 twice, once reached through stage 1 (below T1) and once
@@ -130,6 +136,11 @@ def gain_levels():
     return levels, pairs
 
 
+def function_levels():
+    return ([FUNCTION_LEVELS[0]] * WARMUP_CYCLES + FUNCTION_LEVELS + FUNCTION_AFTER_FULL_SCALE
+            + FUNCTION_LEVELS[:2])
+
+
 def ramp_levels():
     magnitudes = set(RAMP_FILL)
     for edge in SEGMENT_EDGES:
@@ -179,8 +190,8 @@ def header(name, text):
 def write(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    function = [FUNCTION_LEVELS[0]] * WARMUP_CYCLES + FUNCTION_LEVELS + FUNCTION_LEVELS[:2]
-    (folder / "function.spice").write_text(header("function", "0.625 FS / 2^e, both signs") + pwl(function))
+    (folder / "function.spice").write_text(
+        header("function", "0.625 FS / 2^e, both signs, then the gain-32 level after +/-0.98 FS") + pwl(function_levels()))
     levels, _ = gain_levels()
     (folder / "gain.spice").write_text(header("gain", "opposite level pairs one ripple period (8 cycles) apart, each level after 0 V") + pwl(levels))
     (folder / "ramp.spice").write_text(header("ramp", "monotonic staircase over +/-0.98 FS") + pwl(ramp_levels()))

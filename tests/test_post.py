@@ -121,6 +121,33 @@ def test_function_counts_wrong_samples(tmp_path):
     assert post.function(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))["wrong_samples"] == 8
 
 
+def test_function_levels_put_full_scale_before_gain_32():
+    levels = stimulus.function_levels()
+    gain_32 = stimulus.FUNCTION_LEVELS[-2]
+    assert measure.ideal_exponent(gain_32) == 5
+    pairs = {(before, after) for before, after in zip(levels, levels[1:])}
+    for before in (0.98 * stimulus.FULL_SCALE, -0.98 * stimulus.FULL_SCALE):
+        for after in (gain_32, -gain_32):
+            assert (before, after) in pairs
+
+
+def test_function_counts_samples_that_keep_the_previous_output(tmp_path):
+    """Every 0.625 FS / 2^e level holds 312.5 mV, and a 0.98 FS sample 490 mV.
+
+    A held output that keeps 1.5% of the one before is then 1.5% off after
+    each level of the first part, and 2.35% off on each of the four gain-32
+    samples after full scale. 1% of the one before stays under 2% everywhere."""
+    levels = [stimulus.FUNCTION_LEVELS[0]] * 2 + stimulus.FUNCTION_LEVELS + stimulus.FUNCTION_AFTER_FULL_SCALE
+
+    def judged(share):
+        path = write_record(tmp_path / "function.txt", levels, memory=lambda before: share * ideal_vga(before)[0])
+        return post.function(records.read(path, post.COLUMNS + post.LATCH_COLUMNS))
+    assert judged(0.015)["wrong_samples"] == 4
+    assert judged(-0.015)["wrong_samples"] == 4
+    assert judged(0.01)["wrong_samples"] == 0
+    assert judged(0.015)["worst_relative_error_pct"] == pytest.approx(1.5 * 490 / 312.5, rel=1e-3)
+
+
 def test_unresolved_strobes_are_counted(tmp_path):
     levels = stimulus.FUNCTION_LEVELS[:8]
     path = write_record(tmp_path / "function.txt", levels)
