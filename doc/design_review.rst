@@ -308,11 +308,10 @@ stage and the stage 1 cells are open, and their rows stand in
      - Every level of a gain pair follows a 0 V sample, every level lies
        inside its ideal segment and is checked against its ideal exponent,
        and the gain bench prints the memory figure (row ``memory``, at most
-       1 mV at the output). The node that carries the charge is not found
-       yet.
+       1 mV at the output). The source is in E4.
      - The gain rows and row ``memory`` at every corner, and the tests of
        the measurement (a known memory term in both signs, slopes that do
-       not move with it). Open: the memory source (E4).
+       not move with it).
    * - D7
      - A whole .ci/run took 87 to 100 minutes on 8 cores over 1711 cycles.
      - medium
@@ -351,9 +350,11 @@ stage and the stage 1 cells are open, and their rows stand in
        0.02% settling error alone would leave 1.08 mV at the output against
        1 mV.
      - medium
-     - Every node that carries a sample's charge into the next is reset or
-       settles to 0.009% before it is used again.
-     - Open: row ``memory`` at every corner.
+     - Each OTA shorts its first-stage outputs with its outputs while its
+       stage samples. Left apart, they kept 0.05 to 0.15% of each stage's
+       last output.
+     - Rows ``function_tt`` and ``function`` (gain 32 after +/-0.98 FS) and
+       row ``memory``, at every corner.
    * - E5
      - The additions of the model bench and the faults against the savings of
        D7 leave a whole run near 88 to 101 minutes before the flow.

@@ -630,6 +630,30 @@ the same settling time to 0.1 ns and a final-span drift of at most 0.29 mV,
 against 2 mV. At 4.5 us the drift was 1.18 mV, and at 4 us it passed 2 mV and
 the figure became the whole record. The bench now runs 5 us (20 cycles).
 
+**Held output kept part of the previous sample.** The function bench's
+levels each held about 312.5 mV, so no held output followed a much larger
+one, and the gain bench puts 0 V before every level. With the gain-32 level
+after +/-0.98 FS added to the function bench, four samples were wrong at tt
+(worst 2.41%) and at ss_hot (worst 4.96%). Hand runs of the whole circuit with
++/-7 mV after +/-0.49 V and after 0 V put the share of the previous output at
+0.15% in stage 1, 0.12% in stage 2 and 0.05% in stage 3 at tt, 1.5% of the
+previous held output in all. Each OTA had its outputs shorted while its stage
+sampled, but not its first-stage outputs o1p and o1n. The output step pulled
+these apart through the Miller capacitors (336 mV after +0.49 V, 6 mV after
+0 V, at tt) and nothing brought them back, so the driver currents through the
+short still held the stage 1 output 90 mV apart. The cascodes held the fold
+nodes 10 mV apart as the summing nodes were released, and the input pair's
+gate-drain capacitance carried that into the next sample. A transmission gate
+from o1p to o1n on the sampling phase of every OTA removed it. At 1/4 um it
+left o1p and o1n 15 mV apart at the end of sampling at ss_cold, where they sit
+near 0.49 V, and at 4/4 um 0.015 mV. The function bench (signoff sim) then
+gave no wrong sample at the four corners (worst 0.15% at tt, 0.28% at ss_hot,
+0.17% at ss_cold, 0.16% at ff_hot), and the gain bench at ss_hot gave a
+memory figure of 0.50 to 0.51 mV in its three mismatch samples, where it had
+read 13.7 and 14.3 mV. About 0.6 mV remains that does not follow the sign of
+the previous sample (hand runs at ss_cold and ff_hot), inside the 1 mV of the
+memory row.
+
 **Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
 a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and
 ended green (SIGNOFF OPEN for cavrange, SIGNOFF PASS for stage 1): 6282 s for

@@ -45,6 +45,14 @@ xnldn   outn   vbn2   vssa   vssa  sg13_lv_nmos w=36u l=1u ng=24 as=12.24p ad=12
 xccn    zn     outn   cap_cmim w=16.33u l=16.33u                                                                       $ 400 fF, Miller
 xrzn    o1n    zn     vssa  rppd w=0.5u l=10u b=0 m=1                    $ 5.2 kOhm, zero near the output pole
 
+* first-stage reset
+* o1p and o1n are shorted with the outputs while the stage samples. With the
+* output short alone the Miller capacitors left them apart by a share of the
+* last output, which unbalanced the fold nodes as the summing nodes were
+* released and carried that share into the next sample.
+xo1rn   o1p    ps     o1n    vssa  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                         $ o1 near 0.49 V at ss_cold
+xo1rp   o1p    psb    o1n    vdda  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u                         $ o1 near 0.84 V at ff_hot
+
 * common-mode control of stage 1
 * The output common mode is returned to stage 1 through this mirror, because
 * the extra inversion is needed for negative feedback around both stages.
