@@ -654,6 +654,23 @@ read 13.7 and 14.3 mV. About 0.6 mV remains that does not follow the sign of
 the previous sample (hand runs at ss_cold and ff_hot), inside the 1 mV of the
 memory row.
 
+**Gain run stopped at the main phase edge at ss_cold.** With the OTAs'
+first-stage reset, the gain bench at ss_cold, mismatch sample 2, stopped at
+878.787 ns (128.8 ns into the cycle) on a time step of 1.25e-20 s with no
+cause named, as the ripple bench had once at the same point of its cycle.
+There the clock generator starts the main phase p2, which turns on the gain
+switches of stages 1 and 3 and the top-plate, output and first-stage resets
+of stage 2 together, 1 ns after a late g1 has settled. The last 13 points
+before the stop took 10,000 Newton iterations. Run by hand to 880 ns, the same
+deck ran through without the exponent assembly's bridges and d_cosim, and
+with the first-stage resets left out of ota2 and ota3, so the stop depends on
+the path that the steps take. A second comb of breakpoints every 0.2 ns from
+128.2 to 130.4 ns, over the main phase rising at every corner, let the deck
+run through, and the gain bench at ss_cold then ran in all three samples. On
+the function bench it left every exponent unchanged and moved the held
+outputs by at most 0.17 mV at ss_cold and 0.06 mV at ff_hot, for 1.5% more
+Newton iterations at ss_cold.
+
 **Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
 a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and
 ended green (SIGNOFF OPEN for cavrange, SIGNOFF PASS for stage 1): 6282 s for
