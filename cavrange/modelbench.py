@@ -21,10 +21,13 @@ from . import FULL_SCALE, OUTPUT_EDGE, PERIOD, measure, model, post, records, st
 
 EDGE = 1e-9
 STRETCH = 400e-9            # added to a stretched amplify phase
-# breakpoints from 1.4 to 5.2 ns after each phase starts to fall, as in benches/comb.spice
+# breakpoints from 1.4 to 5.2 ns after each phase starts to fall, and from 1.2
+# to 3.4 ns after each starts to rise, as in benches/comb.spice
 COMB_START = 1.4e-9
 COMB_STEP = 0.2e-9
 COMB_POINTS = 20
+RISE_COMB_START = 1.2e-9
+RISE_COMB_POINTS = 12
 OTA_SWING = 0.55            # V differential, past the 0.5 V of full scale
 OTA_STEP = 0.01
 NOISE_BAND = ("1k", "10g")
@@ -144,16 +147,23 @@ def pwl(name, node, points, scale="vdd"):
 
 
 def comb_points(phi):
-    """Breakpoints every COMB_STEP across the strobes that follow each falling phase.
+    """Breakpoints every COMB_STEP across the strobes that follow each falling
+    phase, and across the clock generator's enable that follows each rising one.
 
-    Without them the stage decks stepped across latch regenerations at ss_cold
-    and ff_hot and took a level inside the window as outside it."""
-    falls = sorted(start for points in phi.values()
-                   for (start, high), (_, low) in zip(points, points[1:]) if high == 1.0 and low == 0.0)
-    points = [(0.0, 0.0)]
-    for fall in falls:
-        points += [(fall + COMB_START + step * COMB_STEP, float(step % 2)) for step in range(COMB_POINTS)]
-    return points
+    Without the first the stage decks stepped across latch regenerations at
+    ss_cold and ff_hot and took a level inside the window as outside it.
+    Without the second a stage 3 deck at ss_hot stopped on a time step of
+    1.25e-20 s in the enable gate of the first phase."""
+    edges = [(start, COMB_START, COMB_POINTS)
+             for points in phi.values()
+             for (start, high), (_, low) in zip(points, points[1:]) if high == 1.0 and low == 0.0]
+    edges += [(start, RISE_COMB_START, RISE_COMB_POINTS)
+              for points in phi.values()
+              for (start, low), (_, high) in zip(points, points[1:]) if low == 0.0 and high == 1.0]
+    times = sorted(edge + offset + step * COMB_STEP for edge, offset, count in edges for step in range(count))
+    if any(later - earlier < COMB_STEP / 2 for earlier, later in zip(times, times[1:])):
+        raise BenchError("two breakpoint combs overlap")
+    return [(0.0, 0.0)] + [(time, float(index % 2)) for index, time in enumerate(times)]
 
 
 def level_points(levels, windows):

@@ -669,7 +669,13 @@ the path that the steps take. A second comb of breakpoints every 0.2 ns from
 run through, and the gain bench at ss_cold then ran in all three samples. On
 the function bench it left every exponent unchanged and moved the held
 outputs by at most 0.17 mV at ss_cold and 0.06 mV at ff_hot, for 1.5% more
-Newton iterations at ss_cold.
+Newton iterations at ss_cold. In the whole run that followed, the model bench
+under the planted stage 3 capacitor fault stopped in its stage 3 deck at
+ss_hot on the same step, 4.05 ns into the run, with the trouble named at the
+enable gate of phase 1 in the clock generator. The stage decks had breakpoints
+only after each falling phase, and the step had grown to 0.27 ns as that gate
+switched. The stage decks now take the same breakpoints from 1.2 to 3.4 ns
+after each phase starts to rise.
 
 **Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
 a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and

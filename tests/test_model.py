@@ -201,14 +201,27 @@ def test_spice_numbers():
         modelbench.spice_number("fast")
 
 
-def test_comb_follows_every_falling_phase_also_when_stretched():
+def test_comb_follows_every_falling_and_rising_phase_also_when_stretched():
     phi, _, _ = modelbench.clock_points(3, 2, [1])
     falls = [start for points in phi.values()
              for (start, high), (_, low) in zip(points, points[1:]) if high == 1.0 and low == 0.0]
+    rises = [start for points in phi.values()
+             for (start, low), (_, high) in zip(points, points[1:]) if low == 0.0 and high == 1.0]
     times = [time for time, _ in modelbench.comb_points(phi)[1:]]
-    assert len(falls) == 6
-    assert len(times) == len(falls) * modelbench.COMB_POINTS
+    assert len(falls) == 6 and len(rises) == 6
+    assert len(times) == len(falls) * modelbench.COMB_POINTS + len(rises) * modelbench.RISE_COMB_POINTS
     for fall in falls:
-        near = [time - fall for time in times if 0 < time - fall < 10e-9]
+        near = [time - fall for time in times if 0 < time - fall < 5.5e-9]
         assert min(near) == pytest.approx(1.4e-9) and max(near) == pytest.approx(5.2e-9)
+        assert len(near) == modelbench.COMB_POINTS
+    for rise in rises:
+        near = [time - rise for time in times if 1e-9 < time - rise < 4e-9]
+        assert min(near) == pytest.approx(1.2e-9) and max(near) == pytest.approx(3.4e-9)
+        assert len(near) == modelbench.RISE_COMB_POINTS
     assert times == sorted(times)
+
+
+def test_overlapping_combs_fail():
+    phi = {1: [(0.0, 0.0), (2e-9, 0.0), (3e-9, 1.0), (4e-9, 1.0), (5e-9, 0.0)], 2: [(0.0, 0.0)]}
+    with pytest.raises(modelbench.BenchError, match="overlap"):
+        modelbench.comb_points(phi)
