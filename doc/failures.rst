@@ -650,9 +650,9 @@ near 0.49 V, and at 4/4 um 0.015 mV. The function bench (signoff sim) then
 gave no wrong sample at the four corners (worst 0.15% at tt, 0.28% at ss_hot,
 0.17% at ss_cold, 0.16% at ff_hot), and the gain bench at ss_hot gave a
 memory figure of 0.50 to 0.51 mV in its three mismatch samples, where it had
-read 13.7 and 14.3 mV. About 0.6 mV remains that does not follow the sign of
-the previous sample (hand runs at ss_cold and ff_hot), inside the 1 mV of the
-memory row.
+read 13.7 and 14.3 mV. In hand runs at ss_cold and ff_hot, 0.3 to 0.6 mV of
+shift remains with the same sign after either full-scale sample, inside the
+1 mV of the memory row.
 
 **Gain run stopped at the main phase edge at ss_cold.** With the OTAs'
 first-stage reset, the gain bench at ss_cold, mismatch sample 2, stopped at

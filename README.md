@@ -72,11 +72,13 @@ The pending list (`signoff/pending`) holds 8 rows of the specification, marked p
 <!-- end of the generated results -->
 
 The drawn stage 1 shifts both of its comparators' trip points the same way
-(+94.6 and -57.3 mV at tt against a T1 of 75.3 mV, window bench with no
-mismatch), which the drawn latch cells' uneven couplings explain (1.84
-against 0.46 fF). The gain-4 pairs therefore straddle the two gain-4 paths and
-give no slope, and the ramp at ff_hot overflows in one mismatch sample. The
-held gain-32 output keeps 6 to 14 mV of the previous sample (row memory). The
+(+89.0 and -59.1 mV at tt and +103.9 and -44.2 mV at ff_hot, against a T1 of
+75.3 mV, window bench of the whole run of c567265 with no mismatch), which
+uneven couplings in the drawn latch cells explain. The gain-4 pairs therefore
+straddle the two gain-4 paths and give no slope, and the ramp at ff_hot
+overflows in one mismatch sample. Each OTA shorts its first-stage outputs with
+its outputs while its stage samples, so a held gain-32 output moves by at most
+0.63 mV when the sample before it is 0.98 FS in place of 0 V (row memory). The
 datasheet (doc/datasheet.rst) gives the findings, the main curves, the area
 and the cost of each bench, and Results of the last signoff run
 (doc/results.md) the table as signoff wrote it.
