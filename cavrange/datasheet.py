@@ -26,7 +26,10 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "cavrange/datasheet.py (make datasheet)"
 
 WHOLE_CIRCUIT = {"function", "gain", "ramp", "sine", "ripple", "power", "startup", "window"}
-SOURCES = {"noise": "schematic", "stability": "schematic", "model": "model", "logic": "RTL in Icarus",
+# the stability bench takes stage 1 from the run's netlist, stages 2 and 3 from
+# their schematics
+STAGE1_AND_SCHEMATIC = {"stability"}
+SOURCES = {"noise": "schematic", "model": "model", "logic": "RTL in Icarus",
            "flow": "routed logic", "coupling": "extracted stage 1"}
 MODEL_FIGURES = {"gain32_delta_pp": ("model against transistors, gain-32 error", "pp"),
                  "gain32_error_pct": ("gain-32 segment error of the model", "%"),
@@ -138,6 +141,12 @@ class Record:
             if self.whole_circuit is None:
                 raise RecordError(f"{self.folder} holds no stage 1 netlist, so the source of its {bench} figures is unknown")
             return self.whole_circuit
+        if bench in STAGE1_AND_SCHEMATIC:
+            if self.whole_circuit is None:
+                raise RecordError(f"{self.folder} holds no stage 1 netlist, so the source of its {bench} figures is unknown")
+            if self.whole_circuit == "schematic":
+                return "schematic"
+            return f"{self.whole_circuit}, schematic stages 2 and 3"
         return SOURCES.get(bench, "schematic")
 
 

@@ -47,7 +47,7 @@ def test_recorded_figures_land_in_their_rows(tmp_path):
 
     stability = figures["stability_dm"]
     assert (stability.worst, stability.where, stability.status) == (58.5, "ss_cold", "missed")
-    assert stability.source == "schematic"
+    assert stability.source == "extracted stage 1, schematic stages 2 and 3"
 
     assert (figures["power"].worst, figures["power"].where) == (0.981528, "tt")
     assert (figures["function_unresolved"].worst, figures["function_unresolved"].where) == (0.0, "tt")
