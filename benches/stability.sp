@@ -37,10 +37,12 @@
 * The transient at the end injects 3 to 5 fC into each cmc, an output
 * common-mode step of about 20 mV, and prints its overshoot and its settling
 * time to 1%. The circuit is reset before it, because the transient did not
-* start from the state left by the AC runs.
+* start from the state left by the AC runs. With every strobe low, each
+* comparator's NAND latch holds, and the operating point may leave it
+* midway, where the transient stopped on its first step (case 1h at ss_cold):
+* each case's .ic line sets those latches for the transient.
 
-.param vdd=1.2
-
+* vdd comes from the corner's header, which the command includes first
 vdda vdda 0 dc {vdd}
 vcm  vcm  0 dc {vdd/2}
 vsum vsum 0 dc 0.3
@@ -58,6 +60,7 @@ vcr2 cr2 0 dc 0 ac 1
 * ota1, high gain
 x1h   vcm vcm op1h on1h vcm vsum vcm vcm ib1h 0 vdda 0 vdda 0 0 g1h vdda 0 stage1_loop
 iib1h ib1h 0 10u
+.ic v(x1h.qhi)=0 v(x1h.qhib)={vdd} v(x1h.qlo)=0 v(x1h.qlob)={vdd} v(qh1h)=0 v(qhb1h)={vdd} v(ql1h)=0 v(qlb1h)={vdd}
 vhi1h  x1h.hi  0 dc {vdd}
 vhib1h x1h.hib 0 dc 0
 vlo1h  x1h.lo  0 dc 0
@@ -83,6 +86,7 @@ xkl1h op1h on1h vcm vcm vsum vdda 0 ql1h qlb1h vdda 0 comparator
 * ota1, unity gain
 x1l   vcm vcm op1l on1l vcm vsum vcm vcm ib1l 0 vdda 0 vdda 0 0 g1l vdda 0 stage1_loop
 iib1l ib1l 0 10u
+.ic v(x1l.qhi)=0 v(x1l.qhib)={vdd} v(x1l.qlo)=0 v(x1l.qlob)={vdd} v(qh1l)=0 v(qhb1l)={vdd} v(ql1l)=0 v(qlb1l)={vdd}
 vhi1l  x1l.hi  0 dc 0
 vhib1l x1l.hib 0 dc {vdd}
 vlo1l  x1l.lo  0 dc {vdd}
@@ -108,6 +112,7 @@ xkl1l op1l on1l vcm vcm vsum vdda 0 ql1l qlb1l vdda 0 comparator
 * ota2, high gain
 x2h   vcm vcm op2h on2h vcm vsum vcm vcm ib2h 0 vdda 0 vdda 0 0 g2h vdda 0 stage2_loop
 iib2h ib2h 0 10u
+.ic v(x2h.qhi)=0 v(x2h.qhib)={vdd} v(x2h.qlo)=0 v(x2h.qlob)={vdd} v(qh2h)=0 v(qhb2h)={vdd} v(ql2h)=0 v(qlb2h)={vdd}
 vhi2h  x2h.hi  0 dc {vdd}
 vhib2h x2h.hib 0 dc 0
 vlo2h  x2h.lo  0 dc 0
@@ -133,6 +138,7 @@ xkl2h op2h on2h vcm vcm vsum vdda 0 ql2h qlb2h vdda 0 comparator
 * ota2, unity gain
 x2l   vcm vcm op2l on2l vcm vsum vcm vcm ib2l 0 vdda 0 vdda 0 0 g2l vdda 0 stage2_loop
 iib2l ib2l 0 10u
+.ic v(x2l.qhi)=0 v(x2l.qhib)={vdd} v(x2l.qlo)=0 v(x2l.qlob)={vdd} v(qh2l)=0 v(qhb2l)={vdd} v(ql2l)=0 v(qlb2l)={vdd}
 vhi2l  x2l.hi  0 dc 0
 vhib2l x2l.hib 0 dc {vdd}
 vlo2l  x2l.lo  0 dc {vdd}
@@ -158,6 +164,7 @@ xkl2l op2l on2l vcm vcm vsum vdda 0 ql2l qlb2l vdda 0 comparator
 * ota3, high gain
 x3h   vcm vcm op3h on3h vcm vsum vcm vcm ib3h 0 vdda 0 vdda 0 0 g3h vdda 0 stage3_loop
 iib3h ib3h 0 10u
+.ic v(x3h.qhi)=0 v(x3h.qhib)={vdd} v(x3h.qlo)=0 v(x3h.qlob)={vdd}
 vhi3h  x3h.hi  0 dc {vdd}
 vhib3h x3h.hib 0 dc 0
 vlo3h  x3h.lo  0 dc 0
@@ -180,6 +187,7 @@ cln3h on3h 0 1p
 * ota3, unity gain
 x3l   vcm vcm op3l on3l vcm vsum vcm vcm ib3l 0 vdda 0 vdda 0 0 g3l vdda 0 stage3_loop
 iib3l ib3l 0 10u
+.ic v(x3l.qhi)=0 v(x3l.qhib)={vdd} v(x3l.qlo)=0 v(x3l.qlob)={vdd}
 vhi3l  x3l.hi  0 dc 0
 vhib3l x3l.hib 0 dc {vdd}
 vlo3l  x3l.lo  0 dc {vdd}

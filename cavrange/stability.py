@@ -99,6 +99,19 @@ def cases(source):
     return source[:starts[0].start()], blocks, tail
 
 
+def margin(kind, case, loop):
+    """Lines that measure a loop gain's crossing and phase margin as
+    pm_KIND_CASE and f_KIND_mhz_CASE."""
+    return f"""let loop = {loop}
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac crossing_{kind} when loop_db=0 fall=1
+meas ac phase_{kind} find loop_deg when loop_db=0 fall=1
+let pm_{kind}_{case} = 180 + phase_{kind} - 360*floor((phase_{kind}+180)/360)
+let f_{kind}_mhz_{case} = crossing_{kind}/1e6
+"""
+
+
 def analyses(case):
     """The .control section of one case: operating point, double injection,
     common-mode injection, common-mode step."""
@@ -121,18 +134,7 @@ alter iin{case} acmag = -1
 {SWEEP}
 let tv = ac1.tv
 let ti = (i(vbp{case})-i(vbn{case}))/(2-i(vbp{case})+i(vbn{case}))
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac crossing_dm when loop_db=0 fall=1
-meas ac phase_dm find loop_deg when loop_db=0 fall=1
-let pm_dm_{case} = 180 + phase_dm - 360*floor((phase_dm+180)/360)
-let f_dm_mhz_{case} = crossing_dm/1e6
-let tv_db = db(tv)
-let tv_deg = 180/pi*cph(tv)
-meas ac phase_tv find tv_deg when tv_db=0 fall=1
-let pm_tv_{case} = 180 + phase_tv - 360*floor((phase_tv+180)/360)
-print pm_dm_{case} f_dm_mhz_{case} pm_tv_{case}
+{margin("dm", case, "(tv*ti - 1)/(tv + ti + 2)")}{margin("tv", case, "tv")}print pm_dm_{case} f_dm_mhz_{case} pm_tv_{case}
 
 alter iip{case} acmag = 0
 alter iin{case} acmag = 0
@@ -140,14 +142,7 @@ alter icm{case} acmag = 1
 {SWEEP}
 let admittance = -4*i({reference})
 let common = (v(op{case})+v(on{case}))/2
-let loop = -admittance*common/(1+admittance*common)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac crossing_cm when loop_db=0 fall=1
-meas ac phase_cm find loop_deg when loop_db=0 fall=1
-let pm_cm_{case} = 180 + phase_cm - 360*floor((phase_cm+180)/360)
-let f_cm_mhz_{case} = crossing_cm/1e6
-print pm_cm_{case} f_cm_mhz_{case}
+{margin("cm", case, "-admittance*common/(1+admittance*common)")}print pm_cm_{case} f_cm_mhz_{case}
 
 reset
 tran 0.1n 220n 0 0.2n
@@ -168,8 +163,12 @@ print cm_step_mv_{case} cm_overshoot_pct_{case} cm_settle_ns_{case}
 
 def decks(context):
     """One deck for each case, by name."""
+    if not re.search(r"^\.param\s+vdd\s*=", context.header.read_text(), re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{context.header} sets no vdd")
     loops, flat = stages(context)
     source = (context.root / DECK).read_text()
+    if re.search(r"^\.param\s+vdd\s*=", source, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{DECK} sets vdd itself, over the corner's")
     title, source = source.split("\n", 1)
     if flat:
         # Magic names stage 1's inner nets after their instance, xota_cmc

@@ -220,7 +220,8 @@ form as above.
      - medium
      - The noise bench measures each input pair's gate capacitance and adds
        it (2kT(C + C_gate)/C^2). It measured 146 fF at ota1 (1.16 in power),
-       so ota1 got a wider input pair and an 800 fF Miller capacitor.
+       so ota1 got a wider input pair and a Miller capacitor of 800 fF, now
+       975 fF (E6).
      - Row ``noise`` at every corner.
    * - W8
      - A whole run took 62 minutes on 8 cores and 7.9 CPU hours before W1
@@ -364,3 +365,10 @@ stage and the stage 1 cells are open, and their rows stand in
        cycles and wall time of every run recorded.
      - The wall time of the whole .ci/run and the cycle table of the
        datasheet. Open: 102 minutes for f1b8f4c.
+   * - E6
+     - The stability bench's voltage ratio overstated each margin; ota1 as
+       drawn held 51 deg at unity gain, ff_hot.
+     - high
+     - Double injection in each stage, stage 1 extracted; larger Miller
+       capacitors, zeros near crossover.
+     - Row ``stability_dm`` at every corner.

@@ -610,7 +610,9 @@ the clock and vcm wire loads of the top level and a stage 3 on stage 1's
 clocks moved the stage 1 slope by at most 0.001%, so neither the stretch nor
 the clock edges explain it. The stage decks drive stages 2 and 3 from a stiff
 source with their decision held, which the whole circuit does not. The row
-stays in the pending list with 0.132 pp at ss_hot.
+stood in the pending list with 0.132 pp at ss_hot, and later 0.113 pp, until
+the larger Miller capacitors of the stability repair brought it to 0.091 pp
+(Differential phase margin read too high).
 
 **Flow bench under a parallel make.** Once the test target ran the unit
 tests and both sign-off configurations side by side under ``make -j3``, the
@@ -676,6 +678,50 @@ enable gate of phase 1 in the clock generator. The stage decks had breakpoints
 only after each falling phase, and the step had grown to 0.27 ns as that gate
 switched. The stage decks now take the same breakpoints from 1.2 to 3.4 ns
 after each phase starts to rise.
+
+**Differential phase margin read too high.** The stability bench read each
+differential loop gain as the voltage ratio across a series source between
+the summing node and the OTA gates, and simulated ota1 from its schematic
+with 60 fF of estimated wiring on each output. The ratio is the loop gain only
+when the gate side is high impedance against the capacitor network, and the
+input pairs' gate capacitance is a sizeable share of each network. The bench
+now opens each stage (stage 1 as extracted) between its summing nodes and its
+OTA gates, injects a series voltage and then a shunt current at the same
+break, and combines them (T = (Tv Ti - 1)/(Tv + Ti + 2)), with the next
+stage's capacitors and comparators and the top level's 30 fF of wire as load.
+It read 50.99 deg for ota1 at unity gain at ff_hot (the voltage ratio alone
+59.30) and 58.39 at tt, and 57.45 for ota2 at unity gain at ff_hot, where the
+old bench gave 66.33 as its worst. All six cases in one deck found no
+operating point at ss_hot, so each runs alone. The first cut of the command
+also set vdd to 1.2 V after the corner's header had set it, so its first
+figures were at 1.2 V at every corner; the deck now leaves vdd to the header
+and the command refuses a deck that sets it. Sweeps of the stage decks
+placed the zero of each Miller branch near the unity-gain crossover and raised
+the capacitor: ota1 975 fF with 4.7 kOhm (was 800 fF and 3.1 kOhm), ota2
+370 fF with 10.4 kOhm (was 350 fF and 7.3 kOhm). In those sweeps (stage
+decks at 1.2 V), 5.2 kOhm with 860 to 1010 fF moved ota1's crossover at
+ss_cold from 56 to 90 MHz and its margin there fell from 67.4 to 61 to 64 deg,
+while a capacitor large enough to give the margin alone cost more gain-4
+bandwidth. With stage 1
+redrawn by its script and extracted, ota3 at unity gain was then the worst,
+63.73 deg at ff_hot, and at the crossed corner ss_cold_bcs it read 59.23 deg,
+so ota3 took 435 fF with 6.3 kOhm (was 400 fF and 5.2 kOhm). The worst margin
+is now 66.08 deg (ota2 at unity gain, ff_hot), with ota1 at unity gain 66.60
+at ff_hot and ota3 70.00 (signoff sim of the stability bench at every corner),
+and 65.50 deg at the crossed corners (ota3, ss_cold_bcs). The gain-4 crossover
+of stage 1 at ss_hot went from 11.3 to 9.7 MHz, and the function bench at
+ss_hot gave no wrong sample, worst 0.30% (0.29% before). The model bench then
+read 0.091 pp at ss_hot against the transistors (0.113 before), and 0.005,
+0.062 and 0.014 pp at tt, ss_cold and ff_hot, inside the 0.1 pp of row
+``model_agreement``. At ff_hot, in three mismatch samples each, the ramp's
+peak fell to at most 98.24% of full scale (100.03% in sample 3 before) and
+each gain-16 pair gave its slope (0.07% at most, where samples 1 and 3 gave
+none before); the held gain-32 output moved by at most 0.67 mV (row
+``memory``, 0.63 before). The common-mode
+step that closes the bench then stopped on its first step in case 1h at
+ss_cold: with every strobe low the comparators' NAND latches hold, and the
+operating point had left those of the loading comparators midway (0.589 V on
+both sides). Each case now sets them with an .ic line for the transient.
 
 **Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
 a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and

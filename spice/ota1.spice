@@ -38,12 +38,12 @@ xptcn   srcn   pcm    vdda   vdda  sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=1
 * output stage
 xpdrp   outp   o1p    vdda   vdda  sg13_lv_pmos w=36u l=0.5u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u              $ gm/ID 10, 90 uA
 xnldp   outp   vbn2   vssa   vssa  sg13_lv_nmos w=36u l=1u ng=24 as=12.24p ad=12.24p ps=88.32u pd=88.32u               $ 90 uA
-xccp    zp     outp   cap_cmim w=23.09u l=23.09u                                                                       $ 800 fF, sets the amplify noise
-xrzp    o1p    zp     vssa  rppd w=0.5u l=6u b=0 m=1                      $ 3.1 kOhm, no doublet below crossover at ss_hot
+xccp    zp     outp   cap_cmim w=25.5u l=25.5u                                                                         $ 975 fF, unity-gain margin with the drawn parasitics
+xrzp    o1p    zp     vssa  rppd w=0.5u l=9u b=0 m=1                      $ 4.7 kOhm, zero near the unity-gain crossover
 xpdrn   outn   o1n    vdda   vdda  sg13_lv_pmos w=36u l=0.5u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u              $ gm/ID 10, 90 uA
 xnldn   outn   vbn2   vssa   vssa  sg13_lv_nmos w=36u l=1u ng=24 as=12.24p ad=12.24p ps=88.32u pd=88.32u               $ 90 uA
-xccn    zn     outn   cap_cmim w=23.09u l=23.09u                                                                       $ 800 fF, sets the amplify noise
-xrzn    o1n    zn     vssa  rppd w=0.5u l=6u b=0 m=1                      $ 3.1 kOhm, no doublet below crossover at ss_hot
+xccn    zn     outn   cap_cmim w=25.5u l=25.5u                                                                         $ 975 fF, unity-gain margin with the drawn parasitics
+xrzn    o1n    zn     vssa  rppd w=0.5u l=9u b=0 m=1                      $ 4.7 kOhm, zero near the unity-gain crossover
 
 * first-stage reset
 * o1p and o1n are shorted with the outputs while the stage samples. With the

@@ -38,12 +38,12 @@ xptcn   srcn   pcm    vdda   vdda  sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=1
 * output stage
 xpdrp   outp   o1p    vdda   vdda  sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u                  $ gm/ID 10, 50 uA
 xnldp   outp   vbn2   vssa   vssa  sg13_lv_nmos w=21u l=1u ng=14 as=7.14p ad=7.14p ps=51.52u pd=51.52u                 $ 50 uA
-xccp    zp     outp   cap_cmim w=15.28u l=15.28u                                                                       $ 350 fF, Miller
-xrzp    o1p    zp     vssa  rppd w=0.5u l=14u b=0 m=1                    $ 7.3 kOhm, unity-gain margin at ff_hot
+xccp    zp     outp   cap_cmim w=15.7u l=15.7u                                                                         $ 370 fF, Miller
+xrzp    o1p    zp     vssa  rppd w=0.5u l=20u b=0 m=1                    $ 10.4 kOhm, zero near the unity-gain crossover
 xpdrn   outn   o1n    vdda   vdda  sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u                  $ gm/ID 10, 50 uA
 xnldn   outn   vbn2   vssa   vssa  sg13_lv_nmos w=21u l=1u ng=14 as=7.14p ad=7.14p ps=51.52u pd=51.52u                 $ 50 uA
-xccn    zn     outn   cap_cmim w=15.28u l=15.28u                                                                       $ 350 fF, Miller
-xrzn    o1n    zn     vssa  rppd w=0.5u l=14u b=0 m=1                    $ 7.3 kOhm, unity-gain margin at ff_hot
+xccn    zn     outn   cap_cmim w=15.7u l=15.7u                                                                         $ 370 fF, Miller
+xrzn    o1n    zn     vssa  rppd w=0.5u l=20u b=0 m=1                    $ 10.4 kOhm, zero near the unity-gain crossover
 
 * first-stage reset
 * o1p and o1n are shorted with the outputs while the stage samples. With the

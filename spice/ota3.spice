@@ -38,12 +38,12 @@ xptcn   srcn   pcm    vdda   vdda  sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=1
 * output stage
 xpdrp   outp   o1p    vdda   vdda  sg13_lv_pmos w=36u l=0.5u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u              $ gm/ID 10, 90 uA
 xnldp   outp   vbn2   vssa   vssa  sg13_lv_nmos w=36u l=1u ng=24 as=12.24p ad=12.24p ps=88.32u pd=88.32u               $ 90 uA
-xccp    zp     outp   cap_cmim w=16.33u l=16.33u                                                                       $ 400 fF, Miller
-xrzp    o1p    zp     vssa  rppd w=0.5u l=10u b=0 m=1                    $ 5.2 kOhm, zero near the output pole
+xccp    zp     outp   cap_cmim w=17u l=17u                                                                             $ 435 fF, Miller
+xrzp    o1p    zp     vssa  rppd w=0.5u l=12u b=0 m=1                    $ 6.3 kOhm, zero just above the unity-gain crossover
 xpdrn   outn   o1n    vdda   vdda  sg13_lv_pmos w=36u l=0.5u ng=4 as=12.24p ad=12.24p ps=74.72u pd=74.72u              $ gm/ID 10, 90 uA
 xnldn   outn   vbn2   vssa   vssa  sg13_lv_nmos w=36u l=1u ng=24 as=12.24p ad=12.24p ps=88.32u pd=88.32u               $ 90 uA
-xccn    zn     outn   cap_cmim w=16.33u l=16.33u                                                                       $ 400 fF, Miller
-xrzn    o1n    zn     vssa  rppd w=0.5u l=10u b=0 m=1                    $ 5.2 kOhm, zero near the output pole
+xccn    zn     outn   cap_cmim w=17u l=17u                                                                             $ 435 fF, Miller
+xrzn    o1n    zn     vssa  rppd w=0.5u l=12u b=0 m=1                    $ 6.3 kOhm, zero just above the unity-gain crossover
 
 * first-stage reset
 * o1p and o1n are shorted with the outputs while the stage samples. With the
