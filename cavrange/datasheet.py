@@ -878,7 +878,8 @@ def write_readme(readme, records, figures, pending_rows, pending_other):
     if not whole:
         lines += ["None of these runs is a whole `signoff run`, so none of them signs anything off. Only a "
                   "`signoff run` whose last line is SIGNOFF PASS is signed off.", ""]
-    lines += [f"The pending list (`signoff/pending`) holds {len(pending_rows)} rows of the specification, marked "
+    rows = "1 row" if len(pending_rows) == 1 else f"{len(pending_rows)} rows"
+    lines += [f"The pending list (`signoff/pending`) holds {rows} of the specification, marked "
               f"pending above, and the open items {', '.join(pending_other)}.", ""]
     Path(readme).write_text(before + README_BEGIN + "\n\n" + "\n".join(lines) + README_END + after)
 

@@ -323,7 +323,9 @@ stage and the stage 1 cells are open, and their rows stand in
      - The wall time of the whole .ci/run, in signoff/pending while it is
        over 75 minutes. Open: 102 minutes for f1b8f4c, with the model bench,
        its fault, the logic and flow benches and a gain bench of 36 cycles
-       added and the start-up record cut from 8 to 5 us (Design failures).
+       added and the start-up record cut from 8 to 5 us (Design failures);
+       58 minutes for ec8befa on a host that took half the CPU time for each
+       Newton iteration.
    * - E1
      - A static preamplifier loses about half its gain when the latch gates
        step from 24 to 67 fF at the strobe.
@@ -364,7 +366,8 @@ stage and the stage 1 cells are open, and their rows stand in
        whole-circuit cycles a corner, faults on the shortest benches, the
        cycles and wall time of every run recorded.
      - The wall time of the whole .ci/run and the cycle table of the
-       datasheet. Open: 102 minutes for f1b8f4c.
+       datasheet. Open: 102 minutes for f1b8f4c, 58 for ec8befa on a faster
+       host.
    * - E6
      - The stability bench's voltage ratio overstated each margin; ota1 as
        drawn held 51 deg at unity gain, ff_hot.

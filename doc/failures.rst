@@ -717,7 +717,12 @@ read 0.091 pp at ss_hot against the transistors (0.113 before), and 0.005,
 peak fell to at most 98.24% of full scale (100.03% in sample 3 before) and
 each gain-16 pair gave its slope (0.07% at most, where samples 1 and 3 gave
 none before); the held gain-32 output moved by at most 0.67 mV (row
-``memory``, 0.63 before). The common-mode
+``memory``, 0.63 before). The whole run of ec8befa that followed found the
+lower trip of stage 1 moved from -59.1 to -96.4 mV at tt (window bench, no
+mismatch) with the stage 1 that the layout script drew anew around the larger
+capacitors, which changes the path that each level near T1 takes; it was not
+traced further. In that run the ramp peaked at 98.26% (ss_cold sample 1) and
+segment 2's pair for stage 2's path gave no slope in 11 of 12 runs. The common-mode
 step that closes the bench then stopped on its first step in case 1h at
 ss_cold: with every strobe low the comparators' NAND latches hold, and the
 operating point had left those of the loading comparators midway (0.589 V on
@@ -739,4 +744,8 @@ recorded run times gave no gain from running more simulations than cores. The wh
 model bench's pair after six zero cycles and the flow mended, took 6101 s
 (102 minutes) on a clean clone: 5031 s for the specification's benches and
 1061 s for the planted faults, which now run the model bench at four corners
-under the stage 3 capacitor fault.
+under the stage 3 capacitor fault. The whole run of ec8befa took 3466 s (58 minutes):
+2859 s for the specification's benches and 560 s for the faults. Its runs took
+about the same Newton iterations for each cycle as those of f1b8f4c (2228
+against 2189 on the gain bench) at half the CPU time for each (12.4 against
+24.8 s), so the host, not the work, made the difference.

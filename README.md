@@ -29,25 +29,25 @@ The table below gives the worst figure of each row over the recorded runs listed
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 samples | 0 samples | tt [R1] | extracted stage 1 | 1 | met |
 | function | at most 0 samples | 0 samples | tt [R1] | extracted stage 1 | 4 | met |
-| gain_e0 | at most 0.8 % | 0.1094 % | ss_hot sample 2 [R1] | extracted stage 1 | 12 | met |
-| gain_e1 | at most 0.8 % | 0.1212 % | ss_hot sample 1 [R1] | extracted stage 1 | 12 | met |
-| gain_e2 | at most 0.8 % | not recorded |  |  | 12 | not measured, pending |
-| gain_e3 | at most 0.8 % | 0.2003 % | ss_hot sample 2 [R1] | extracted stage 1 | 12 | not measured, pending |
-| gain_e4 | at most 0.8 % | 0.1701 % | tt sample 3 [R1] | extracted stage 1 | 12 | not measured, pending |
-| gain_e5 | at most 0.8 % | 0.217 % | ff_hot sample 3 [R1] | extracted stage 1 | 12 | not measured, pending |
-| ramp_peak | at most 100 % of FS | 101.7 % of FS | ff_hot sample 2 [R1] | extracted stage 1 | 12 | missed, pending |
-| ramp_exponent | at most 1 steps | 2 steps | ff_hot sample 3 [R1] | extracted stage 1 | 12 | missed, pending |
-| sine_peak | at most 100 % of FS | 98.01 % of FS | tt sample 2 [R1] | extracted stage 1 | 12 | met |
+| gain_e0 | at most 0.8 % | 0.07724 % | ss_hot sample 1 [R1] | extracted stage 1 | 12 | met |
+| gain_e1 | at most 0.8 % | 0.1423 % | ss_hot sample 2 [R1] | extracted stage 1 | 12 | met |
+| gain_e2 | at most 0.8 % | 0.1233 % | tt sample 1 [R1] | extracted stage 1 | 12 | not measured, pending |
+| gain_e3 | at most 0.8 % | 0.2224 % | ss_hot sample 1 [R1] | extracted stage 1 | 12 | met |
+| gain_e4 | at most 0.8 % | 0.2334 % | ss_hot sample 1 [R1] | extracted stage 1 | 12 | met |
+| gain_e5 | at most 0.8 % | 0.308 % | ss_hot sample 1 [R1] | extracted stage 1 | 12 | met |
+| ramp_peak | at most 100 % of FS | 98.26 % of FS | ss_cold sample 1 [R1] | extracted stage 1 | 12 | met |
+| ramp_exponent | at most 1 steps | 1 steps | tt sample 1 [R1] | extracted stage 1 | 12 | met |
+| sine_peak | at most 100 % of FS | 97.97 % of FS | ff_hot sample 2 [R1] | extracted stage 1 | 12 | met |
 | sine_exponent | at most 1 steps | 1 steps | tt sample 1 [R1] | extracted stage 1 | 12 | met |
-| noise | at most 180 uVrms | 165 uVrms | ff_hot [R1] | schematic | 4 | met |
-| ripple | at most 100 uV peak | 16.38 uV peak | ss_cold sample 3 [R1] | extracted stage 1 | 12 | met |
-| ripple_stretch | at most 30 uV peak | 16.38 uV peak | ss_cold sample 3 [R1] | extracted stage 1 | 12 | met (stretch) |
-| power | at most 1.6 mW | 0.9815 mW | tt [R1] | extracted stage 1 | 1 | met |
-| stability_dm | at least 60 deg | 66.33 deg | ff_hot [R1] | schematic | 4 | met |
-| stability_cm | at least 45 deg | 63.19 deg | ss_cold [R1] | schematic | 4 | met |
-| startup | at most 5 us | 0.5958 us | tt [R1] | extracted stage 1 | 4 | met |
-| model_agreement | at most 0.1 pp | 0.1319 pp | ss_hot [R1] | model | 4 | missed, pending |
-| dynamic_range | at least 66 dB | 66.04 dB | ff_hot [R1] | model | 4 | met (stretch) |
+| noise | at most 180 uVrms | 167.6 uVrms | ss_cold [R1] | schematic | 4 | met |
+| ripple | at most 100 uV peak | 7.959 uV peak | tt sample 1 [R1] | extracted stage 1 | 12 | met |
+| ripple_stretch | at most 30 uV peak | 7.959 uV peak | tt sample 1 [R1] | extracted stage 1 | 12 | met (stretch) |
+| power | at most 1.6 mW | 0.9808 mW | tt [R1] | extracted stage 1 | 1 | met |
+| stability_dm | at least 60 deg | 66.08 deg | ff_hot [R1] | extracted stage 1, schematic stages 2 and 3 | 4 | met |
+| stability_cm | at least 45 deg | 68.5 deg | ss_cold [R1] | extracted stage 1, schematic stages 2 and 3 | 4 | met |
+| startup | at most 5 us | 0.5968 us | tt [R1] | extracted stage 1 | 4 | met |
+| model_agreement | at most 0.1 pp | 0.09329 pp | ss_hot [R1] | model | 4 | met |
+| dynamic_range | at least 66 dB | 66.09 dB | ff_hot [R1] | model | 4 | met (stretch) |
 | logic_bench | at most 0 mismatches | 0 mismatches | tt [R1] | RTL in Icarus | 1 | met |
 | logic_reset | at most 0 samples | 0 samples | tt [R1] | RTL in Icarus | 1 | met |
 | flow_routed | at most 0 violations | 0 violations | tt [R1] | routed logic | 1 | met |
@@ -57,31 +57,34 @@ The table below gives the worst figure of each row over the recorded runs listed
 | flow_setup_fast | at least 0 ns | 19.57 ns | tt [R1] | routed logic | 1 | met |
 | flow_hold_fast | at least 0 ns | 0.179 ns | tt [R1] | routed logic | 1 | met |
 | function_unresolved | at most 0 strobes | 0 strobes | tt [R1] | extracted stage 1 | 4 | met |
-| memory | at most 1 mV | 14.27 mV | ss_hot sample 3 [R1] | extracted stage 1 | 12 | not measured, pending |
-| window_margin | at least 0 mV | 13.65 mV | ff_hot [R1] | extracted stage 1 | 4 | met |
+| memory | at most 1 mV | 0.6671 mV | ff_hot sample 2 [R1] | extracted stage 1 | 12 | met |
+| window_margin | at least 0 mV | 21.11 mV | ff_hot [R1] | extracted stage 1 | 4 | met |
 | window_register | at least 0 ns | 114.9 ns | ss_hot [R1] | extracted stage 1 | 4 | met |
-| model_gain32 | at most 0.8 % | 0.2221 % | ss_hot [R1] | model | 4 | met |
+| model_gain32 | at most 0.8 % | 0.1647 % | ss_hot [R1] | model | 4 | met |
 | cross_coupling | at most 0.3 fF | 0.1215 fF | tt [R2] | extracted stage 1 | 3 | met |
 
 The runs are these:
 
-- R1: `signoff run` in cavrange, made from commit f1b8f4c, verdict SIGNOFF OPEN
-- R2: `signoff run` in stage1, made from commit f1b8f4c, verdict SIGNOFF PASS
+- R1: `signoff run` in cavrange, made from commit ec8befa, verdict SIGNOFF OPEN
+- R2: `signoff run` in stage1, made from commit ec8befa, verdict SIGNOFF PASS
 
-The pending list (`signoff/pending`) holds 8 rows of the specification, marked pending above, and the open items step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, ci_time.
+The pending list (`signoff/pending`) holds 1 row of the specification, marked pending above, and the open items step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, ci_time.
 <!-- end of the generated results -->
 
-The drawn stage 1 shifts both of its comparators' trip points the same way
-(+89.0 and -59.1 mV at tt and +103.9 and -44.2 mV at ff_hot, against a T1 of
-75.3 mV, window bench of the whole run of c567265 with no mismatch), which
-uneven couplings in the drawn latch cells explain. The gain-4 pairs therefore
-straddle the two gain-4 paths and give no slope, and the ramp at ff_hot
-overflows in one mismatch sample. Each OTA shorts its first-stage outputs with
-its outputs while its stage samples, so a held gain-32 output moves by at most
-0.63 mV when the sample before it is 0.98 FS in place of 0 V (row memory). The
-datasheet (doc/datasheet.rst) gives the findings, the main curves, the area
-and the cost of each bench, and Results of the last signoff run
-(doc/results.md) the table as signoff wrote it.
+The drawn stage 1's comparators trip off T1 (+89.0 and -96.4 mV at tt and
++103.9 and -89.0 mV at ff_hot, against a T1 of 75.3 mV, window bench of the
+whole run of ec8befa with no mismatch); hand runs on an earlier extraction
+traced such shifts to uneven couplings in the drawn latch cells. In 11 of 12
+runs the gain-4 pair meant for stage 2's path takes stage 1 for one level and
+stage 2 for the other, and gives no slope (row gain_e2). Each OTA shorts its
+first-stage outputs with its outputs while its stage samples, so a held
+gain-32 output moves by at most 0.67 mV when the sample before it is 0.98 FS
+in place of 0 V (row memory). The stability bench opens each OTA's loop inside
+its stage (stage 1 extracted) and measures it by double injection; the worst
+differential margin is 66.08 deg (ota2 at unity gain, ff_hot). The datasheet
+(doc/datasheet.rst) gives the findings, the main curves, the area and the cost
+of each bench, and Results of the last signoff run (doc/results.md) the table
+as signoff wrote it.
 
 ## 2. Set-up and use
 
