@@ -456,16 +456,36 @@ def runs_lines(records):
     return lines
 
 
+STARTUP_DECK = ROOT / "benches/startup.sp"
+TIME_UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
+def startup_condition(deck=STARTUP_DECK):
+    """The start-up row's condition, read from the ramp that its bench sets."""
+    text = Path(deck).read_text()
+    start = re.search(r"^\.param\b.*\bsupply_start=(\S+)", text, re.MULTILINE)
+    ramp = re.search(r"^\.param\b.*\bsupply_ramp=([\d.]+)([mun]?)s?\b", text, re.MULTILINE)
+    if not start or not ramp or float(start.group(1)) != 0:
+        raise RecordError(f"{deck} sets no supply ramp from zero, so the start-up row has no condition")
+    microseconds = float(ramp.group(1)) * TIME_UNITS[ramp.group(2)] * 1e6
+    return f"all supplies ramped together in {microseconds:g} us"
+
+
+def row_label(name):
+    """A row's name in the results tables, with the condition it was measured under where the name alone hides it."""
+    return f"{name}, {startup_condition()}" if name == "startup" else name
+
+
 def result_lines(figures, pending):
     lines = []
     for name, figure in figures.items():
         row = figure.row
         status = figure.status + (" (stretch)" if row.stretch else "") + (", pending" if name in pending else "")
         if figure.worst is None:
-            lines.append([name, row.limit, NOT_RECORDED, row.unit, "", "", str(figure.runs), status])
+            lines.append([row_label(name), row.limit, NOT_RECORDED, row.unit, "", "", str(figure.runs), status])
             continue
         where = figure.where + (f", no figure at {len(figure.missing)} more" if figure.missing else "")
-        lines.append([name, row.limit, printed(figure.worst), row.unit, where, f"{figure.source} [{figure.record.label}]",
+        lines.append([row_label(name), row.limit, printed(figure.worst), row.unit, where, f"{figure.source} [{figure.record.label}]",
                       str(figure.runs), status])
     return lines
 
@@ -866,7 +886,7 @@ def write_readme(readme, records, figures, pending_rows, pending_other):
         status = figure.status + (" (stretch)" if figure.row.stretch else "") + (", pending" if name in pending_rows else "")
         worst = NOT_RECORDED if figure.worst is None else f"{printed(figure.worst)} {figure.row.unit}".strip()
         where = f"{figure.where} [{figure.record.label}]" if figure.record else ""
-        table.append([name, f"{figure.row.limit} {figure.row.unit}".strip(), worst, where,
+        table.append([row_label(name), f"{figure.row.limit} {figure.row.unit}".strip(), worst, where,
                       figure.source, figure.runs, status])
     lines += markdown_table(["row", "limit", "worst", "where", "source", "values", "status"], table) + [""]
     lines += ["The runs are these:", ""]

@@ -13,7 +13,8 @@ import pytest
 
 from cavrange import datasheet
 
-CASE = Path(__file__).resolve().parent / "cases" / "datasheet" / "cavrange"
+CASES = Path(__file__).resolve().parent / "cases"
+CASE = CASES / "datasheet" / "cavrange"
 CONFIGS = {"cavrange": datasheet.ROOT / "signoff" / "cavrange.toml"}
 
 
@@ -291,3 +292,14 @@ def test_transfer_curve_of_a_garbled_record_fails(tmp_path):
     (tmp_path / "function.txt").write_text("time v(vinp)\n0 x\n")
     with pytest.raises(records.RecordError):
         datasheet.plot_transfer(tmp_path / "function.txt", tmp_path / "transfer.png", "function bench")
+
+
+def test_startup_row_names_its_supply_ramp():
+    assert datasheet.row_label("startup") == "startup, all supplies ramped together in 1 us"
+    assert datasheet.row_label("power") == "power"
+    assert datasheet.startup_condition(CASES / "startup_slow_ramp.sp") == "all supplies ramped together in 2 us"
+
+
+def test_startup_deck_without_a_ramp_from_zero_fails():
+    with pytest.raises(datasheet.RecordError, match="no supply ramp from zero"):
+        datasheet.startup_condition(CASES / "startup_no_ramp.sp")

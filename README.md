@@ -45,7 +45,7 @@ The table below gives the worst figure of each row over the recorded runs listed
 | power | at most 1.6 mW | 0.9808 mW | tt [R1] | extracted stage 1 | 1 | met |
 | stability_dm | at least 60 deg | 66.08 deg | ff_hot [R1] | extracted stage 1, schematic stages 2 and 3 | 4 | met |
 | stability_cm | at least 45 deg | 68.5 deg | ss_cold [R1] | extracted stage 1, schematic stages 2 and 3 | 4 | met |
-| startup | at most 5 us | 0.5968 us | tt [R1] | extracted stage 1 | 4 | met |
+| startup, all supplies ramped together in 1 us | at most 5 us | 0.5968 us | tt [R1] | extracted stage 1 | 4 | met |
 | model_agreement | at most 0.1 pp | 0.09329 pp | ss_hot [R1] | model | 4 | met |
 | dynamic_range | at least 66 dB | 66.09 dB | ff_hot [R1] | model | 4 | met (stretch) |
 | logic_bench | at most 0 mismatches | 0 mismatches | tt [R1] | RTL in Icarus | 1 | met |
