@@ -137,17 +137,13 @@ class Record:
         return "signoff run"
 
     def source(self, bench):
-        if bench in WHOLE_CIRCUIT:
-            if self.whole_circuit is None:
-                raise RecordError(f"{self.folder} holds no stage 1 netlist, so the source of its {bench} figures is unknown")
-            return self.whole_circuit
-        if bench in STAGE1_AND_SCHEMATIC:
-            if self.whole_circuit is None:
-                raise RecordError(f"{self.folder} holds no stage 1 netlist, so the source of its {bench} figures is unknown")
-            if self.whole_circuit == "schematic":
-                return "schematic"
+        if bench not in WHOLE_CIRCUIT | STAGE1_AND_SCHEMATIC:
+            return SOURCES.get(bench, "schematic")
+        if self.whole_circuit is None:
+            raise RecordError(f"{self.folder} holds no stage 1 netlist, so the source of its {bench} figures is unknown")
+        if bench in STAGE1_AND_SCHEMATIC and self.whole_circuit != "schematic":
             return f"{self.whole_circuit}, schematic stages 2 and 3"
-        return SOURCES.get(bench, "schematic")
+        return self.whole_circuit
 
 
 def split_markdown(line):

@@ -174,8 +174,7 @@ def decks(context):
         # Magic names stage 1's inner nets after their instance, xota_cmc
         source = re.sub(r"\b(x1[hl])\.xota\.", r"\1.xota_", source)
     common, blocks, options = cases(source)
-    includes = "".join(f".include {context.root / path}\n" for path in STAGE_FILES.values())
-    preamble = f"{title}\n.include {context.header}\n.include {context.netlist}\n{includes}{loops}\n{common}"
+    preamble = f"{title}\n.include {context.header}\n.include {context.netlist}\n{loops}\n{common}"
     return {case: f"{preamble}{block}{options}{analyses(case)}" for case, block in blocks.items()}
 
 

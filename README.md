@@ -68,7 +68,7 @@ The runs are these:
 - R1: `signoff run` in cavrange, made from commit ec8befa, verdict SIGNOFF OPEN
 - R2: `signoff run` in stage1, made from commit ec8befa, verdict SIGNOFF PASS
 
-The pending list (`signoff/pending`) holds 1 row of the specification, marked pending above, and the open items step_control_held_outputs, stage1_comparator_trips, operating_point, comparator_offset, montecarlo, ci_time.
+The pending list (`signoff/pending`) holds 1 row of the specification, marked pending above, and the open items step_control_held_outputs, stage1_comparator_trips, operating_point, stage1_layout_form, comparator_offset, montecarlo, ci_time.
 <!-- end of the generated results -->
 
 The drawn stage 1's comparators trip off T1 (+89.0 and -96.4 mV at tt and
