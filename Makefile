@@ -74,10 +74,13 @@ montecarlo: rtl layout
 	-$(SIGNOFF) sim signoff/cavrange.toml gain --corner $(MC_GAIN_CORNER) --samples $(MC_SAMPLES) --out build/montecarlo/gain
 	$(PYTHON) -m cavrange.montecarlo doc/montecarlo.rst build/montecarlo/ripple/spec/values.csv build/montecarlo/gain/spec/values.csv
 
-# the shortest benches at corners that cross the specification's ranges, outside CI
-CROSSED := ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs
+# the shortest bench of each block at corners that cross the specification's
+# ranges, outside CI: the whole circuit (function), the OTAs (stability, noise),
+# the comparators (window) and the self-biased blocks (startup)
+CROSSED         := ff_hot_low,ff_cold_low,ss_cold_bcs,ff_hot_wcs
+CROSSED_BENCHES := function stability noise window startup
 crossed: rtl layout
-	-$(SIGNOFF) sim signoff/crossed/cavrange_crossed.toml function stability noise --corner $(CROSSED) --out build/crossed
+	-$(SIGNOFF) sim signoff/crossed/cavrange_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed
 	cat build/crossed/spec/table.md
 
 pytest: deps

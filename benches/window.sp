@@ -13,7 +13,7 @@ vsup  vdda 0 dc {vdd}
 .options method=gear itl4=100 reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12 num_threads=1
 .tran 1n 7.3u 0 10n
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e)
-+ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2) v(xdut.p1) v(xdut.p2)
 
 .control
 set rshunt=1e12 num_threads=1
@@ -178,7 +178,7 @@ if off_path eq 0
 else
   echo window: $&off_path trials reached their stage through the wrong gain so no margin is given
 end
-wrdata window.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2)
+wrdata window.txt v(vinp) v(vinn) v(voutp) v(voutn) v(exp2) v(exp1) v(exp0) v(valid) v(vddd) v(vdda) v(xdut.p1e) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.s1) v(xdut.s2) v(xdut.p1) v(xdut.p2)
 .endc
 
 .end

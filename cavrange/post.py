@@ -228,25 +228,40 @@ def startup(record, supply_final):
     return {"settle_us": 1e6 * settle, "final_drift_mv": 1e3 * drift}
 
 
+# window bench: cycles before its first trial (benches/window.sp), in which a
+# decision changes from the operating point's state and not from a strobe
+WINDOW_WARMUP = 4
+# each decision: its column, its strobe, the edge that registers it, and its
+# stage's amplify phase, which the decision must lead
+WINDOW_DECISIONS = (("g1", "s1", OUTPUT_EDGE, "p2"), ("g2", "s2", SAMPLE_EDGE, "p1"), ("g3", "s1", OUTPUT_EDGE, "p2"))
+
+
 def window(record):
-    """Decision arrival against the edge that registers it, for every decision that changed."""
+    """Decision arrival against its stage's amplify phase and against the edge
+    that registers it, for every decision that changed after the warm-up."""
     vdd = float(np.median(record["v(vdda)"]))
-    delays, margins = [], []
-    for decision, strobe, register_edge in (("g1", "s1", OUTPUT_EDGE), ("g2", "s2", SAMPLE_EDGE), ("g3", "s1", OUTPUT_EDGE)):
+    delays, leads, margins = [], [], []
+    for decision, strobe, register_edge, amplify in WINDOW_DECISIONS:
         strobes = records.rising_edges(record, f"v(xdut.{strobe})", vdd / 2)
+        strobes = strobes[strobes >= WINDOW_WARMUP * PERIOD]
+        phases = records.rising_edges(record, f"v(xdut.{amplify})", vdd / 2)
         changes = np.sort(np.concatenate([records.rising_edges(record, f"v(xdut.{decision})", vdd / 2),
                                           records.falling_edges(record, f"v(xdut.{decision})", vdd / 2)]))
         for change in changes:
             before = strobes[strobes <= change + STROBE_LEAD]
             if not len(before):
                 continue
+            after = phases[phases > before[-1]]
+            if not len(after):
+                raise records.RecordError(f"no amplify phase {amplify} after the strobe at {before[-1]:.4g} s")
             delays.append(change - before[-1])
+            leads.append(after[0] - change)
             cycle = np.floor((before[-1] - register_edge) / PERIOD) + 1
             margins.append(cycle * PERIOD + register_edge - change)
     if not delays:
         raise records.RecordError("no decision changed during the window bench")
-    return {"decision_delay_max_ns": 1e9 * max(delays), "register_margin_ns": 1e9 * min(margins),
-            "decisions_timed": len(delays)}
+    return {"decision_delay_max_ns": 1e9 * max(delays), "decision_lead_min_ns": 1e9 * min(leads),
+            "register_margin_ns": 1e9 * min(margins), "decisions_timed": len(delays)}
 
 
 BENCHES = {"function": function, "gain": gain, "ramp": range_figures, "sine": range_figures, "ripple": ripple, "window": window}
@@ -260,7 +275,8 @@ def main(argv):
     extra = {"function": LATCH_COLUMNS,
              "startup": STARTUP_COLUMNS,
              "gain": DECISION_COLUMNS,
-             "window": DECISION_COLUMNS + ["v(xdut.s1)", "v(xdut.s2)"]}
+             "window": DECISION_COLUMNS + sorted({f"v(xdut.{name})" for _, strobe, _, amplify in WINDOW_DECISIONS
+                                                  for name in (strobe, amplify)})}
     wanted = COLUMNS + extra.get(bench, [])
     record = records.read(folder / f"{bench}.txt", wanted)
     if bench == "startup":

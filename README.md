@@ -103,7 +103,7 @@ with its d_cosim and Icarus shim, Icarus Verilog, the IHP SG13G2 kit under
 | `make layout` | draws the stage 1 core into `build/layout/stage1.gds` |
 | `make picture` | draws `doc/stage1_layout.png` from that layout with the kit's layer colours (needs the klayout module, as in `$PYTHON_EXE`) |
 | `make montecarlo` | runs the ripple and gain benches with 30 fixed seeds at their worst corner and writes `doc/montecarlo.rst` (outside CI) |
-| `make crossed` | runs the function, stability and noise benches at corners that cross the specification's ranges (outside CI) |
+| `make crossed` | runs the function, stability, noise, window and start-up benches at corners that cross the specification's ranges (outside CI) |
 | `make logic` | runs the Icarus testbench and reset test of the exponent assembly and prints failures and unknown outputs |
 | `make flow` | takes the exponent assembly through the stock OpenROAD flow into `build/flow` and prints slack, derate, route violations and cell area at the slow and fast corners |
 | `make model-plot` | draws `doc/model_sndr.png`, the model's SNDR against sine level, from the model bench records of the last signoff run |
