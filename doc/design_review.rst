@@ -275,7 +275,12 @@ stage and the stage 1 cells are open, and their rows stand in
      - Output latch and decision gates inside the comparator cell, sized for
        their loads, and a figure of the time from g settled to pa rising for
        inputs within 10 uV of each trip point (at least 1 ns).
-     - Open: the window bench at ss_cold and ss_hot on the extracted stage 1.
+     - Open (decision_timing): the window bench prints the least time from
+       a decision change to its amplify phase (decision_lead_min_ns), for
+       inputs a few mV from a trip point, not 10 uV; stage 1 leads by 0.64 ns
+       at the crossed corner ss_cold_bcs (make crossed at 97e1739) and by
+       0.32 ns at ss_cold (a copy of that bench run by hand). The gates are
+       not resized.
    * - D3
      - Each comparator routes 15 inner nets through the shared channel, so
        gate wiring of 25 to 41 fF lowers the gate share and the one-sided

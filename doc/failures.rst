@@ -728,6 +728,28 @@ ss_cold: with every strobe low the comparators' NAND latches hold, and the
 operating point had left those of the loading comparators midway (0.589 V on
 both sides). Each case now sets them with an .ic line for the transient.
 
+**Stage 1 decision close to its amplify phase (open).** The crossed corners
+were run with the window and start-up benches added to the function,
+stability and noise benches (``make crossed`` at 97e1739, extracted stage 1,
+no mismatch). Every row held there. The window bench now also times each
+decision against the rise of its stage's amplify phase. At ss_cold_bcs stage
+1's decision g1 settled 4.24 ns after its strobe and only 0.64 ns before pa,
+and a copy of the bench at ss_cold, run by hand with the phases saved, gave
+0.32 ns. The plan asks for 1 ns with an input within 10 uV of the trip point,
+which would take longer still to resolve. g1 came 3.0 to 4.5 ns after s1 at
+ss_cold even with 100 mV of overdrive, so the delay is in the path after the
+StrongARM, not in its regeneration: minimum inverters, NAND gates and window
+gates drive the channel wiring of the drawn stage 1 (design review D2).
+Stages 2 and 3, from their schematics, led by 2.8 ns or more. Fix: not made.
+The output latch and decision gates must be sized for their wiring, which
+moves the drawn latch cells whose couplings already shift the trip points
+(stage1_comparator_trips), so it goes with the comparator cell redrawn; the
+case stands in signoff/pending as decision_timing. While this was measured,
+the bench's decision timing was found to count changes in its warm-up
+cycles, where a decision leaves the operating point's state; at ss_cold one
+such change of g2, 7.67 ns after a strobe, would have been reported as the
+slowest decision. Changes before the first trial are no longer timed.
+
 **Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
 a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and
 ended green (SIGNOFF OPEN for cavrange, SIGNOFF PASS for stage 1): 6282 s for
