@@ -278,9 +278,9 @@ stage and the stage 1 cells are open, and their rows stand in
      - Open (decision_timing): the window bench prints the least time from
        a decision change to its amplify phase (decision_lead_min_ns), for
        inputs a few mV from a trip point, not 10 uV; stage 1 leads by 0.64 ns
-       at the crossed corner ss_cold_bcs (make crossed at 97e1739) and by
-       0.32 ns at ss_cold (a copy of that bench run by hand). The gates are
-       not resized.
+       at the crossed corner ss_cold_bcs (make crossed at 97e1739), by
+       0.32 ns at ss_cold and 0.79 ns at ss_hot (whole run of d5cd72c). The
+       gates are not resized.
    * - D3
      - Each comparator routes 15 inner nets through the shared channel, so
        gate wiring of 25 to 41 fF lowers the gate share and the one-sided
@@ -330,7 +330,8 @@ stage and the stage 1 cells are open, and their rows stand in
        its fault, the logic and flow benches and a gain bench of 36 cycles
        added and the start-up record cut from 8 to 5 us (Design failures);
        58 minutes for ec8befa on a host that took half the CPU time for each
-       Newton iteration.
+       Newton iteration, and 46 minutes for d5cd72c on a host faster still
+       (9.8 against 24.8 s of CPU for each gain-bench cycle).
    * - E1
      - A static preamplifier loses about half its gain when the latch gates
        step from 24 to 67 fF at the strobe.
@@ -371,8 +372,8 @@ stage and the stage 1 cells are open, and their rows stand in
        whole-circuit cycles a corner, faults on the shortest benches, the
        cycles and wall time of every run recorded.
      - The wall time of the whole .ci/run and the cycle table of the
-       datasheet. Open: 102 minutes for f1b8f4c, 58 for ec8befa on a faster
-       host.
+       datasheet. Open: 102 minutes for f1b8f4c, 58 for ec8befa and 46 for
+       d5cd72c on faster hosts.
    * - E6
      - The stability bench's voltage ratio overstated each margin; ota1 as
        drawn held 51 deg at unity gain, ff_hot.

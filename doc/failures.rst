@@ -735,7 +735,7 @@ no mismatch). Every row held there. The window bench now also times each
 decision against the rise of its stage's amplify phase. At ss_cold_bcs stage
 1's decision g1 settled 4.24 ns after its strobe and only 0.64 ns before pa,
 and a copy of the bench at ss_cold, run by hand with the phases saved, gave
-0.32 ns. The plan asks for 1 ns with an input within 10 uV of the trip point,
+0.32 ns, as did the whole run of d5cd72c (0.79 ns at ss_hot). The plan asks for 1 ns with an input within 10 uV of the trip point,
 which would take longer still to resolve. g1 came 3.0 to 4.5 ns after s1 at
 ss_cold even with 100 mV of overdrive, so the delay is in the path after the
 StrongARM, not in its regeneration: minimum inverters, NAND gates and window
@@ -748,7 +748,10 @@ case stands in signoff/pending as decision_timing. While this was measured,
 the bench's decision timing was found to count changes in its warm-up
 cycles, where a decision leaves the operating point's state; at ss_cold one
 such change of g2, 7.67 ns after a strobe, would have been reported as the
-slowest decision. Changes before the first trial are no longer timed.
+slowest decision. Changes before the first trial are no longer timed. That
+also moves row ``window_register``: its least figure was 114.94 ns at ss_hot,
+set by such a warm-up change, and is 118.27 ns at ss_cold in the whole run
+of d5cd72c, whose records read with the warm-up included give 114.94 ns again.
 
 **Run time of the whole sign-off.** The whole ``.ci/run`` of commit 478e7a3 on
 a clean clone with an empty HOME took 6900 s (115 minutes) on 8 cores and

@@ -59,16 +59,16 @@ The table below gives the worst figure of each row over the recorded runs listed
 | function_unresolved | at most 0 strobes | 0 strobes | tt [R1] | extracted stage 1 | 4 | met |
 | memory | at most 1 mV | 0.6671 mV | ff_hot sample 2 [R1] | extracted stage 1 | 12 | met |
 | window_margin | at least 0 mV | 21.11 mV | ff_hot [R1] | extracted stage 1 | 4 | met |
-| window_register | at least 0 ns | 114.9 ns | ss_hot [R1] | extracted stage 1 | 4 | met |
+| window_register | at least 0 ns | 118.3 ns | ss_cold [R1] | extracted stage 1 | 4 | met |
 | model_gain32 | at most 0.8 % | 0.1647 % | ss_hot [R1] | model | 4 | met |
 | cross_coupling | at most 0.3 fF | 0.1215 fF | tt [R2] | extracted stage 1 | 3 | met |
 
 The runs are these:
 
-- R1: `signoff run` in cavrange, made from commit ec8befa, verdict SIGNOFF OPEN
-- R2: `signoff run` in stage1, made from commit ec8befa, verdict SIGNOFF PASS
+- R1: `signoff run` in cavrange, made from commit d5cd72c, verdict SIGNOFF OPEN
+- R2: `signoff run` in stage1, made from commit d5cd72c, verdict SIGNOFF PASS
 
-The pending list (`signoff/pending`) holds 1 row of the specification, marked pending above, and the open items step_control_held_outputs, stage1_comparator_trips, operating_point, stage1_layout_form, comparator_offset, montecarlo, ci_time.
+The pending list (`signoff/pending`) holds 1 row of the specification, marked pending above, and the open items step_control_held_outputs, stage1_comparator_trips, operating_point, stage1_layout_form, decision_timing, comparator_offset, montecarlo, ci_time.
 <!-- end of the generated results -->
 
 The drawn stage 1's comparators trip off T1 (+89.0 and -96.4 mV at tt and

@@ -37,5 +37,5 @@ The whole-circuit benches simulate the extracted layout of stage 1 and the schem
 | strobes after which some StrongARM's \|outp - outn\| is still below vdda/2 2 ns later, function bench | at most 0 | 0 | strobes | tt | 0 | 0 | met on the schematic |
 | largest change of a held gain-32 output when the sample before it is 0.98 FS of either sign in place of 0 V, gain bench | at most 1 | 0.66713 | mV | ff_hot sample 2 | 0.38838 | 0.66713 | met on the schematic |
 | smallest margin of a comparator's trip point, found by bisection inside its stage, to its window edge | at least 0 | 21.113 | mV | ff_hot | 21.113 | 28.984 | met on the schematic |
-| time from the last decision change to the edge that registers it, over the window bench | at least 0 | 114.94 | ns | ss_hot | 114.94 | 122.15 | met on the schematic |
+| time from the last decision change to the edge that registers it, over the window bench | at least 0 | 118.27 | ns | ss_cold | 118.27 | 122.15 | met on the schematic |
 | model, magnitude of the gain-32 segment error, parameters from block simulations at the same corner | at most 0.8 | 0.1647 | % | ss_hot | 0.04031 | 0.1647 | met on the schematic |
