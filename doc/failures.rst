@@ -735,8 +735,9 @@ no mismatch). Every row held there. The window bench now also times each
 decision against the rise of its stage's amplify phase. At ss_cold_bcs stage
 1's decision g1 settled 4.24 ns after its strobe and only 0.64 ns before pa,
 and a copy of the bench at ss_cold, run by hand with the phases saved, gave
-0.32 ns, as did the whole run of d5cd72c (0.79 ns at ss_hot). The plan asks for 1 ns with an input within 10 uV of the trip point,
-which would take longer still to resolve. g1 came 3.0 to 4.5 ns after s1 at
+0.32 ns, as did the whole run of d5cd72c (0.79 ns at ss_hot). The plan asks
+for 1 ns with an input within 10 uV of the trip point, which would take
+longer still to resolve. g1 came 3.0 to 4.5 ns after s1 at
 ss_cold even with 100 mV of overdrive, so the delay is in the path after the
 StrongARM, not in its regeneration: minimum inverters, NAND gates and window
 gates drive the channel wiring of the drawn stage 1 (design review D2).
